@@ -1,0 +1,55 @@
+"""A slice: one object owns its schematic (the committed CDL) and its layout (named steps)."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..layout import Layout
+from ..template import Canvas
+
+REPO = Path(__file__).resolve().parents[2]
+CELLS_DIR = REPO / "cells"
+
+
+@dataclass(frozen=True)
+class Pin:
+    name: str
+    direction: str  # input | output | inout
+    use: str = "signal"  # signal | power | ground
+
+
+@dataclass
+class Slice:
+    """Base of every ERAS slice.  Subclasses set the pins, function and ``steps``."""
+
+    name: str
+    width: float
+    canvas: Canvas = field(default_factory=Canvas)
+    pins: tuple[Pin, ...] = ()
+    functions: dict[str, str] = field(default_factory=dict)  # output -> Liberty function
+    devices: int = 0  # transistors in the schematic (checked against LVS extraction)
+    steps: tuple[str, ...] = ()
+
+    @property
+    def cdl(self) -> Path:
+        """The hand-written schematic; never derived from the layout."""
+        return CELLS_DIR / self.name / f"{self.name}.cdl"
+
+    @property
+    def inputs(self) -> list[str]:
+        return [p.name for p in self.pins if p.direction == "input"]
+
+    @property
+    def outputs(self) -> list[str]:
+        return [p.name for p in self.pins if p.direction == "output"]
+
+    @property
+    def area(self) -> float:
+        return round(self.width * self.canvas.height, 4)
+
+    def layout(self) -> Layout:
+        lay = Layout(self.name)
+        self.canvas.frame(lay, self.width)
+        for step in self.steps:
+            getattr(self, step)(lay)
+        return lay

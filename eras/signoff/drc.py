@@ -1,0 +1,52 @@
+"""The kit's DRC (run_drc.py, full deck, --no_density) on one GDS."""
+from __future__ import annotations
+
+import re
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..kit import get_kit
+
+
+@dataclass
+class DrcResult:
+    clean: bool
+    violations: dict[str, int]
+    log: Path
+
+    def __str__(self) -> str:
+        return "clean" if self.clean else f"violations {self.violations} (log {self.log})"
+
+
+def _count(lyrdb: Path) -> dict[str, int]:
+    root = ET.parse(lyrdb).getroot()
+    counts: dict[str, int] = {}
+    for item in root.iter("item"):
+        cat = (item.findtext("category") or "").strip("'\"")
+        counts[cat] = counts.get(cat, 0) + 1
+    return counts
+
+
+def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
+    """Run the kit deck; clean only if it exits 0, writes a report and that report has no item."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    cmd = [sys.executable, str(get_kit().drc_script), f"--path={gds}", f"--topcell={top}",
+           "--no_density", f"--run_dir={run_dir}", f"--mp={mp}"]
+    proc = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
+    log = run_dir / "eras_drc.log"
+    log.write_text(proc.stdout + proc.stderr)
+    dbs = sorted(run_dir.glob("*.lyrdb"))
+    if not dbs:
+        return DrcResult(False, {"no report written": 1}, log)
+    counts: dict[str, int] = {}
+    for db in dbs:
+        for k, v in _count(db).items():
+            counts[k] = counts.get(k, 0) + v
+    m = re.search(r"Violated rules are : \{([^}]*)\}", proc.stdout + proc.stderr)
+    if m and m.group(1).strip() and not counts:
+        counts["reported by log"] = 1
+    return DrcResult(proc.returncode == 0 and not counts, counts, log)

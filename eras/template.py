@@ -1,0 +1,129 @@
+"""The slice template (canvas): height, grid, rails, taps, well and implant edges.
+
+Every ERAS slice is drawn on a ``Canvas``.  All edges are derived here from
+kit rules; ``docs/template.md`` lists each number with the rule that sets it.
+
+    y = H + 0.52 -+----------------------------------+  VDD rail (Metal1), centred on the top edge
+    y = H         |  ntap row (N+ Activ in NWell)    |  NWell top edge = H (NW.e above the ntap)
+                  |  pSD band top  (pSD.d1 to ntap)  |
+                  |  PMOS row                        |
+    y = E = H/2   |  NWell / pSD lower edge          |
+                  |  NMOS row                        |
+                  |  ptap pSD top (pSD.j to NFET)    |
+                  |  ptap row (P+ Activ under pSD)   |
+    y = 0        -+----------------------------------+  VSS rail (Metal1), centred on the bottom edge
+
+Rows are mirrored about y = 0 / y = H to share rails; the ties and the NWell
+of mirrored neighbours merge.  Each slice carries its own ties under both
+rails ("tap every slice"), so any slice passes DRC and LVS on its own.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from . import devices
+from .kit import drc
+from .layout import Layout
+
+
+@dataclass(frozen=True)
+class Canvas:
+    """Geometry shared by every slice of one family (thin oxide by default)."""
+
+    tracks: int = 12            # horizontal routing tracks per bit (Metal1/Metal3 pitch)
+    track_pitch: float = 0.42   # kit tech LEF: Metal1 / Metal3 PITCH
+    site_width: float = 0.48    # kit tech LEF: Metal2 PITCH; slice widths are multiples of it
+    vddv_tracks: tuple[int, ...] = (10, 11)  # Metal3 tracks kept free for the virtual-VDD strap
+    pin_track: int = 5          # Metal3 track on which cell pins offer their Via2 landing
+    thick_oxide: bool = False   # the header_hv canvas sets this
+
+    # --- derived geometry (all from kit rules) ---------------------------------
+    @property
+    def height(self) -> float:
+        return round(self.tracks * self.track_pitch, 6)
+
+    @property
+    def tap_h(self) -> float:
+        """Tie Activ height: one contact with Cnt.c enclosure."""
+        return drc("Cnt.a") + 2 * drc("Cnt.c")
+
+    @property
+    def ptap(self) -> tuple[float, float]:
+        """ptap Activ y-span, mirror image of the ntap (NW.e from the edge)."""
+        return (drc("NW.e"), drc("NW.e") + self.tap_h)
+
+    @property
+    def ntap(self) -> tuple[float, float]:
+        """ntap Activ y-span: NWell top edge is the cell edge, NW.e inside it."""
+        return (self.height - drc("NW.e") - self.tap_h, self.height - drc("NW.e"))
+
+    @property
+    def rail_half(self) -> float:
+        """Rail half-width: covers the tie contacts with the Metal1 end cap (M1.c1)."""
+        return self.ptap[1] - drc("Cnt.c") + drc("M1.c1")
+
+    @property
+    def well_edge(self) -> float:
+        """NWell lower edge (and pSD lower edge): half the slice height."""
+        return round(self.height / 2, 6)
+
+    @property
+    def ptap_psd(self) -> tuple[float, float]:
+        return (self.ptap[0] - drc("pSD.c1"), self.ptap[1] + drc("pSD.c1"))
+
+    @property
+    def psd_band(self) -> tuple[float, float]:
+        """pSD over the PMOS row: from the well edge to pSD.d1 short of the ntap."""
+        return (self.well_edge, self.ntap[0] - drc("pSD.d1"))
+
+    @property
+    def nmos_row(self) -> tuple[float, float]:
+        """Allowed NMOS Activ y-span."""
+        lo = max(self.ptap_psd[1] + drc("pSD.j"), self.ptap[1] + drc("Act.b"))
+        hi = self.well_edge - max(drc("NW.d"), drc("pSD.j"))
+        return (lo, hi)
+
+    @property
+    def pmos_row(self) -> tuple[float, float]:
+        """Allowed PMOS Activ y-span."""
+        lo = self.well_edge + max(drc("NW.c"), drc("pSD.i"))
+        hi = min(self.psd_band[1] - drc("pSD.i"), self.ntap[0] - drc("Act.b"))
+        return (lo, hi)
+
+    @property
+    def edge_margin(self) -> float:
+        """Least x distance from the slice edge to a device Activ: NW.c (lone slice) and half Act.b."""
+        return max(drc("NW.c"), drc("Act.b") / 2)
+
+    def track_y(self, k: int) -> float:
+        """Centre of Metal3 (and Metal1) horizontal track k."""
+        return round((k + 0.5) * self.track_pitch, 6)
+
+    def column_x(self, k: int) -> float:
+        """Centre of vertical Metal2 column k (pin columns)."""
+        return round((k + 0.5) * self.site_width, 6)
+
+    # --- drawing ----------------------------------------------------------------
+    def frame(self, lay: Layout, width: float) -> None:
+        """Boundary, rails, ties, NWell and pSD for a slice ``width`` wide."""
+        n = round(width / self.site_width)
+        if abs(n * self.site_width - width) > 1e-6 or n < 1:
+            raise ValueError(f"{lay.name}: width {width} is not a multiple of {self.site_width}")
+        h = self.height
+        lay.rect("prBoundary.boundary", 0, 0, width, h)
+        r = self.rail_half
+        lay.rect("Metal1.drawing", 0, -r, width, r)
+        lay.rect("Metal1.drawing", 0, h - r, width, h + r)
+        lay.pin("Metal1", "VSS", 0, -r, width, r)
+        lay.pin("Metal1", "VDD", 0, h - r, width, h + r)
+        xs = [self.column_x(k) for k in range(n)]
+        # Ties run edge to edge so that abutted slices merge them into one strip.
+        devices.tap_row(lay, 0, width, *self.ptap, xs)
+        devices.tap_row(lay, 0, width, *self.ntap, xs)
+        c1 = drc("pSD.c1")
+        lay.rect("pSD.drawing", -c1, self.ptap_psd[0], width + c1, self.ptap_psd[1])
+        lay.rect("pSD.drawing", 0, self.psd_band[0], width, self.psd_band[1])
+        # NWell overhangs the boundary in x by NW.e so a lone slice encloses its ntap;
+        # abutted slices overlap there and merge.
+        e = drc("NW.e")
+        lay.rect("NWell.drawing", -e, self.well_edge, width + e, h)
