@@ -33,12 +33,48 @@ class LvsResult:
                 f"(expected {self.expected}), log {self.log}")
 
 
-def count_devices(cir: Path) -> int:
-    n = 0
-    for line in cir.read_text().splitlines():
-        if re.match(r"^\s*M", line, re.I):
-            n += 1
-    return n
+def count_devices(cir: Path, top: str | None = None) -> int:
+    """Transistors in a (hierarchical) SPICE netlist, flattened through its X instances."""
+    subs: dict[str, list[str]] = {}
+    cur = None
+    lines = []
+    for raw in cir.read_text().splitlines():  # join continuation lines
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        else:
+            lines.append(raw)
+    for line in lines:
+        tok = line.split()
+        if not tok:
+            continue
+        key = tok[0].upper()
+        if key == ".SUBCKT":
+            cur = tok[1]
+            subs[cur] = []
+        elif key.startswith(".ENDS"):
+            cur = None
+        elif cur is not None:
+            subs[cur].append(line)
+    memo: dict[str, int] = {}
+
+    def count(name: str) -> int:
+        if name not in memo:
+            n = 0
+            for line in subs.get(name, []):
+                tok = line.split()
+                if tok[0][0] in "Mm":
+                    n += 1
+                elif tok[0][0] in "Xx":
+                    cell = [t for t in tok[1:] if "=" not in t][-1]
+                    n += count(cell) if cell in subs else 0
+            memo[name] = n
+        return memo[name]
+
+    if top is None:  # the subcircuit that nobody instantiates
+        used = {t for body in subs.values() for l in body for t in l.split()[1:]}
+        tops = [s for s in subs if s not in used]
+        top = tops[0] if tops else next(iter(subs), "")
+    return count(top)
 
 
 def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, expected: int) -> LvsResult:
@@ -55,5 +91,5 @@ def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, expected: int) -> Lvs
             text += f.read_text(errors="replace")
     match = MATCH in text and "Netlists don't match" not in text
     cirs = sorted(run_dir.glob("*_extracted.cir"))
-    devices = count_devices(cirs[0]) if cirs else 0
+    devices = count_devices(cirs[0], top) if cirs else 0
     return LvsResult(match, devices, expected, log)

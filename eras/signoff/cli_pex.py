@@ -1,0 +1,19 @@
+"""``eras pex NAME... --run-dir DIR``: Magic extraction with parasitic capacitance."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from . import targets
+from .pex import extract
+
+
+def add_arguments(p):
+    p.add_argument("names", nargs="+", metavar="NAME", help="cell, array or macro ('all' = every cell)")
+    p.add_argument("--run-dir", type=Path, default=Path("build/pex"))
+
+
+def run(args) -> int:
+    for n in targets.names(args.names):
+        t = targets.prepare(n, args.run_dir / n)
+        print(extract(t.gds, n, args.run_dir / n))
+    return 0
