@@ -1,0 +1,163 @@
+"""LEF views: one MACRO per slice (cells/<name>/<name>.lef), the library LEF (lib/eras.lef) with the
+ERAS site, and the shared writer the routed macros use (eras.macro).
+
+Everything is read from the layout that the gdstk source draws: pin RECTs are the pin shapes the
+layout exports (``Layout.pins``, drawn on <metal>.pin with the name on <metal>.text), OBS is the
+remaining Metal geometry.  Numbers are printed on the kit grid with at most three decimals and no
+trailing zeros, shapes in sorted order, so the text is byte-for-byte reproducible.
+"""
+from __future__ import annotations
+
+from pathlib import Path
+
+import gdstk
+
+from .. import kit
+from ..layout import Layout, Rect
+from ..template import Canvas
+
+SITE = "eras_slice"
+# The kit's sg13g2_stdcell.lef opens with these three statements; it declares no UNITS (the
+# technology LEF, read first, does), and neither do we, so both libraries read alike.
+HEADER = ('VERSION 5.7 ;\nBUSBITCHARS "[]" ;\nDIVIDERCHAR "/" ;\n')
+BANNER = "# ERAS {what}: written by eras.views.lef from the gdstk source; do not edit.\n"
+OBS_LAYERS = ("Metal1", "Metal2", "Metal3")
+DIRECTIONS = {"input": "INPUT", "output": "OUTPUT", "inout": "INOUT"}
+USES = {"signal": "SIGNAL", "power": "POWER", "ground": "GROUND"}
+
+
+def num(v: float) -> str:
+    """A coordinate on the kit grid: '0.14', '5.04', '0', '-0.52'."""
+    s = f"{kit.rules().snap(v):.3f}".rstrip("0").rstrip(".")
+    return "0" if s in ("-0", "") else s
+
+
+def rect_text(r: Rect) -> str:
+    return f"RECT {num(r.x0)} {num(r.y0)} {num(r.x1)} {num(r.y1)} ;"
+
+
+def flat_rects(lay: Layout, layer: str) -> list[Rect]:
+    """Every shape of kit layer ``layer`` (e.g. 'Metal2.drawing') in ``lay``, flattened, as rectangles.
+
+    Non-rectangular polygons are represented by their bounding box (a superset, never less).
+    """
+    ln, dt = kit.layers()[layer]
+    out = set()
+    for p in lay.cell.get_polygons(apply_repetitions=True, include_paths=True, depth=None,
+                                   layer=ln, datatype=dt):
+        (x0, y0), (x1, y1) = p.bounding_box()
+        s = kit.rules().snap
+        out.add(Rect(s(x0), s(y0), s(x1), s(y1)))
+    return sorted(out, key=lambda r: (r.x0, r.y0, r.x1, r.y1))
+
+
+def _inside(r: Rect, outer: Rect) -> bool:
+    return r.x0 >= outer.x0 - 1e-9 and r.y0 >= outer.y0 - 1e-9 and r.x1 <= outer.x1 + 1e-9 and r.y1 <= outer.y1 + 1e-9
+
+
+def obstructions(lay: Layout, layers=OBS_LAYERS) -> dict[str, list[Rect]]:
+    """Metal shapes that are not covered by one of the layout's own pin shapes on that metal."""
+    pins: dict[str, list[Rect]] = {}
+    for shapes in lay.pins.values():
+        for metal, r in shapes:
+            pins.setdefault(metal, []).append(r)
+    obs = {}
+    for metal in layers:
+        keep = [r for r in flat_rects(lay, f"{metal}.drawing")
+                if not any(_inside(r, p) for p in pins.get(metal, []))]
+        # A shape inside another kept shape adds nothing (the list is sorted, so this is stable).
+        keep = [r for i, r in enumerate(keep)
+                if not any(j != i and _inside(r, o) and (o != r or j < i) for j, o in enumerate(keep))]
+        if keep:
+            obs[metal] = keep
+    return obs
+
+
+def macro_text(name: str, cls: str, width: float, height: float, pins: list[tuple], obs: dict,
+               site: str | None = None, symmetry: str = "X Y") -> str:
+    """One MACRO.  ``pins``: (name, direction, use, [(metal, Rect), ...]) in the order to print."""
+    out = [f"MACRO {name}",
+           f"  CLASS {cls} ;",
+           "  ORIGIN 0 0 ;",
+           f"  FOREIGN {name} 0 0 ;",
+           f"  SIZE {num(width)} BY {num(height)} ;",
+           f"  SYMMETRY {symmetry} ;"]
+    if site:
+        out.append(f"  SITE {site} ;")
+    for pname, direction, use, shapes in pins:
+        if not shapes:
+            raise ValueError(f"{name}: pin {pname} has no shape in the layout")
+        out += [f"  PIN {pname}",
+                f"    DIRECTION {DIRECTIONS[direction]} ;",
+                f"    USE {USES[use]} ;"]
+        if use in ("power", "ground") and cls == "CORE":
+            out.append("    SHAPE ABUTMENT ;")
+        out.append("    PORT")
+        by_layer: dict[str, list[Rect]] = {}
+        for metal, r in shapes:
+            by_layer.setdefault(metal, []).append(r)
+        for metal in sorted(by_layer):
+            out.append(f"      LAYER {metal} ;")
+            for r in sorted(set(by_layer[metal]), key=lambda r: (r.x0, r.y0, r.x1, r.y1)):
+                out.append(f"        {rect_text(r)}")
+        out += ["    END", f"  END {pname}"]
+    if obs:
+        out.append("  OBS")
+        for metal in sorted(obs):
+            out.append(f"    LAYER {metal} ;")
+            for r in obs[metal]:
+                out.append(f"      {rect_text(r)}")
+        out.append("  END")
+    out.append(f"END {name}")
+    return "\n".join(out) + "\n"
+
+
+def cell_macro_text(cell, lay: Layout | None = None) -> str:
+    """MACRO text of slice ``cell``: signal pins on Metal2, VDD/VSS rails on Metal1, OBS."""
+    lay = lay if lay is not None else cell.layout()
+    pins = []
+    for p in cell.pins:
+        shapes = lay.pins.get(p.name, [])
+        if p.use == "signal":
+            shapes = [(m, r) for m, r in shapes if m == "Metal2"]
+        else:
+            shapes = [(m, r) for m, r in shapes if m == "Metal1"]
+        pins.append((p.name, p.direction, p.use, shapes))
+    return macro_text(cell.name, "CORE", cell.width, cell.canvas.height, pins, obstructions(lay),
+                      site=SITE)
+
+
+def site_text(canvas: Canvas | None = None) -> str:
+    c = canvas or Canvas()
+    return (f"SITE {SITE}\n  CLASS CORE ;\n  SYMMETRY Y ;\n"
+            f"  SIZE {num(c.site_width)} BY {num(c.height)} ;\nEND {SITE}\n")
+
+
+def _write(path, text: str) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path
+
+
+def write_cell_lef(cell, out_path) -> Path:
+    """cells/<name>/<name>.lef: header, the cell's MACRO, END LIBRARY (the SITE is in lib/eras.lef)."""
+    text = HEADER + BANNER.format(what=f"cell {cell.name}") + "\n" + cell_macro_text(cell) + "\nEND LIBRARY\n"
+    return _write(out_path, text)
+
+
+def write_library_lef(cells: list, out_path) -> Path:
+    """lib/eras.lef: header, SITE eras_slice (from the Canvas), then every cell's MACRO."""
+    canvas = cells[0].canvas if cells else Canvas()
+    parts = [HEADER + BANNER.format(what="library"), site_text(canvas)]
+    parts += [cell_macro_text(c) for c in cells]
+    return _write(out_path, "\n".join(parts) + "\nEND LIBRARY\n")
+
+
+def write_block_lef(name: str, lay: Layout, width: float, height: float, pins: list[tuple], out_path,
+                    obs_layers=OBS_LAYERS) -> Path:
+    """A CLASS BLOCK macro (eras.macro): ``pins`` as in ``macro_text``; OBS from the layout."""
+    text = (HEADER + BANNER.format(what=f"macro {name}") + "\n"
+            + macro_text(name, "BLOCK", width, height, pins, obstructions(lay, obs_layers))
+            + "\nEND LIBRARY\n")
+    return _write(out_path, text)
