@@ -53,10 +53,10 @@ MACRO eras_inv_1
   OBS
     LAYER Metal1 ;
       RECT 0.135 2.165 0.715 2.455 ;
-      RECT 0.385 0 0.545 1.54 ;
-      RECT 0.385 3.14 0.545 5.04 ;
+      RECT 0.385 0.52 0.545 1.54 ;
+      RECT 0.385 3.14 0.545 4.52 ;
       RECT 0.895 0.94 1.055 4.08 ;
-      RECT 0.895 2.165 1.305 2.455 ;
+      RECT 1.055 2.165 1.305 2.455 ;
   END
 END eras_inv_1
 
@@ -87,14 +87,12 @@ MACRO eras_tap
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.385 0 0.545 1.54 ;
-      RECT 0.385 1.82 0.545 3.14 ;
+      RECT 0.385 0.52 0.545 1.54 ;
       RECT 0.385 1.82 0.715 1.98 ;
-      RECT 0.385 3.14 0.545 5.04 ;
+      RECT 0.385 1.98 0.545 4.52 ;
       RECT 0.725 2.3 1.055 2.46 ;
-      RECT 0.895 0 1.055 1.54 ;
-      RECT 0.895 1.54 1.055 2.46 ;
-      RECT 0.895 3.14 1.055 5.04 ;
+      RECT 0.895 0.52 1.055 2.3 ;
+      RECT 0.895 3.14 1.055 4.52 ;
   END
 END eras_tap
 

@@ -47,10 +47,10 @@ MACRO eras_inv_1
   OBS
     LAYER Metal1 ;
       RECT 0.135 2.165 0.715 2.455 ;
-      RECT 0.385 0 0.545 1.54 ;
-      RECT 0.385 3.14 0.545 5.04 ;
+      RECT 0.385 0.52 0.545 1.54 ;
+      RECT 0.385 3.14 0.545 4.52 ;
       RECT 0.895 0.94 1.055 4.08 ;
-      RECT 0.895 2.165 1.305 2.455 ;
+      RECT 1.055 2.165 1.305 2.455 ;
   END
 END eras_inv_1
 

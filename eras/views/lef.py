@@ -10,8 +10,6 @@ from __future__ import annotations
 
 from pathlib import Path
 
-import gdstk
-
 from .. import kit
 from ..layout import Layout, Rect
 from ..template import Canvas
@@ -51,25 +49,33 @@ def flat_rects(lay: Layout, layer: str) -> list[Rect]:
     return sorted(out, key=lambda r: (r.x0, r.y0, r.x1, r.y1))
 
 
-def _inside(r: Rect, outer: Rect) -> bool:
-    return r.x0 >= outer.x0 - 1e-9 and r.y0 >= outer.y0 - 1e-9 and r.x1 <= outer.x1 + 1e-9 and r.y1 <= outer.y1 + 1e-9
-
-
 def obstructions(lay: Layout, layers=OBS_LAYERS) -> dict[str, list[Rect]]:
-    """Metal shapes that are not covered by one of the layout's own pin shapes on that metal."""
+    """Metal geometry minus the layout's own pin shapes on that metal, merged and cut into
+    rectangles (so an OBS never covers a pin and the router can still reach it)."""
+    import klayout.db as kdb
+
+    def box(r: Rect):
+        return kdb.Box(round(r.x0 * 1000), round(r.y0 * 1000), round(r.x1 * 1000), round(r.y1 * 1000))
+
     pins: dict[str, list[Rect]] = {}
     for shapes in lay.pins.values():
         for metal, r in shapes:
             pins.setdefault(metal, []).append(r)
     obs = {}
     for metal in layers:
-        keep = [r for r in flat_rects(lay, f"{metal}.drawing")
-                if not any(_inside(r, p) for p in pins.get(metal, []))]
-        # A shape inside another kept shape adds nothing (the list is sorted, so this is stable).
-        keep = [r for i, r in enumerate(keep)
-                if not any(j != i and _inside(r, o) and (o != r or j < i) for j, o in enumerate(keep))]
-        if keep:
-            obs[metal] = keep
+        reg = kdb.Region()
+        for r in flat_rects(lay, f"{metal}.drawing"):
+            reg.insert(box(r))
+        cut = kdb.Region()
+        for r in pins.get(metal, []):
+            cut.insert(box(r))
+        rects = set()
+        for poly in (reg - cut).merged().each():
+            for t in poly.decompose_trapezoids(kdb.Polygon.TD_htrapezoids):
+                b = t.bbox()  # a rectangle for Manhattan shapes; else its bounding box (a superset)
+                rects.add(Rect(b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
+        if rects:
+            obs[metal] = sorted(rects, key=lambda r: (r.x0, r.y0, r.x1, r.y1))
     return obs
 
 
