@@ -39,10 +39,18 @@ block: setup
 
 # Tests in the order the spec asks: central cells and the routed block, then sequential
 # cells with their Liberty arcs, then further cells.
+PYTEST := $(VENV)/bin/pytest -q -rs --durations=10
+# A stage with no tests yet says so instead of running an empty pytest.
+define stage
+	@s=$$(date +%s); \
+	if $(VENV)/bin/pytest -q --collect-only -m "$(2)" 2>/dev/null | grep -q '::'; then \
+	  $(PYTEST) -m "$(2)"; rc=$$?; else echo "$(1): no tests yet"; rc=0; fi; \
+	echo "$(1): $$(( $$(date +%s) - s )) s"; [ $$rc -eq 0 ]
+endef
 test: setup
-	$(VENV)/bin/pytest -m "central" -x -q
-	$(VENV)/bin/pytest -m "sequential" -x -q || [ $$? -eq 5 ]
-	$(VENV)/bin/pytest -m "not central and not sequential" -x -q || [ $$? -eq 5 ]
+	$(call stage,stage 1 (central cells and the routed block),central)
+	$(call stage,stage 2 (sequential cells with their Liberty arcs),sequential)
+	$(call stage,stage 3 (further cells),not central and not sequential)
 
 clean:
 	rm -rf $(BUILD)

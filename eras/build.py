@@ -15,7 +15,7 @@ def layout_of(name: str):
         return arrays.ARRAYS[name]()
     try:
         from . import macro
-    except ModuleNotFoundError:
+    except ImportError:  # no macro module in this tree yet
         macro = None
     if macro is not None and name in macro.MACROS:
         return macro.MACROS[name]().layout()

@@ -22,8 +22,13 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from . import devices
-from .kit import drc
+from .kit import drc, rules
 from .layout import Layout
+
+
+def _g(x: float) -> float:
+    """On the kit grid."""
+    return rules().snap(x)
 
 
 @dataclass(frozen=True)
@@ -45,22 +50,22 @@ class Canvas:
     @property
     def tap_h(self) -> float:
         """Tie Activ height: one contact with Cnt.c enclosure."""
-        return drc("Cnt.a") + 2 * drc("Cnt.c")
+        return _g(drc("Cnt.a") + 2 * drc("Cnt.c"))
 
     @property
     def ptap(self) -> tuple[float, float]:
         """ptap Activ y-span, mirror image of the ntap (NW.e from the edge)."""
-        return (drc("NW.e"), drc("NW.e") + self.tap_h)
+        return (_g(drc("NW.e")), _g(drc("NW.e") + self.tap_h))
 
     @property
     def ntap(self) -> tuple[float, float]:
         """ntap Activ y-span: NWell top edge is the cell edge, NW.e inside it."""
-        return (self.height - drc("NW.e") - self.tap_h, self.height - drc("NW.e"))
+        return (_g(self.height - drc("NW.e") - self.tap_h), _g(self.height - drc("NW.e")))
 
     @property
     def rail_half(self) -> float:
         """Rail half-width: covers the tie contacts with the Metal1 end cap (M1.c1)."""
-        return self.ptap[1] - drc("Cnt.c") + drc("M1.c1")
+        return _g(self.ptap[1] - drc("Cnt.c") + drc("M1.c1"))
 
     @property
     def well_edge(self) -> float:
@@ -69,26 +74,26 @@ class Canvas:
 
     @property
     def ptap_psd(self) -> tuple[float, float]:
-        return (self.ptap[0] - drc("pSD.c1"), self.ptap[1] + drc("pSD.c1"))
+        return (_g(self.ptap[0] - drc("pSD.c1")), _g(self.ptap[1] + drc("pSD.c1")))
 
     @property
     def psd_band(self) -> tuple[float, float]:
         """pSD over the PMOS row: from the well edge to pSD.d1 short of the ntap."""
-        return (self.well_edge, self.ntap[0] - drc("pSD.d1"))
+        return (self.well_edge, _g(self.ntap[0] - drc("pSD.d1")))
 
     @property
     def nmos_row(self) -> tuple[float, float]:
         """Allowed NMOS Activ y-span."""
         lo = max(self.ptap_psd[1] + drc("pSD.j"), self.ptap[1] + drc("Act.b"))
         hi = self.well_edge - max(drc("NW.d"), drc("pSD.j"))
-        return (lo, hi)
+        return (_g(lo), _g(hi))
 
     @property
     def pmos_row(self) -> tuple[float, float]:
         """Allowed PMOS Activ y-span."""
         lo = self.well_edge + max(drc("NW.c"), drc("pSD.i"))
         hi = min(self.psd_band[1] - drc("pSD.i"), self.ntap[0] - drc("Act.b"))
-        return (lo, hi)
+        return (_g(lo), _g(hi))
 
     @property
     def edge_margin(self) -> float:

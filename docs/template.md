@@ -1,0 +1,52 @@
+# The ERAS slice template
+
+Every ERAS slice is drawn on one `Canvas` (`eras/template.py`). Its numbers below are computed
+from the kit's rule table at build time; `tests/test_05_template.py` checks that this page and the
+code agree, so a rule change in the kit shows up here as a failing test, not as a silent drift.
+Coordinates in um, origin at the slice's lower-left corner, y up.
+
+## Site and grid
+| item | value | set by |
+|---|---|---|
+| bit pitch (slice height) `height` | 5.04 | 12 tracks x 0.42 um (kit tech LEF Metal1/Metal3 PITCH) |
+| site width (slice width unit) | 0.48 | kit tech LEF Metal2 PITCH; LEF `SITE eras_slice 0.48 BY 5.04` |
+| Metal3 / Metal1 track k centre | 0.21 + 0.42 k | half a pitch from the edge, so mirrored rows keep the grid |
+| Metal2 pin column k centre | 0.24 + 0.48 k | half a site from the edge |
+| signal pin landing (Metal3 track) | track 5, y = 2.31 | between the device rows, clear of both source straps |
+| virtual-VDD strap (Metal3) | tracks 10 and 11 | kept free of signals in every slice; the strap (VDDV) is never on the shared Metal1 rails |
+
+## Rails and ties (a tap in every slice)
+| item | value | set by |
+|---|---|---|
+| tie Activ height `tap_h` | 0.30 | Cnt.a 0.16 + 2 x Cnt.c 0.07 |
+| ptap Activ `ptap` | 0.24 .. 0.54 | mirror of the ntap: NW.e 0.24 from the edge |
+| ntap Activ `ntap` | 4.50 .. 4.80 | NWell top edge = slice edge, NW.e 0.24 inside it |
+| rail half-width `rail_half` | 0.52 | covers the tie contact (top 0.47) with the Metal1 end cap M1.c1 0.05 |
+| VSS rail | y -0.52 .. 0.52, Metal1 | centred on the bottom edge; shared with the mirrored row below |
+| VDD rail | y 4.52 .. 5.56, Metal1 | centred on the top edge; shared with the mirrored row above |
+| tie contacts | one per site, x = 0.24 + 0.48 k | Cnt.b 0.18 between abutted slices |
+| tie Activ x-extent | 0 .. width | runs edge to edge: abutted slices merge their ties |
+
+## Wells and implants (the fixed NWell and pSD edges)
+| item | value | set by |
+|---|---|---|
+| NWell lower edge `well_edge` | 2.52 | half the height: gives both rows the same 1.34 um room |
+| NWell top | 5.04 | slice edge; merges with the mirrored row's NWell |
+| NWell x-overhang | 0.24 each side | NW.e: a lone slice encloses its ntap; abutted slices overlap and merge |
+| ptap pSD `ptap_psd` | 0.21 .. 0.57, x -0.03 .. width + 0.03 | pSD.c1 0.03 around the ptap Activ |
+| PMOS pSD band `psd_band` | 2.52 .. 4.47 | lower edge = NWell edge; top pSD.d1 0.03 short of the ntap |
+| NMOS row `nmos_row` | 0.87 .. 2.21 | bottom: pSD.j 0.30 above the ptap pSD; top: NW.d 0.31 below the NWell |
+| PMOS row `pmos_row` | 2.83 .. 4.17 | bottom: NW.c 0.31 above the NWell edge; top: pSD.i 0.30 inside the pSD band |
+| device Activ to slice edge `edge_margin` | 0.31 | NW.c (lone slice PMOS) and Act.b / 2 |
+
+## Devices
+`sg13_lv_nmos` / `sg13_lv_pmos`: gate pitch Cnt.a + 2 x Cnt.f + L (0.51 um at L = 0.13), a contact column on
+each diffusion (Cnt.c enclosure, Cnt.b spacing), poly end cap Gat.c 0.18, poly contact pad Cnt.d 0.07 around
+the contact and Cnt.e 0.14 from Activ. Wells and implants come from the canvas, not the device, so the
+thick-oxide header canvas (`thick_oxide`) changes ThickGateOx and its TGO.* margins without touching the device code.
+
+## Pins
+Signal pins are Metal2 stubs on the first and last pin columns of the slice (left edge for inputs, right edge
+for outputs), 0.20 wide (M2.a) and 0.84 tall (three Metal3 tracks, area above M2.d), the pin shape on
+Metal2.pin (10/2) and the name on Metal2.text (10/25). Power pins are the Metal1 rails (8/2 with text on 8/25).
+The placement boundary is prBoundary.boundary (189/4); the NWell overhangs it, so place by the boundary.
