@@ -1,0 +1,256 @@
+"""ngspice decks for characterisation, one self-contained deck per run, and the parsing of results.
+
+Every deck: ``pre_osdi <kit>/psp103.osdi`` and ``set num_threads=1`` in ``.control``, an absolute
+``.lib <kit>/libs.tech/ngspice/models/cornerMOSlv.lib <section>``, ``.temp``, the DUT's netlist by
+absolute ``.include``.  Each run has its own folder (deck, log) and runs with HOME set to that folder,
+so no stray ``~/.spiceinit`` is read.  The time step is a fixed fraction of the edge window (whose
+length is a slew/delay scale); a window that is too short is doubled a bounded number of times.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..kit import get_kit
+from .spec import Corner, LibertyConv
+
+STEPS_PER_WINDOW = 2000       # time steps per edge window (KIT-NOTES: T/200 was already as good as T/2000)
+SETTLE_TRIES = 7              # a window is doubled at most this many times
+SETTLED_FRAC = 0.005          # output within 0.5 % of VDD of its rail at the end of a window
+FIRST_SETTLE_SLEWS = 20       # first settle time guess: this many times the corner's smallest slew
+
+_MEAS = re.compile(r"^\s*([a-z_][a-z0-9_#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)", re.M)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def ngspice() -> str:
+    exe = shutil.which("ngspice")
+    if exe is None:
+        raise RuntimeError("ngspice not found on PATH (needed for characterisation)")
+    return exe
+
+
+@dataclass(frozen=True)
+class Dut:
+    """A subcircuit to simulate: netlist file, subcircuit name, ports in subcircuit order, and
+    which ports are the supply and ground (connected to the bench's ``vdd``/``vss``)."""
+    netlist: str
+    subckt: str
+    ports: tuple[str, ...]
+    power: str = "VDD"
+    ground: str = "VSS"
+
+    @classmethod
+    def from_netlist(cls, path: Path, subckt: str, power: str = "VDD", ground: str = "VSS") -> "Dut":
+        text = Path(path).read_text()
+        m = re.search(rf"^\s*\.subckt\s+{re.escape(subckt)}\s+([^\n]*)$", text, re.M | re.I)
+        if not m:
+            raise SimError(f"no .subckt {subckt} in {path}")
+        ports = tuple(p for p in m.group(1).split() if "=" not in p)
+        return cls(str(Path(path).resolve()), subckt, ports, power, ground)
+
+    def node(self, port: str) -> str:
+        if port.upper() == self.power.upper():
+            return "vdd"
+        if port.upper() == self.ground.upper():
+            return "vss"
+        return f"n_{port.lower()}"
+
+    def instance(self) -> str:
+        return f"XDUT {' '.join(self.node(p) for p in self.ports)} {self.subckt}"
+
+
+def header(corner: Corner, dut: Dut, title: str) -> str:
+    kit = get_kit()
+    lib = kit.ngspice_models / "cornerMOSlv.lib"
+    return (f"* {title}\n"
+            f".lib {lib} {corner.model}\n"
+            f".include {dut.netlist}\n"
+            f".temp {corner.temp:g}\n"
+            f".option rshunt=0\n"
+            f"VVDD vdd 0 {corner.vdd:g}\n"
+            f"VVSS vss 0 0\n"
+            f"{dut.instance()}\n")
+
+
+def control(body: str) -> str:
+    osdi = get_kit().osdi / "psp103.osdi"
+    return f".control\npre_osdi {osdi}\nset num_threads=1\n{body}\n.endc\n.end\n"
+
+
+def run_deck(deck: str, run: Path, name: str = "deck.sp") -> dict[str, float]:
+    """Write ``deck`` into ``run``, run ngspice in batch mode there, return every ``name = value``."""
+    run = Path(run)
+    run.mkdir(parents=True, exist_ok=True)
+    (run / name).write_text(deck)
+    env = dict(os.environ, HOME=str(run), OMP_NUM_THREADS="1", PDK="ihp-sg13g2",
+               PDK_ROOT=str(get_kit().root.parent))
+    proc = subprocess.run([ngspice(), "-b", name], cwd=run, env=env, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    log = proc.stdout + proc.stderr
+    (run / (Path(name).stem + ".log")).write_text(log)
+    if proc.returncode != 0:
+        raise SimError(f"ngspice failed (exit {proc.returncode}) in {run}; see {Path(name).stem}.log")
+    return {k.lower(): float(v) for k, v in _MEAS.findall(proc.stdout)}
+
+
+def _t(x: float) -> str:
+    return f"{x:.6e}"
+
+
+@dataclass
+class EdgeResult:
+    """Both edges of one table point; keys 'rise'/'fall' are OUTPUT directions."""
+    delay: dict[str, float] = field(default_factory=dict)       # ns
+    transition: dict[str, float] = field(default_factory=dict)  # ns
+    energy: dict[str, float] = field(default_factory=dict)      # pJ, internal
+    in_cap: dict[str, float] = field(default_factory=dict)      # pF, keyed by INPUT direction
+    window: float = 0.0                                          # s, per edge
+    tries: int = 0
+
+
+def edge_deck(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output: str, side: dict[str, int],
+              sense: str, slew_ns: float, load_pf: float, settle: float) -> tuple[str, dict]:
+    v = corner.vdd
+    ramp = slew_ns * 1e-9 / ((conv.slew_upper_pct - conv.slew_lower_pct) / 100.0)
+    t1 = ramp
+    w = ramp + settle
+    t2 = t1 + w
+    tstop = t2 + w
+    tstep = w / STEPS_PER_WINDOW
+    lines = [header(corner, dut, f"edge {dut.subckt} {related}->{output} slew {slew_ns} ns load {load_pf} pF")]
+    for p in dut.ports:
+        n = dut.node(p)
+        if n in ("vdd", "vss"):
+            continue
+        if p == related:
+            lines.append(f"VIN {n} 0 PWL(0 0 {_t(t1)} 0 {_t(t1 + ramp)} {v:g} {_t(t2)} {v:g} {_t(t2 + ramp)} 0)\n")
+        elif p in side:
+            lines.append(f"VS_{p} {n} 0 {v * side[p]:g}\n")
+    lines.append(f"CLOAD {dut.node(output)} 0 {load_pf * 1e-12:.6e}\n")
+    vin, vout = f"v({dut.node(related)})", f"v({dut.node(output)})"
+    vm = v * conv.delay_pct / 100
+    vlo, vhi = v * conv.slew_lower_pct / 100, v * conv.slew_upper_pct / 100
+    o1, o2 = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
+    body = [f"tran {_t(tstep)} {_t(tstop)} 0 {_t(tstep)}"]
+    for k, (idir, odir, ta, tb) in enumerate((("rise", o1, t1, t2), ("fall", o2, t2, tstop)), 1):
+        body.append(f"meas tran d{k} trig {vin} val={vm:g} {idir}=1 targ {vout} val={vm:g} {odir}=1")
+        a, b = (vlo, vhi) if odir == "rise" else (vhi, vlo)
+        body.append(f"meas tran s{k} trig {vout} val={a:g} {odir}=1 targ {vout} val={b:g} {odir}=1")
+        for src in ("vvdd", "vvss", "vin"):
+            body.append(f"meas tran q{src}{k} integ i({src}) from={_t(ta)} to={_t(tb)}")
+        body.append(f"meas tran vend{k} find {vout} at={_t(tb)}")
+    for tag, t in (("a", t1), ("b", t2), ("c", tstop)):
+        for src in ("vvdd", "vvss", "vin"):
+            body.append(f"meas tran i{src}{tag} find i({src}) at={_t(t)}")
+    info = dict(t1=t1, t2=t2, tstop=tstop, w=w, o1=o1, o2=o2)
+    return "".join(lines) + control("\n".join(body)), info
+
+
+def simulate_edge(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output: str, side: dict[str, int],
+                  sense: str, slew_ns: float, load_pf: float, run: Path, first_settle: float | None = None
+                  ) -> EdgeResult:
+    """One table point: the related input rises then falls; delays, transitions, internal energies and
+    input charge of both edges.  The edge window is doubled until the output has settled in both."""
+    v = corner.vdd
+    if first_settle is None:  # grows with the load: fewer doublings at the large loads
+        first_settle = FIRST_SETTLE_SLEWS * min(corner.slews) * 1e-9 * (load_pf / min(corner.loads)) ** 0.5
+    settle = first_settle
+    for tries in range(1, SETTLE_TRIES + 1):
+        deck, info = edge_deck(dut, corner, conv, related, output, side, sense, slew_ns, load_pf, settle)
+        r = run_deck(deck, run)
+        ok = all(k in r for k in ("d1", "d2", "s1", "s2", "vend1", "vend2"))
+        if ok:
+            end1 = 0.0 if info["o1"] == "fall" else v
+            end2 = 0.0 if info["o2"] == "fall" else v
+            ok = abs(r["vend1"] - end1) <= SETTLED_FRAC * v and abs(r["vend2"] - end2) <= SETTLED_FRAC * v
+        if ok:
+            break
+        settle *= 2
+    else:
+        raise SimError(f"{dut.subckt} {related}->{output} at slew {slew_ns} ns, load {load_pf} pF did not settle "
+                       f"within {SETTLE_TRIES} window doublings (run {run})")
+    res = EdgeResult(window=info["w"], tries=tries)
+    w = info["w"]
+    for k, odir, idir, ta, tb in ((1, info["o1"], "rise", "a", "b"), (2, info["o2"], "fall", "b", "c")):
+        res.delay[odir] = r[f"d{k}"] * 1e9
+        res.transition[odir] = r[f"s{k}"] * 1e9
+        # charge delivered by each source = -integral of its branch current (current into + terminal)
+        qdd = -r[f"qvvdd{k}"] - (-(r[f"ivvdd{ta}"] + r[f"ivvdd{tb}"]) / 2) * w
+        qss = r[f"qvvss{k}"] - ((r[f"ivvss{ta}"] + r[f"ivvss{tb}"]) / 2) * w
+        e = v * (qdd + qss) / 2 - 0.5 * load_pf * 1e-12 * v * v
+        res.energy[odir] = e * 1e12
+        qin = -r[f"qvin{k}"] - (-(r[f"ivin{ta}"] + r[f"ivin{tb}"]) / 2) * w
+        res.in_cap[idir] = (qin if idir == "rise" else -qin) / v * 1e12
+    return res
+
+
+def leakage_deck(dut: Dut, corner: Corner, state: dict[str, int]) -> str:
+    lines = [header(corner, dut, f"leakage {dut.subckt} {state}")]
+    for p in dut.ports:
+        n = dut.node(p)
+        if p in state:
+            lines.append(f"VS_{p} {n} 0 {corner.vdd * state[p]:g}\n")
+    prints = " ".join(["vvdd#branch"] + [f"vs_{p.lower()}#branch" for p in state])
+    return "".join(lines) + control(f"op\nprint {prints}")
+
+
+def simulate_leakage(dut: Dut, corner: Corner, state: dict[str, int], run: Path) -> float:
+    """Leakage power (pW): power delivered by every source at the DC operating point of ``state``,
+    i.e. VDD * I(VDD) plus, for each input held at VDD, VDD * I(input) (gate leakage)."""
+    r = run_deck(leakage_deck(dut, corner, state), run)
+    keys = ["vvdd#branch"] + [f"vs_{p.lower()}#branch" for p in state]
+    if any(k not in r for k in keys):
+        raise SimError(f"no operating point for {dut.subckt} {state} (run {run})")
+    p = -r["vvdd#branch"] * corner.vdd
+    for pin, val in state.items():
+        p += -r[f"vs_{pin.lower()}#branch"] * corner.vdd * val
+    return p * 1e12
+
+
+def vectors_deck(dut: Dut, corner: Corner, conv: LibertyConv, inputs: list[str], outputs: list[str],
+                 vectors: list[dict[str, int]], period: float, slew_ns: float, load_pf: float) -> tuple[str, list[float]]:
+    """Apply ``vectors`` (one per ``period`` s, ramps of the given 20-80 % slew), sample each output at
+    the end of every period."""
+    v = corner.vdd
+    ramp = slew_ns * 1e-9 / ((conv.slew_upper_pct - conv.slew_lower_pct) / 100.0)
+    lines = [header(corner, dut, f"vectors {dut.subckt}")]
+    for p in inputs:
+        pts = [f"0 {v * vectors[0][p]:g}"]
+        for k in range(1, len(vectors)):
+            t = k * period
+            pts.append(f"{_t(t)} {v * vectors[k - 1][p]:g} {_t(t + ramp)} {v * vectors[k][p]:g}")
+        lines.append(f"VS_{p} {dut.node(p)} 0 PWL({' '.join(pts)})\n")
+    for o in outputs:
+        lines.append(f"CLOAD_{o} {dut.node(o)} 0 {load_pf * 1e-12:.6e}\n")
+    samples = [(k + 1) * period - period * 0.02 for k in range(len(vectors))]
+    tstop = len(vectors) * period
+    body = [f"tran {_t(period / 400)} {_t(tstop)} 0 {_t(period / 400)}"]
+    for k, t in enumerate(samples):
+        for o in outputs:
+            body.append(f"meas tran s{k}_{o.lower()} find v({dut.node(o)}) at={_t(t)}")
+    return "".join(lines) + control("\n".join(body)), samples
+
+
+def simulate_vectors(dut: Dut, corner: Corner, conv: LibertyConv, inputs: list[str], outputs: list[str],
+                     vectors: list[dict[str, int]], period: float, slew_ns: float, load_pf: float,
+                     run: Path) -> list[dict[str, float]]:
+    deck, samples = vectors_deck(dut, corner, conv, inputs, outputs, vectors, period, slew_ns, load_pf)
+    r = run_deck(deck, run)
+    out = []
+    for k in range(len(samples)):
+        row = {}
+        for o in outputs:
+            key = f"s{k}_{o.lower()}"
+            if key not in r:
+                raise SimError(f"no sample {key} in {run}")
+            row[o] = r[key]
+        out.append(row)
+    return out

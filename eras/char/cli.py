@@ -1,0 +1,69 @@
+"""``eras char NAME...|all``: characterise cells with ngspice on their Magic-extracted layouts and
+write one Liberty per corner (lib/eras_<corner>.lib), then each cell's Verilog (its specify delays
+come from that Liberty) and datasheet (cells/<name>/<name>.v, cells/<name>/datasheet.md).
+
+Every corner, table axis, threshold and limit comes from spec/signoff.yaml.  Runs go one ngspice
+process per table point (one thread each) in a pool of --jobs workers, each run in its own folder
+under --run-dir.  Cells not named keep their blocks in an existing Liberty file.
+"""
+from __future__ import annotations
+
+import argparse
+import time
+from pathlib import Path
+
+from .. import cells
+from ..cells.base import CELLS_DIR, REPO
+from . import engine, liberty, spec
+
+
+def add_arguments(p: argparse.ArgumentParser) -> None:
+    p.formatter_class = argparse.RawDescriptionHelpFormatter
+    p.description = __doc__
+    p.epilog = ("examples:\n"
+                "  eras char all --jobs 8 --run-dir build/char\n"
+                "  eras char eras_inv_1 --corner tt_1p20V_25C --jobs 3 --run-dir /tmp/c --out /tmp/lib\n"
+                f"corners (spec/signoff.yaml): {', '.join(spec.corners())}")
+    p.add_argument("names", nargs="+", metavar="NAME", help="cell names, or 'all' for every cell in the registry")
+    p.add_argument("--corner", action="append", metavar="C", default=None,
+                   help="characterise only this spec corner (repeatable; default: every corner)")
+    p.add_argument("--jobs", type=int, default=engine.default_jobs(), metavar="N",
+                   help="parallel ngspice runs, one thread each (default: nproc)")
+    p.add_argument("--run-dir", type=Path, required=True, metavar="DIR",
+                   help="scratch folder for GDS, extraction and one folder per ngspice run")
+    p.add_argument("--out", type=Path, default=REPO / "lib", metavar="DIR",
+                   help="folder of the Liberty files eras_<corner>.lib (default: lib/)")
+    p.add_argument("--cells-dir", type=Path, default=CELLS_DIR, metavar="DIR",
+                   help="where cells/<name>/datasheet.md is written (default: cells/)")
+    p.add_argument("--no-datasheet", action="store_true",
+                   help="write Liberty only (datasheets need every corner and the kit reference runs)")
+
+
+def run(args) -> int:
+    names = list(cells.CELLS) if args.names == ["all"] else list(dict.fromkeys(args.names))
+    for n in names:
+        cells.get(n)  # unknown name -> KeyError with the known names
+    corners = args.corner or list(spec.corners())
+    want_ds = not args.no_datasheet and set(corners) == set(spec.corners())
+    extra, keys = [], []
+    if want_ds:
+        from ..views import datasheet
+        extra, keys = datasheet.kit_jobs(names, corners, args.run_dir)
+    t0 = time.time()
+    res, extra_res = engine.characterise(names, corners, args.jobs, args.run_dir, extra)
+    for c in corners:
+        print(liberty.write(args.out, c, res[c]))
+    from ..views.verilog import verilog_corner, write_verilog
+    if verilog_corner() in corners:  # specify delays come from this Liberty: keep them in step
+        for n in names:
+            print(write_verilog(cells.get(n), args.out, Path(args.cells_dir) / n / f"{n}.v"))
+    if want_ds:
+        kit = datasheet.collect(keys, extra_res)
+        for n in names:
+            print(datasheet.write_datasheet(cells.get(n), args.out, kit.get(n, {}),
+                                            Path(args.cells_dir) / n / "datasheet.md"))
+    elif not args.no_datasheet:
+        print("datasheets skipped: they need every corner (run without --corner)")
+    print(f"characterised {len(names)} cell(s) at {len(corners)} corner(s) in {time.time() - t0:.1f} s "
+          f"with {args.jobs} job(s)")
+    return 0

@@ -1,0 +1,179 @@
+"""Characterise cells: extract each layout with Magic, run one ngspice deck per table point and per
+leakage state in a process pool, and assemble per-corner results for the Liberty writer."""
+from __future__ import annotations
+
+import os
+import shutil
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import cells as registry
+from ..cells.base import Slice
+from . import bench, logic, spec
+from .bench import Dut
+
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+# Units the bench computes in; the Liberty's units (spec ``liberty``) must be these.
+UNITS = {"time_unit": "1ns", "cap_unit": "pf", "voltage_unit": "1V", "current_unit": "1uA", "leakage_unit": "1pW"}
+KIT_SPICE = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def check_units(conv: spec.LibertyConv) -> None:
+    for k, want in UNITS.items():
+        got = getattr(conv, k)
+        if str(got).lower() != want.lower():
+            raise ValueError(f"spec liberty.{k} is {got!r}; the characterisation computes in {want!r}")
+
+
+@dataclass
+class ArcChar:
+    arc: logic.Arc
+    tables: dict[str, list[list[float]]] = field(default_factory=dict)  # TABLES -> [slew][load]
+
+
+@dataclass
+class CellChar:
+    name: str
+    corner: str
+    area: float
+    pins: tuple
+    functions: dict[str, str]
+    arcs: list[ArcChar] = field(default_factory=list)
+    caps: dict[str, dict[str, float]] = field(default_factory=dict)   # pin -> {rise, fall}
+    leakage: list[tuple[str | None, float]] = field(default_factory=list)  # (when, pW)
+
+    @property
+    def cell_leakage(self) -> float:
+        vals = [v for _, v in self.leakage]
+        return sum(vals) / len(vals) if vals else 0.0
+
+    @property
+    def logic(self) -> bool:
+        return bool(self.functions)
+
+
+def extract(cell: Slice, run_dir: Path) -> Dut:
+    """Build ``cell`` from source and extract it with Magic; the DUT connects ports by name."""
+    from ..signoff.pex import extract as pex
+    d = Path(run_dir) / "pex" / cell.name
+    d.mkdir(parents=True, exist_ok=True)
+    gds = d / f"{cell.name}.gds"
+    cell.layout().write(gds)
+    net = pex(gds, cell.name, d)
+    power = next((p.name for p in cell.pins if p.use == "power"), "VDD")
+    ground = next((p.name for p in cell.pins if p.use == "ground"), "VSS")
+    return Dut.from_netlist(net, cell.name, power, ground)
+
+
+def kit_dut(subckt: str) -> Dut:
+    from ..kit import get_kit
+    return Dut.from_netlist(get_kit().root / KIT_SPICE, subckt)
+
+
+# --- jobs (top-level functions so the pool can pickle them) -----------------------------------
+
+def _job(job: tuple):
+    kind, args = job[0], job[1:]
+    if kind == "edge":
+        dut, corner, conv, arc, slew, load, run = args
+        return bench.simulate_edge(dut, corner, conv, arc.related, arc.output, arc.side_dict, arc.sense,
+                                   slew, load, run)
+    if kind == "leak":
+        dut, corner, state, run = args
+        return bench.simulate_leakage(dut, corner, state, run)
+    raise ValueError(kind)
+
+
+def run_jobs(jobs: list[tuple], workers: int) -> list:
+    bench.ngspice()  # a clear error before any worker starts
+    if workers <= 1 or len(jobs) <= 1:
+        return [_job(j) for j in jobs]
+    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+        return list(pool.map(_job, jobs, chunksize=1))
+
+
+def _tag(state: dict[str, int]) -> str:
+    return "_".join(f"{k}{v}" for k, v in state.items()) or "none"
+
+
+def plan(cell: Slice, dut: Dut, corner: spec.Corner, conv: spec.LibertyConv, run: Path) -> list[tuple]:
+    """The job list of one cell at one corner: (kind, ..., key) with the key last for assembly."""
+    jobs = []
+    base = Path(run) / corner.name / cell.name
+    if cell.functions:
+        for ai, arc in enumerate(logic.arcs(cell.inputs, cell.functions)):
+            for si, s in enumerate(corner.slews):
+                for li, ld in enumerate(corner.loads):
+                    jobs.append((("edge", dut, corner, conv, arc, s, ld,
+                                  base / f"arc{ai}_{arc.related}_{arc.output}_s{si}_l{li}"), (ai, si, li)))
+    for state in logic.states(cell.inputs):
+        jobs.append((("leak", dut, corner, state, base / f"leak_{_tag(state)}"), ("leak", tuple(state.items()))))
+    return jobs
+
+
+def assemble(cell: Slice, corner: spec.Corner, jobs: list[tuple], results: list) -> CellChar:
+    cc = CellChar(cell.name, corner.name, cell.area, cell.pins, dict(cell.functions))
+    arcs = logic.arcs(cell.inputs, cell.functions) if cell.functions else []
+    ns, nl = len(corner.slews), len(corner.loads)
+    for arc in arcs:
+        cc.arcs.append(ArcChar(arc, {t: [[0.0] * nl for _ in range(ns)] for t in TABLES}))
+    caps: dict[str, dict[str, list[float]]] = {}
+    ref = spec.REF
+    for (_job, key), r in zip(jobs, results):
+        if key[0] == "leak":
+            state = dict(key[1])
+            cc.leakage.append((logic.when_string(state) if state else None, r))
+            continue
+        ai, si, li = key
+        t = cc.arcs[ai].tables
+        t["cell_rise"][si][li] = r.delay["rise"]
+        t["cell_fall"][si][li] = r.delay["fall"]
+        t["rise_transition"][si][li] = r.transition["rise"]
+        t["fall_transition"][si][li] = r.transition["fall"]
+        t["rise_power"][si][li] = r.energy["rise"]
+        t["fall_power"][si][li] = r.energy["fall"]
+        if (si, li) == ref:
+            rel = cc.arcs[ai].arc.related
+            c = caps.setdefault(rel, {"rise": [], "fall": []})
+            c["rise"].append(r.in_cap["rise"])
+            c["fall"].append(r.in_cap["fall"])
+    for pin, c in caps.items():  # several arcs from one input (several outputs or states): the largest
+        cc.caps[pin] = {"rise": max(c["rise"]), "fall": max(c["fall"])}
+    return cc
+
+
+def characterise(names: list[str], corner_names: list[str] | None, workers: int, run_dir: Path,
+                 extra: list[tuple] | None = None) -> tuple[dict[str, dict[str, CellChar]], list]:
+    """Characterise cells ``names`` at ``corner_names`` (default: every spec corner).
+
+    Returns ({corner: {cell: CellChar}}, results of ``extra`` jobs run in the same pool)."""
+    corners = spec.corners()
+    conv = spec.liberty()
+    check_units(conv)
+    for c in corner_names or []:
+        if c not in corners:
+            raise KeyError(f"unknown corner '{c}' (spec corners: {', '.join(corners)})")
+    use = [corners[c] for c in (corner_names or corners)]
+    run_dir = Path(run_dir).resolve()
+    if shutil.which("magic") is None:
+        raise RuntimeError("magic not found on PATH (needed to extract the layouts)")
+    bench.ngspice()
+    cells = [registry.get(n) for n in names]
+    duts = {c.name: extract(c, run_dir) for c in cells}
+    jobs, spans = [], []
+    for corner in use:
+        for c in cells:
+            p = plan(c, duts[c.name], corner, conv, run_dir)
+            spans.append((corner, c, len(jobs), len(jobs) + len(p)))
+            jobs += p
+    extra = extra or []
+    results = run_jobs([j for j, _ in jobs] + list(extra), workers)
+    out: dict[str, dict[str, CellChar]] = {}
+    for corner, c, a, b in spans:
+        out.setdefault(corner.name, {})[c.name] = assemble(c, corner, jobs[a:b], results[a:b])
+    return out, results[len(jobs):]
+
+
+def default_jobs() -> int:
+    return os.cpu_count() or 1
