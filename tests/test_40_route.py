@@ -1,0 +1,152 @@
+"""The router: routes join what they must, no shorts, kit spacing, reserved tracks free; an
+unroutable net raises an error naming it; two nets forced through one node are rejected."""
+import pytest
+
+import netcheck
+from eras.kit import drc
+from eras.layout import Layout, Rect
+from eras.route import Grid, RouteError, Router, Shape
+from eras.template import Canvas
+
+pytestmark = pytest.mark.central
+C = Canvas()
+NCOLS = 8
+
+
+def pin_rect(col, t0, t1):
+    """A cell-style Metal2 pin on column ``col`` from track t0 to track t1."""
+    x, h = C.column_x(col), drc("M2.a") / 2
+    return Rect(x - h, C.track_y(t0), x + h, C.track_y(t1))
+
+
+def scene(pins, blocks=()):
+    """A one-row test field: labelled Metal2 pins {(net, label): rect} and unknown-net blockages."""
+    lay = Layout("route_t")
+    lay.rect("prBoundary.boundary", 0, 0, NCOLS * C.site_width, C.height)
+    obstacles = []
+    for (net, _), r in pins.items():
+        lay.pin("Metal2", net, r.x0, r.y0, r.x1, r.y1)
+        obstacles.append(Shape("Metal2", r, net, "pin"))
+    for layer, r in blocks:
+        lay.rect(f"{layer}.drawing", r.x0, r.y0, r.x1, r.y1)
+        obstacles.append(Shape(layer, r, None, "block"))
+    grid = Grid.for_rows(C, 0.0, 0.0, NCOLS, [False], 0.0, C.height)
+    return lay, Router(grid, obstacles)
+
+
+PINS = {  # b sits between a's pins on the same tracks, so a must detour; d's natural track is reserved
+    ("a", 1): pin_rect(1, 4, 6), ("a", 2): pin_rect(6, 4, 6),
+    ("b", 1): pin_rect(3, 4, 6), ("b", 2): pin_rect(4, 4, 6),
+    ("d", 1): pin_rect(0, 9, 11), ("d", 2): pin_rect(7, 9, 11),
+    ("c", 1): pin_rect(5, 7, 8),
+}
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    lay, rt = scene(PINS)
+    nets = []
+    for net in ("b", "a", "d", "c"):
+        terms = [rt.pin(f"{net}{k}", "Metal2", r) for (n, k), r in PINS.items() if n == net]
+        if net == "c":
+            terms.append(rt.edge("c_edge", C.column_x(5), "bottom"))
+        nets.append((net, terms))
+    rt.route_all(nets)
+    rt.draw(lay)
+    x = C.column_x(5)
+    lay.pin("Metal2", "c", x - drc("M2.a") / 2, 0, x + drc("M2.a") / 2, 0.72)
+    gds = tmp_path_factory.mktemp("route") / "route_t.gds"
+    lay.write(gds)
+    return rt, gds
+
+
+def test_routes_join_their_pins_and_nothing_else(routed):
+    rt, gds = routed
+    comps = netcheck.label_components(gds)
+    for net in ("a", "b", "c", "d"):
+        holding = [c for c in comps if net in c]
+        assert len(holding) == 1, f"net {net} split over {len(holding)} components: {comps}"
+        assert holding[0] == {net}, f"net {net} shorted to {holding[0] - {net}}"
+
+
+def test_kit_width_and_spacing(routed):
+    rt, gds = routed
+    assert not netcheck.spacing_problems(gds)
+    assert not rt.check()
+
+
+def test_reserved_tracks_stay_free(routed):
+    rt, gds = routed
+    h = drc("M3.a") / 2
+    bands = [(C.track_y(k) - h, C.track_y(k) + h) for k in C.vddv_tracks]
+    for net, r in rt.routes.items():
+        for s in r.shapes:
+            if s.layer in ("Metal3", "Via2"):
+                for lo, hi in bands:
+                    assert s.rect.y1 <= lo - drc("M3.b") + 1e-9 or s.rect.y0 >= hi + drc("M3.b") - 1e-9, \
+                        f"net {net} {s.layer} {s.rect} on a reserved track"
+    # d's pins overlap both reserved tracks; it must have left them on Metal2 to cross on Metal3.
+    assert any(s.layer == "Metal3" for s in rt.routes["d"].shapes)
+
+
+def test_no_node_shared(routed):
+    rt, _ = routed
+    seen = {}
+    for net, r in rt.routes.items():
+        for e in r.edges:
+            for n in e:
+                assert seen.setdefault(n, net) == net, f"node {n} used by {seen[n]} and {net}"
+
+
+def test_blocked_net_raises_naming_it():
+    """Negative: a pin walled in on Metal2 and Metal3 by unknown-net metal cannot be reached."""
+    a1, a2 = pin_rect(1, 4, 6), pin_rect(6, 4, 6)
+    s2 = drc("M2.b")
+    wall = [("Metal3", Rect(0, 0, NCOLS * C.site_width, C.height)),          # no Metal3 anywhere
+            ("Metal2", Rect(a1.x0, 0, a1.x1, a1.y0 - s2)),                   # column above/below the pin
+            ("Metal2", Rect(a1.x0, a1.y1 + s2, a1.x1, C.height))]
+    _, rt = scene({("blk", 1): a1, ("blk", 2): a2}, wall)
+    with pytest.raises(RouteError, match=r"net blk\b"):
+        rt.route("blk", [rt.pin("blk1", "Metal2", a1), rt.pin("blk2", "Metal2", a2)])
+
+
+def test_two_nets_through_one_node_rejected():
+    """Negative: a second net whose terminal is a node already reserved by a routed net."""
+    _, rt = scene({("a", 1): pin_rect(2, 4, 6)})
+    rt.route("a", [rt.pin("a1", "Metal2", pin_rect(2, 4, 6)), rt.edge("a_edge", C.column_x(2), "bottom")])
+    with pytest.raises(RouteError, match=r"net z.*reserved by net a"):
+        rt.route("z", [rt.edge("z_edge", C.column_x(2), "bottom"), rt.edge("z_top", C.column_x(2), "top")])
+
+
+def test_only_corridor_taken_by_first_net():
+    """Negative: two nets that can only cross on the same Metal3 track: the second one fails."""
+    p = {("a", 1): pin_rect(0, 4, 6), ("a", 2): pin_rect(7, 4, 6),
+         ("b", 1): pin_rect(1, 0, 2), ("b", 2): pin_rect(6, 0, 2)}
+    y5, keep = C.track_y(5), drc("M3.a") / 2 + drc("M3.e")  # wide blockage: M3.e spacing
+    w = NCOLS * C.site_width
+    blocks = [("Metal3", Rect(0, 0, w, y5 - keep)), ("Metal3", Rect(0, y5 + keep, w, C.height))]
+    _, rt = scene(p, blocks)
+    rt.route("a", [rt.pin("a1", "Metal2", p[("a", 1)]), rt.pin("a2", "Metal2", p[("a", 2)])])
+    assert any(s.layer == "Metal3" and abs(s.rect.cy - y5) < 1e-6 for s in rt.routes["a"].shapes)
+    with pytest.raises(RouteError, match=r"net b\b.*blocked"):
+        rt.route("b", [rt.pin("b1", "Metal2", p[("b", 1)]), rt.pin("b2", "Metal2", p[("b", 2)])])
+
+
+def test_check_catches_a_planted_short(routed):
+    """The final geometry check is not vacuous: a shape of net a dropped onto net b is reported."""
+    rt, _ = routed
+    b = [s for s in rt.routes["b"].shapes if s.layer == "Metal3"][0]
+    bad = Shape("Metal3", b.rect, "a", "route")
+    rt.routes["a"].shapes.append(bad)
+    try:
+        problems = rt.check()
+    finally:
+        rt.routes["a"].shapes.remove(bad)
+    assert any("net a" in p and "short" in p for p in problems), problems
+
+
+def test_macro_routes_are_clean():
+    from eras import macro
+    rt, edges = macro.MACROS["eras_blk_inv"]().router()
+    assert not rt.check()
+    assert set(rt.routes) == {"mid0", "mid1", "in0", "in1", "out0", "out1"}
