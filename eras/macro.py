@@ -324,3 +324,20 @@ def eras_blk_inv() -> Macro:
 
 
 MACROS = {"eras_blk_inv": eras_blk_inv}
+
+
+def main(argv: list[str] | None = None) -> int:
+    """``python -m eras.macro [NAME...] [--out DIR]``: write macros/<name>/<name>.lef and .cdl."""
+    import argparse
+    p = argparse.ArgumentParser(prog="python -m eras.macro", description=main.__doc__)
+    p.add_argument("names", nargs="*", default=sorted(MACROS), metavar="NAME")
+    p.add_argument("--out", type=Path, default=MACROS_DIR, help="folder of <name>/ views")
+    a = p.parse_args(argv)
+    for n in a.names:
+        for f in MACROS[n]().write_views(a.out / n):
+            print(f)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
