@@ -80,9 +80,9 @@ library (eras_ss_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00422729;
-      rise_capacitance : 0.00422735;
-      fall_capacitance : 0.00422723;
+      capacitance : 0.00422735;
+      rise_capacitance : 0.00422725;
+      fall_capacitance : 0.00422744;
       max_transition : 2.5;
     }
     pin (Y) {
@@ -142,20 +142,20 @@ library (eras_ss_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.00176239, 0.00192603, 0.00208014, 0.00212996", \
-            "0.00158471, 0.00167567, 0.00187805, 0.00201688", \
-            "0.0018159, 0.00175967, 0.00175847, 0.00187073", \
-            "0.00293778, 0.00264968, 0.00226974, 0.00203909" \
+            "0.00176301, 0.00193338, 0.00206289, 0.00210729", \
+            "0.00158475, 0.00168392, 0.00188273, 0.00202221", \
+            "0.00181592, 0.00175977, 0.00176183, 0.00187288", \
+            "0.00293783, 0.00264974, 0.00226989, 0.00203886" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.00171907, 0.00189171, 0.0020233, 0.00206431", \
-            "0.00148659, 0.00161281, 0.00184182, 0.00197703", \
-            "0.00171387, 0.00166481, 0.00169472, 0.00183599", \
-            "0.00287957, 0.00260395, 0.00222273, 0.00200241" \
+            "0.00171926, 0.00189506, 0.00201465, 0.00205322", \
+            "0.00148658, 0.00161641, 0.0018436, 0.00197884", \
+            "0.00171384, 0.00166471, 0.00169559, 0.00183638", \
+            "0.00287961, 0.00260389, 0.00222259, 0.00200194" \
           );
         }
       }

@@ -80,9 +80,9 @@ library (eras_tt_0p40V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00387175;
-      rise_capacitance : 0.00387238;
-      fall_capacitance : 0.00387112;
+      capacitance : 0.00387132;
+      rise_capacitance : 0.00387163;
+      fall_capacitance : 0.003871;
       max_transition : 2.5;
     }
     pin (Y) {
@@ -142,20 +142,20 @@ library (eras_tt_0p40V_25C) {
           index_1 ("0.5, 4, 16, 48");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.000271193, 0.00027353, 0.000273795, 0.00025457", \
-            "0.000254752, 0.000265948, 0.000272045, 0.000254278", \
-            "0.000234886, 0.000250264, 0.000191124, 0.000253014", \
-            "0.000222184, 0.000234767, 0.000219125, 0.00025098" \
+            "0.000271393, 0.000273842, 0.000274526, 0.000274319", \
+            "0.000254853, 0.000266111, 0.000272167, 0.000274044", \
+            "0.000234876, 0.000250322, 0.000272224, 0.000271678", \
+            "0.00022207, 0.000234641, 0.000255969, 0.000265522" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.5, 4, 16, 48");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.000260354, 0.000266337, 0.000270172, 0.000247334", \
-            "0.000232353, 0.000249501, 0.00026252, 0.000246645", \
-            "0.000209705, 0.000226548, 0.000165644, 0.000241949", \
-            "0.000197148, 0.000209763, 0.000192143, 0.000232801" \
+            "0.000260544, 0.000266433, 0.000268828, 0.000269138", \
+            "0.000232432, 0.000249674, 0.000262559, 0.000267059", \
+            "0.000209709, 0.000226586, 0.00024681, 0.000260138", \
+            "0.000197315, 0.000209925, 0.000229264, 0.000247238" \
           );
         }
       }

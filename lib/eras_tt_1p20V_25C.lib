@@ -81,8 +81,8 @@ library (eras_tt_1p20V_25C) {
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
       capacitance : 0.00441919;
-      rise_capacitance : 0.00441903;
-      fall_capacitance : 0.00441934;
+      rise_capacitance : 0.004419;
+      fall_capacitance : 0.00441937;
       max_transition : 2.5;
     }
     pin (Y) {
@@ -142,20 +142,20 @@ library (eras_tt_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.00204936, 0.00225851, 0.00255455, 0.00265755", \
-            "0.00199606, 0.0020374, 0.00222384, 0.00243251", \
-            "0.00288602, 0.00266375, 0.00241697, 0.00235941", \
-            "0.00604116, 0.00540411, 0.00437247, 0.00348593" \
+            "0.00205521, 0.00228136, 0.00251159, 0.0026046", \
+            "0.00199601, 0.00204288, 0.00223333, 0.00244379", \
+            "0.00288602, 0.00266377, 0.00241737, 0.00236254", \
+            "0.0060412, 0.00540412, 0.00437249, 0.00348592" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.00196402, 0.00220702, 0.00245595, 0.00253651", \
-            "0.00181542, 0.00190148, 0.00215581, 0.00236899", \
-            "0.0026516, 0.00244067, 0.00224394, 0.00226399", \
-            "0.00577512, 0.00512522, 0.00408783, 0.00325568" \
+            "0.00196764, 0.0022195, 0.00243371, 0.0025106", \
+            "0.00181542, 0.00190424, 0.00216044, 0.00237446", \
+            "0.00265159, 0.00244067, 0.00224395, 0.00226534", \
+            "0.00577517, 0.00512521, 0.00408781, 0.00325564" \
           );
         }
       }

@@ -139,17 +139,21 @@ def edge_deck(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output:
     vm = v * conv.delay_pct / 100
     vlo, vhi = v * conv.slew_lower_pct / 100, v * conv.slew_upper_pct / 100
     o1, o2 = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
-    body = [f"tran {_t(tstep)} {_t(tstop)} 0 {_t(tstep)}"]
+    # static currents of both input states (DC sweep of the related input), then the transient
+    body = [f"dc VIN 0 {v:g} {v:g}"]
+    for src in ("vvdd", "vvss", "vin"):
+        body.append(f"meas dc i{src}lo find i({src}) at=0")
+        body.append(f"meas dc i{src}hi find i({src}) at={v:g}")
+    body.append(f"tran {_t(tstep)} {_t(tstop)} 0 {_t(tstep)}")
     for k, (idir, odir, ta, tb) in enumerate((("rise", o1, t1, t2), ("fall", o2, t2, tstop)), 1):
         body.append(f"meas tran d{k} trig {vin} val={vm:g} {idir}=1 targ {vout} val={vm:g} {odir}=1")
+        body.append(f"meas tran tc{k} when {vout}={vm:g} {odir}=1")
         a, b = (vlo, vhi) if odir == "rise" else (vhi, vlo)
         body.append(f"meas tran s{k} trig {vout} val={a:g} {odir}=1 targ {vout} val={b:g} {odir}=1")
         for src in ("vvdd", "vvss", "vin"):
             body.append(f"meas tran q{src}{k} integ i({src}) from={_t(ta)} to={_t(tb)}")
+        body.append(f"meas tran vbeg{k} find {vout} at={_t(ta)}")
         body.append(f"meas tran vend{k} find {vout} at={_t(tb)}")
-    for tag, t in (("a", t1), ("b", t2), ("c", tstop)):
-        for src in ("vvdd", "vvss", "vin"):
-            body.append(f"meas tran i{src}{tag} find i({src}) at={_t(t)}")
     info = dict(t1=t1, t2=t2, tstop=tstop, w=w, o1=o1, o2=o2)
     return "".join(lines) + control("\n".join(body)), info
 
@@ -158,15 +162,23 @@ def simulate_edge(dut: Dut, corner: Corner, conv: LibertyConv, related: str, out
                   sense: str, slew_ns: float, load_pf: float, run: Path, first_settle: float | None = None
                   ) -> EdgeResult:
     """One table point: the related input rises then falls; delays, transitions, internal energies and
-    input charge of both edges.  The edge window is doubled until the output has settled in both."""
+    input charge of both edges.  The edge window is doubled until the output has settled in both.
+
+    Internal energy of an edge window [ta, tb]: VDD * (Q_VDD + Q_VSS) / 2 - 0.5 * VDD * C_load * |dV_out|
+    (the switching energy, 0.5 C VDD^2 once settled; using the measured swing keeps a residual tail out)
+    - the static energy (the DC currents of the state before the output's 50 % crossing, then of the
+    state after it).  Input capacitance: the input source's charge over the window less its static part,
+    divided by VDD."""
     v = corner.vdd
     if first_settle is None:  # grows with the load: fewer doublings at the large loads
         first_settle = FIRST_SETTLE_SLEWS * min(corner.slews) * 1e-9 * (load_pf / min(corner.loads)) ** 0.5
     settle = first_settle
+    need = [f"{m}{k}" for m in ("d", "s", "tc", "vbeg", "vend", "qvvdd", "qvvss", "qvin") for k in (1, 2)]
+    need += [f"i{s}{x}" for s in ("vvdd", "vvss", "vin") for x in ("lo", "hi")]
     for tries in range(1, SETTLE_TRIES + 1):
         deck, info = edge_deck(dut, corner, conv, related, output, side, sense, slew_ns, load_pf, settle)
         r = run_deck(deck, run)
-        ok = all(k in r for k in ("d1", "d2", "s1", "s2", "vend1", "vend2"))
+        ok = all(k in r for k in need)
         if ok:
             end1 = 0.0 if info["o1"] == "fall" else v
             end2 = 0.0 if info["o2"] == "fall" else v
@@ -178,16 +190,27 @@ def simulate_edge(dut: Dut, corner: Corner, conv: LibertyConv, related: str, out
         raise SimError(f"{dut.subckt} {related}->{output} at slew {slew_ns} ns, load {load_pf} pF did not settle "
                        f"within {SETTLE_TRIES} window doublings (run {run})")
     res = EdgeResult(window=info["w"], tries=tries)
-    w = info["w"]
-    for k, odir, idir, ta, tb in ((1, info["o1"], "rise", "a", "b"), (2, info["o2"], "fall", "b", "c")):
+    cl = load_pf * 1e-12
+
+    def static(src: str, state: str) -> float:
+        """Static current delivered by ``src`` (VDD, inputs) or sunk by it (VSS) in input state lo/hi."""
+        i = r[f"i{src}{state}"]
+        return i if src == "vvss" else -i
+
+    for k, odir, idir, ta, tb, before, after in ((1, info["o1"], "rise", info["t1"], info["t2"], "lo", "hi"),
+                                                 (2, info["o2"], "fall", info["t2"], info["tstop"], "hi", "lo")):
         res.delay[odir] = r[f"d{k}"] * 1e9
         res.transition[odir] = r[f"s{k}"] * 1e9
-        # charge delivered by each source = -integral of its branch current (current into + terminal)
-        qdd = -r[f"qvvdd{k}"] - (-(r[f"ivvdd{ta}"] + r[f"ivvdd{tb}"]) / 2) * w
-        qss = r[f"qvvss{k}"] - ((r[f"ivvss{ta}"] + r[f"ivvss{tb}"]) / 2) * w
-        e = v * (qdd + qss) / 2 - 0.5 * load_pf * 1e-12 * v * v
+        tc = r[f"tc{k}"]
+
+        def charge(src: str) -> float:
+            q = r[f"q{src}{k}"] if src == "vvss" else -r[f"q{src}{k}"]
+            return q - static(src, before) * (tc - ta) - static(src, after) * (tb - tc)
+
+        swing = abs(r[f"vend{k}"] - r[f"vbeg{k}"])
+        e = v * (charge("vvdd") + charge("vvss")) / 2 - 0.5 * v * cl * swing
         res.energy[odir] = e * 1e12
-        qin = -r[f"qvin{k}"] - (-(r[f"ivin{ta}"] + r[f"ivin{tb}"]) / 2) * w
+        qin = charge("vin")
         res.in_cap[idir] = (qin if idir == "rise" else -qin) / v * 1e12
     return res
 

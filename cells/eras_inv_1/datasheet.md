@@ -20,8 +20,8 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | A->Y cell_fall (ps) | 61.33 | 58.68 | 1.045 |
 | A->Y rise_transition (ps) | 43.33 | 42.02 | 1.031 |
 | A->Y fall_transition (ps) | 35.81 | 34.79 | 1.029 |
-| A->Y internal energy, output rise (fJ) | 2.037 | 1.598 | 1.275 |
-| A->Y internal energy, output fall (fJ) | 1.901 | 1.427 | 1.333 |
+| A->Y internal energy, output rise (fJ) | 2.043 | 1.602 | 1.276 |
+| A->Y internal energy, output fall (fJ) | 1.904 | 1.428 | 1.333 |
 | leakage when !A (pW) | 40.66 | 40.66 | 1.000 |
 | leakage when A (pW) | 79.53 | 79.53 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 60.09 | 60.09 | 1.000 |
@@ -36,8 +36,8 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | A->Y cell_fall (ps) | 80.32 | 76.99 | 1.043 |
 | A->Y rise_transition (ps) | 51.85 | 49.46 | 1.048 |
 | A->Y fall_transition (ps) | 43.12 | 41.44 | 1.041 |
-| A->Y internal energy, output rise (fJ) | 1.676 | 1.303 | 1.286 |
-| A->Y internal energy, output fall (fJ) | 1.613 | 1.212 | 1.330 |
+| A->Y internal energy, output rise (fJ) | 1.684 | 1.311 | 1.284 |
+| A->Y internal energy, output fall (fJ) | 1.616 | 1.216 | 1.329 |
 | leakage when !A (pW) | 133 | 133 | 1.000 |
 | leakage when A (pW) | 475.4 | 475.4 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 304.2 | 304.2 | 1.000 |
@@ -46,14 +46,14 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_inv_1 | sg13g2_inv_1 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 3.872 | 3.202 | 1.209 |
+| A rise_capacitance (fF) | 3.872 | 3.201 | 1.209 |
 | A fall_capacitance (fF) | 3.871 | 3.201 | 1.209 |
 | A->Y cell_rise (ps) | 6012 | 5705 | 1.054 |
 | A->Y cell_fall (ps) | 8368 | 7856 | 1.065 |
 | A->Y rise_transition (ps) | 3633 | 3338 | 1.088 |
 | A->Y fall_transition (ps) | 6964 | 6397 | 1.089 |
-| A->Y internal energy, output rise (fJ) | 0.2659 | 0.2094 | 1.270 |
-| A->Y internal energy, output fall (fJ) | 0.2495 | 0.1908 | 1.307 |
+| A->Y internal energy, output rise (fJ) | 0.2661 | 0.2094 | 1.271 |
+| A->Y internal energy, output fall (fJ) | 0.2497 | 0.1909 | 1.308 |
 | leakage when !A (pW) | 3.16 | 3.16 | 1.000 |
 | leakage when A (pW) | 8.55 | 8.55 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 5.855 | 5.855 | 1.000 |
