@@ -150,3 +150,29 @@ def test_macro_routes_are_clean():
     rt, edges = macro.MACROS["eras_blk_inv"]().router()
     assert not rt.check()
     assert set(rt.routes) == {"mid0", "mid1", "in0", "in1", "out0", "out1"}
+
+
+def test_short_piece_grows_to_minimum_area():
+    """A Metal2 jog between two Via2 on neighbouring tracks is below M2.d and must be grown."""
+    _, rt = scene({})
+    x, y0, y1 = C.column_x(3), C.track_y(4), C.track_y(5)
+    pad = drc("V2.a") / 2 + drc("V2.c1")
+    piece = Shape("Metal2", Rect(x - 0.1, y0 - pad, x + 0.1, y1 + pad), "n", "route")
+    area = (piece.rect.x1 - piece.rect.x0) * (piece.rect.y1 - piece.rect.y0)
+    assert area < drc("M2.d")  # the case is real: 0.2 x 0.71 < 0.144
+    out = rt._min_area("n", [piece], [])
+    r = out[0].rect
+    assert (r.x1 - r.x0) * (r.y1 - r.y0) >= drc("M2.d") - 1e-9
+    assert r.y0 <= piece.rect.y0 and r.y1 >= piece.rect.y1
+
+
+def test_short_piece_without_room_raises_naming_net():
+    """Negative: the same jog walled in above and below at exactly M2.b cannot grow."""
+    x, y0, y1 = C.column_x(3), C.track_y(4), C.track_y(5)
+    pad = drc("V2.a") / 2 + drc("V2.c1")
+    r = Rect(x - 0.1, y0 - pad, x + 0.1, y1 + pad)
+    s = drc("M2.b")
+    _, rt = scene({}, [("Metal2", Rect(x - 0.1, r.y1 + s, x + 0.1, r.y1 + s + 0.5)),
+                       ("Metal2", Rect(x - 0.1, r.y0 - s - 0.5, x + 0.1, r.y0 - s))])
+    with pytest.raises(RouteError, match=r"net n: Metal2 .*minimum area"):
+        rt._min_area("n", [Shape("Metal2", r, "n", "route")], [])
