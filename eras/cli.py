@@ -27,8 +27,8 @@ def main(argv: list[str] | None = None) -> int:
         try:
             m = importlib.import_module(mod)
         except ModuleNotFoundError as e:
-            if e.name != mod:
-                raise
+            if e.name is None or not mod.startswith(e.name):
+                raise  # a real import error inside a verb's module
             continue  # verb not built yet
         sp = sub.add_parser(verb, help=help_, description=help_)
         m.add_arguments(sp)
