@@ -176,3 +176,22 @@ def test_short_piece_without_room_raises_naming_net():
                        ("Metal2", Rect(x - 0.1, r.y0 - s - 0.5, x + 0.1, r.y0 - s))])
     with pytest.raises(RouteError, match=r"net n: Metal2 .*minimum area"):
         rt._min_area("n", [Shape("Metal2", r, "n", "route")], [])
+
+
+@pytest.mark.parametrize("layer,rule", [("Metal2", "M2.b"), ("Metal3", "M3.b"), ("Via2", "V2.b")])
+def test_spacing_gate_at_and_just_past_the_rule(layer, rule):
+    """A foreign shape at exactly the kit spacing is accepted; one grid step closer, on either
+    side and in either axis, is a conflict."""
+    from eras.kit import rules
+    from eras.route.geometry import ShapeIndex
+    g, s = rules().grid, drc(rule)
+    base = Rect(1.0, 1.0, 1.2, 1.2)
+    idx = ShapeIndex()
+    idx.add(Shape(layer, base, "x"))
+    for dx, dy in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+        def at(d):
+            ox, oy = dx * (0.2 + d), dy * (0.2 + d)
+            return Shape(layer, Rect(base.x0 + ox, base.y0 + oy, base.x1 + ox, base.y1 + oy), "y")
+        assert not idx.conflicts(at(s)), f"{layer} at {s} flagged"
+        assert idx.conflicts(at(s - g)), f"{layer} at {s - g} not flagged"
+        assert not idx.conflicts(Shape(layer, at(s - g).rect, "x")), "same net must not conflict"
