@@ -37,7 +37,7 @@ CELLS = {
                    "wrapper": ("in", "out", "vdd", "vss"), "pins": {"in": "A", "out": "Y", "vdd": "VDD", "vss": "VSS"}},
     "eras_tap": {"leak": "leak_0in.sp", "wrapper": ("vdd", "vss"), "pins": {"vdd": "VDD", "vss": "VSS"}},
 }
-POINTS = ((1, 1), (0, 3), (3, 0))   # (slew index, load index) re-simulated per corner
+POINTS = ((1, 1), (0, 0), (0, 3), (3, 0))   # (slew index, load index) re-simulated per corner
 CAP_POINT = (1, 1)                  # where the Liberty header says pin capacitance is measured
 SETTLED = 0.001                     # output within 0.1 % of VDD at each window's end
 MAX_DOUBLINGS = 8

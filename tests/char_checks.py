@@ -1,0 +1,447 @@
+"""Shared checks for characterisation, Liberty, Verilog, STA and independent re-simulation
+(tests/test_3x_*.py).  Each returns a list of problems (empty = pass) or a result to assert on.
+
+One characterisation run (``eras char all`` into the session's scratch folder) is shared by every
+test through ``regenerated``; extraction and the independent bench are cached the same way.
+"""
+from __future__ import annotations
+
+import ast
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import yaml
+
+REPO = Path(__file__).resolve().parents[1]
+SPEC = REPO / "spec" / "signoff.yaml"
+LIB = REPO / "lib"
+CASES = Path(__file__).resolve().parent / "cases"
+_cache: dict = {}
+
+
+def spec() -> dict:
+    return yaml.safe_load(SPEC.read_text())
+
+
+def jobs() -> int:
+    return int(os.environ.get("ERAS_JOBS", os.cpu_count() or 1))
+
+
+def regenerated(work: Path) -> Path:
+    """``eras char all`` from source into work/char (lib/, cells/, run/); once per session."""
+    key = ("regen", str(work))
+    if key not in _cache:
+        from eras.cli import main
+        out = Path(work) / "char"
+        rc = main(["char", "all", "--jobs", str(jobs()), "--run-dir", str(out / "run"),
+                   "--out", str(out / "lib"), "--cells-dir", str(out / "cells")])
+        assert rc == 0, f"eras char failed (exit {rc})"
+        _cache[key] = out
+    return _cache[key]
+
+
+def extracted(name: str, work: Path) -> Path:
+    """Build ``name`` from source and extract it with Magic (eras.signoff.pex, not eras.char)."""
+    key = ("pex", name, str(work))
+    if key not in _cache:
+        from eras import cells
+        from eras.signoff.pex import extract
+        d = Path(work) / "pex3" / name
+        d.mkdir(parents=True, exist_ok=True)
+        gds = d / f"{name}.gds"
+        cells.get(name).layout().write(gds)
+        _cache[key] = extract(gds, name, d)
+    return _cache[key]
+
+
+# --- (a) function after extraction ---------------------------------------------------------------
+
+def verilog_outputs(model: Path, name: str, inputs: list[str], outputs: list[str], vectors: list[dict],
+                    run: Path) -> list[dict]:
+    """Outputs of the generated Verilog model on ``vectors`` (iverilog, specify on)."""
+    run.mkdir(parents=True, exist_ok=True)
+    conns = ", ".join(f".{p}({p})" for p in inputs + outputs)
+    tb = ["`timescale 1ns/1ps", "module tb;"]
+    tb += [f"  reg {p};" for p in inputs] + [f"  wire {p};" for p in outputs]
+    tb += [f"  {name} dut ({conns});", "  initial begin"]
+    for v in vectors:
+        tb += [f"    {p} = 1'b{v[p]};" for p in inputs]
+        tb.append("    #10 $display(\"VEC " + " ".join("%b" for _ in outputs) + "\", " + ", ".join(outputs) + ");")
+    tb += ["    $finish;", "  end", "endmodule"]
+    (run / "tb.v").write_text("\n".join(tb) + "\n")
+    subprocess.run(["iverilog", "-g2005", "-gspecify", "-o", str(run / "tb.vvp"), str(run / "tb.v"), str(model)],
+                   check=True, capture_output=True, text=True)
+    p = subprocess.run(["vvp", "-n", str(run / "tb.vvp")], check=True, capture_output=True, text=True)
+    rows = [ln.split()[1:] for ln in p.stdout.splitlines() if ln.startswith("VEC ")]
+    return [dict(zip(outputs, r)) for r in rows]
+
+
+def function_after_extraction(name: str, corner: str, work: Path) -> list[str]:
+    """ngspice on the Magic-extracted netlist vs the generated Verilog model: every single-input
+    transition, each output sampled at the end of each vector (>= 90 % VDD is 1, <= 10 % is 0)."""
+    from eras import cells
+    from eras.char import bench, logic
+    from eras.char import spec as cspec
+    cell = cells.get(name)
+    regen = regenerated(work)
+    model = regen / "cells" / name / f"{name}.v"
+    vectors = logic.transition_vectors(cell.inputs)
+    run = Path(work) / "func" / name / corner
+    want = verilog_outputs(model, name, cell.inputs, cell.outputs, vectors, run / "iverilog")
+    c = cspec.corners()[corner]
+    dut = bench.Dut.from_netlist(extracted(name, work), name)
+    period = 20 * max(c.slews) * 1e-9
+    got = bench.simulate_vectors(dut, c, cspec.liberty(), cell.inputs, cell.outputs, vectors, period,
+                                 c.ref_slew, c.ref_load, run / "ngspice")
+    bad = []
+    if len(want) != len(vectors):
+        bad.append(f"iverilog printed {len(want)} rows for {len(vectors)} vectors")
+    for k, (v, w, g) in enumerate(zip(vectors, want, got)):
+        for o in cell.outputs:
+            volts = g[o]
+            bit = "1" if volts >= 0.9 * c.vdd else "0" if volts <= 0.1 * c.vdd else "x"
+            if bit != w[o]:
+                bad.append(f"{corner} vector {k} {v}: {o} = {volts:.4g} V ({bit}), Verilog model gives {w[o]}")
+    return bad
+
+
+TAP_MAX_SUPPLY_A = 1e-9   # stated DC test of a cell with no logic: at most 1 nA from VDD, every corner
+
+
+def no_logic_dc(name: str, corner: str, work: Path) -> list[str]:
+    """Stated DC test for cells without logic: the supply current at the corner's VDD stays below
+    TAP_MAX_SUPPLY_A (no conducting path or short between the rails)."""
+    from eras.char import bench
+    from eras.char import spec as cspec
+    c = cspec.corners()[corner]
+    dut = bench.Dut.from_netlist(extracted(name, work), name)
+    p = bench.simulate_leakage(dut, c, {}, Path(work) / "dc" / name / corner)  # pW = VDD * I(VDD)
+    i = p * 1e-12 / c.vdd
+    return [] if 0 <= i <= TAP_MAX_SUPPLY_A else [f"{name} {corner}: VDD current {i:.3g} A (limit {TAP_MAX_SUPPLY_A:g} A)"]
+
+
+# --- (b) Liberty regeneration gate ----------------------------------------------------------------
+
+def liberty_regen(work: Path) -> list[str]:
+    from eras.char.compare import compare_dirs
+    return compare_dirs(LIB, regenerated(work) / "lib")
+
+
+_NUMTOK = re.compile(r"[-+]?(?:\d+\.\d*|\.\d+|\d+)(?:[eE][-+]?\d+)?")
+
+
+def text_with_numbers(a: str, b: str, rel: float) -> list[str]:
+    """Equal text, numbers within ``rel`` (views: Verilog and datasheet, rounded figures)."""
+    ta, tb = _NUMTOK.split(a), _NUMTOK.split(b)
+    na, nb = _NUMTOK.findall(a), _NUMTOK.findall(b)
+    if ta != tb or len(na) != len(nb):
+        return ["text differs"]
+    bad = []
+    for x, y in zip(na, nb):
+        fx, fy = float(x), float(y)
+        if abs(fx - fy) > rel * max(abs(fx), abs(fy)) and x != y:
+            bad.append(f"{x} vs {y}")
+    return bad
+
+
+def views_regen(name: str, work: Path) -> list[str]:
+    """Committed cells/<name>/<name>.v and datasheet.md vs regenerated (numbers within the regen gate;
+    the datasheet's 4-digit figures get one more unit in the last place)."""
+    rel = spec()["gates"]["liberty_regen_rel"]
+    bad = []
+    for f in (f"{name}.v", "datasheet.md"):
+        a, b = REPO / "cells" / name / f, regenerated(work) / "cells" / name / f
+        if not a.is_file():
+            bad.append(f"not committed: {a}")
+            continue
+        bad += [f"{f}: {m}" for m in text_with_numbers(a.read_text(), b.read_text(), rel + 1e-3)]
+    return bad
+
+
+def set_entry(text: str, cell: str, what: str, value: float | None = None, index=None,
+              when: str | None = None) -> tuple[str, float]:
+    """Replace one number of ``cell`` in a Liberty written by eras.char.liberty: a table (``what`` =
+    cell_rise ..., ``index`` = (i, j)), an attribute (rise_capacitance, cell_leakage_power ...), or a
+    leakage_power value (``what`` = 'leakage', ``when``).  Returns (new text, old value)."""
+    m = re.search(rf"^  cell \({re.escape(cell)}\) \{{\n.*?^  \}}\n", text, re.M | re.S)
+    a, b = m.span()
+    block = text[a:b]
+    if index is not None:
+        t = re.search(rf"{what} \(\w+\) \{{.*?values \( \\\n(.*?)\);", block, re.S)
+        rows_span = t.span(1)
+        rows = t.group(1)
+        lines = rows.split("\n")
+        i, j = index
+        nums = _NUMTOK.findall(lines[i])
+        old = float(nums[j])
+        parts = lines[i].split(", ")
+        parts[j] = parts[j].replace(nums[j], "{:.10g}".format(value if value is not None else old), 1)
+        lines[i] = ", ".join(parts)
+        block = block[:rows_span[0]] + "\n".join(lines) + block[rows_span[1]:]
+    elif what == "leakage":
+        t = re.search(rf"value : ([^;]+);\n\s*when : \"{re.escape(when)}\";", block)
+        old = float(t.group(1))
+        block = block[:t.start(1)] + "{:.10g}".format(value if value is not None else old) + block[t.end(1):]
+    else:
+        t = re.search(rf"\b{what} : ([^;]+);", block)
+        old = float(t.group(1))
+        block = block[:t.start(1)] + "{:.10g}".format(value if value is not None else old) + block[t.end(1):]
+    return text[:a] + block + text[b:], old
+
+
+TIME_KINDS = ("delay", "transition")
+# one entry of each kind in eras_inv_1 (committed tt Liberty): (what, index, when)
+REGEN_ENTRIES = {
+    "delay_small": ("cell_rise", (0, 0), None),      # ~20 ps: the 0.5 ps floor decides
+    "delay_large": ("cell_fall", (3, 3), None),      # ~0.6 ns: the 1 % decides
+    "transition": ("rise_transition", (2, 1), None),
+    "capacitance": ("rise_capacitance", None, None),
+    "internal_power": ("fall_power", (1, 2), None),
+    "leakage": ("leakage", None, "A"),
+    "cell_leakage": ("cell_leakage_power", None, None),
+}
+
+
+def kind_of(entry: str) -> str:
+    return {"delay_small": "delay", "delay_large": "delay", "cell_leakage": "leakage"}.get(entry, entry)
+
+
+def regen_case(entry: str, side: int, factor: float, corner: str = "tt_1p20V_25C") -> list[str]:
+    """The regeneration gate on a copy of the committed Liberty with one entry moved by
+    ``side * factor * limit`` (limit from spec gates: max(1 % of it, 0.5 ps) for times, else 1 %)."""
+    from eras.char.compare import compare_text
+    g = spec()["gates"]
+    what, index, when = REGEN_ENTRIES[entry]
+    text = (LIB / f"eras_{corner}.lib").read_text()
+    _, old = set_entry(text, "eras_inv_1", what, None, index, when)
+    lim = g["liberty_regen_rel"] * abs(old)
+    if kind_of(entry) in TIME_KINDS:
+        lim = max(lim, g["liberty_regen_abs_ns"])
+    new, _ = set_entry(text, "eras_inv_1", what, old + side * factor * lim, index, when)
+    return compare_text(text, new)
+
+
+# --- (c) independent re-simulation ---------------------------------------------------------------
+
+def resim_module():
+    sys.path.insert(0, str(REPO / "bench"))
+    try:
+        import resim
+    finally:
+        sys.path.pop(0)
+    return resim
+
+
+def bench_imports() -> set[str]:
+    """Top-level modules the independent bench imports (it must not import eras)."""
+    mods = set()
+    for f in (REPO / "bench").glob("*.py"):
+        for node in ast.walk(ast.parse(f.read_text())):
+            if isinstance(node, ast.Import):
+                mods |= {a.name.split(".")[0] for a in node.names}
+            elif isinstance(node, ast.ImportFrom) and node.module:
+                mods.add(node.module.split(".")[0])
+    return mods
+
+
+def resim_sim(work: Path) -> dict:
+    """The bench's simulated entries for every cell and spec corner (cached)."""
+    key = ("resim", str(work))
+    if key not in _cache:
+        rs = resim_module()
+        s = spec()
+        corners = {k: {"model": v["model"], "vdd": float(v["vdd"]), "temp": float(v["temp"])}
+                   for k, v in s["corners"].items()}
+        nets = {n: extracted(n, work) for n in rs.CELLS}
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+        _cache[key] = rs.simulate(nets, corners, LIB, kit, Path(work) / "resim", min(jobs(), 4))
+    return _cache[key]
+
+
+def lib_texts() -> dict[str, str]:
+    return {c: (LIB / f"eras_{c}.lib").read_text() for c in spec()["corners"]}
+
+
+def resim_rows(work: Path, texts: dict[str, str] | None = None) -> list[dict]:
+    g = spec()["gates"]
+    return resim_module().check(resim_sim(work), texts or lib_texts(), g["resim_rel"], g["resim_abs_ns"])
+
+
+def resim_failures(work: Path, texts: dict[str, str] | None = None) -> list[str]:
+    return [f"{r['corner']} {r['cell']} {r['entry']} ({r['kind']}): Liberty {r['lib']}, re-simulated {r['sim']}, "
+            f"limit {r['limit']:.3g}" for r in resim_rows(work, texts) if not r["ok"]]
+
+
+# bench entry -> where it sits in the Liberty text (set_entry arguments)
+RESIM_ENTRIES = {
+    "delay_small": (("cell_fall", 0, 0), "cell_fall", (0, 0), None),     # ~20 ps: the 2 ps floor decides
+    "delay_large": (("cell_rise", 1, 1), "cell_rise", (1, 1), None),     # the 5 % decides
+    "transition": (("fall_transition", 3, 0), "fall_transition", (3, 0), None),
+    "capacitance": ("rise_capacitance", "rise_capacitance", None, None),
+    "internal_power": (("rise_power", 0, 3), "rise_power", (0, 3), None),
+    "leakage": (("leakage", (("A", 1),)), "leakage", None, "A"),
+    "cell_leakage": ("cell_leakage_power", "cell_leakage_power", None, None),
+}
+
+
+def resim_case(entry: str, side: int, factor: float, work: Path, corner: str = "tt_1p20V_25C") -> list[str]:
+    """The re-simulation gate on a copy of the committed Liberty whose ``entry`` is set to the
+    re-simulated value + ``side * factor * limit`` (limit: max(5 %, 2 ps) for times, else 5 %)."""
+    g = spec()["gates"]
+    bench_key, what, index, when = RESIM_ENTRIES[entry]
+    kind, sim = resim_sim(work)[corner]["eras_inv_1"][bench_key]
+    lim = g["resim_rel"] * abs(sim)
+    if kind in TIME_KINDS:
+        lim = max(lim, g["resim_abs_ns"])
+    texts = lib_texts()
+    texts[corner], _ = set_entry(texts[corner], "eras_inv_1", what, sim + side * factor * lim, index, when)
+    return resim_failures(work, texts)
+
+
+def _swap_groups(text: str, a: str, b: str) -> str:
+    return text.replace(f"{a} (", "@@SWAP@@ (").replace(f"{b} (", f"{a} (").replace("@@SWAP@@ (", f"{b} (")
+
+
+def _tables(text: str, cell: str, what: str) -> list[list[float]]:
+    from eras.char import liberty as L
+    g = L.parse(text).one("cell", cell)
+    for pin in g.sub("pin"):
+        for grp in pin.sub("timing") + pin.sub("internal_power"):
+            for t in grp.sub(what):
+                return L.table(t)[2]
+    raise KeyError(what)
+
+
+def mutate(text: str, how: str) -> str:
+    """Planted Liberty faults for the independent gate (all on eras_inv_1)."""
+    if how == "delay_halved":
+        _, old = set_entry(text, "eras_inv_1", "cell_rise", None, (1, 1))
+        return set_entry(text, "eras_inv_1", "cell_rise", old / 2, (1, 1))[0]
+    if how == "power_doubled":
+        _, old = set_entry(text, "eras_inv_1", "fall_power", None, (1, 1))
+        return set_entry(text, "eras_inv_1", "fall_power", old * 2, (1, 1))[0]
+    if how == "cap_halved":
+        _, old = set_entry(text, "eras_inv_1", "rise_capacitance", None)
+        return set_entry(text, "eras_inv_1", "rise_capacitance", old / 2)[0]
+    if how == "leakage_doubled":
+        _, old = set_entry(text, "eras_inv_1", "leakage", None, when="!A")
+        return set_entry(text, "eras_inv_1", "leakage", old * 2, when="!A")[0]
+    if how == "edge_swapped_delay":
+        return _swap_groups(text, "cell_rise", "cell_fall")
+    if how == "edge_swapped_transition":
+        return _swap_groups(text, "rise_transition", "fall_transition")
+    if how == "edge_swapped_power":
+        return _swap_groups(text, "rise_power", "fall_power")
+    if how == "sense_swapped":
+        return text.replace("timing_sense : negative_unate;", "timing_sense : positive_unate;")
+    if how == "leakage_states_swapped":
+        return text.replace('when : "!A";', 'when : "@@";').replace('when : "A";', 'when : "!A";').replace(
+            'when : "@@";', 'when : "A";')
+    if how == "min_for_max_leakage":  # cell_leakage_power = min over the states instead of their mean
+        m = re.search(r"^  cell \(eras_inv_1\) \{\n.*?^  \}\n", text, re.M | re.S).group(0)
+        vals = [float(x) for x in re.findall(r"value : ([^;]+);", m)]
+        return set_entry(text, "eras_inv_1", "cell_leakage_power", min(vals))[0]
+    if how == "min_for_max_delay":  # both delay tables = min(rise, fall)
+        r, f = _tables(text, "eras_inv_1", "cell_rise"), _tables(text, "eras_inv_1", "cell_fall")
+        for i in range(len(r)):
+            for j in range(len(r[i])):
+                lo = min(r[i][j], f[i][j])
+                text = set_entry(text, "eras_inv_1", "cell_rise", lo, (i, j))[0]
+                text = set_entry(text, "eras_inv_1", "cell_fall", lo, (i, j))[0]
+        return text
+    raise KeyError(how)
+
+
+MUTATIONS = ("delay_halved", "power_doubled", "cap_halved", "leakage_doubled", "edge_swapped_delay",
+             "edge_swapped_transition", "edge_swapped_power", "sense_swapped", "leakage_states_swapped",
+             "min_for_max_leakage", "min_for_max_delay")
+
+
+def resim_mutated(how: str, work: Path, corner: str = "tt_1p20V_25C") -> list[str]:
+    texts = lib_texts()
+    texts[corner] = mutate(texts[corner], how)
+    return resim_failures(work, texts)
+
+
+# --- (d) Verilog specify vs Liberty --------------------------------------------------------------
+
+def specify_vs_liberty(model: Path, lib_dir: Path) -> list[str]:
+    """Every specify delay equals the Liberty value its header says it comes from."""
+    from eras.char import liberty as L
+    text = Path(model).read_text()
+    m = re.search(r"// source: liberty=(\S+) corner=(\S+) index=(\d+),(\d+)", text)
+    paths = re.findall(r"^\s*(?:if \((.*?)\) )?\((\w+) => (\w+)\) = \(([^,]+), ([^)]+)\);", text, re.M)
+    if not paths:
+        return [] if "specify" not in text else [f"{model}: specify without parsable paths"]
+    if not m:
+        return [f"{model}: no 'source:' comment naming the Liberty and table point"]
+    libfile, corner, si, li = m.group(1), m.group(2), int(m.group(3)), int(m.group(4))
+    if libfile != f"eras_{corner}.lib":
+        return [f"{model}: source {libfile} is not corner {corner}'s Liberty"]
+    cell = re.search(r"^module (\w+)", text, re.M).group(1)
+    g = L.read(Path(lib_dir) / libfile).one("cell", cell)
+    bad = []
+    for cond, a, y, rise, fall in paths:
+        ts = [t for t in g.one("pin", y).sub("timing") if t.attr("related_pin") == a]
+        if cond:
+            ts = [t for t in ts if t.attr("when") is not None]
+        if len(ts) != 1:
+            bad.append(f"{a}->{y}: {len(ts)} timing groups")
+            continue
+        for name, val in (("cell_rise", rise), ("cell_fall", fall)):
+            want = L.table(ts[0].one(name))[2][si][li]
+            if float(val) != want:
+                bad.append(f"{cell} {a}->{y} {name}: specify {val}, Liberty {want} at ({si},{li})")
+    return bad
+
+
+# --- (e) OpenSTA ---------------------------------------------------------------------------------
+
+def sta(script: str, run: Path) -> str:
+    run.mkdir(parents=True, exist_ok=True)
+    (run / "run.tcl").write_text(script + "\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(run / "run.tcl")], capture_output=True,
+                       text=True, cwd=run, stdin=subprocess.DEVNULL)
+    return p.stdout + p.stderr + (f"\nexit status {p.returncode}" if p.returncode else "")
+
+
+def sta_read(lib: Path, work: Path) -> list[str]:
+    """OpenSTA reads ``lib``: any Warning or Error line is a problem."""
+    out = sta(f"read_liberty {lib}", Path(work) / "sta" / lib.stem)
+    return [ln for ln in out.splitlines() if re.search(r"warning|error|exit status", ln, re.I)]
+
+
+def sta_arc(corner: str, work: Path, lib_dir: Path = LIB) -> list[str]:
+    """Time in -> u1(eras_inv_1) -> out with tests/cases SDC; both arc delays must equal the table
+    entries at the SDC's slew and load (which must be the spec's values and table points)."""
+    from eras.char import liberty as L
+    s = spec()["sdc"]
+    sdc = (CASES / "sta_inv.sdc").read_text()
+    tr = float(re.search(r"set_input_transition (\S+)", sdc).group(1))
+    ld = float(re.search(r"set_load (\S+)", sdc).group(1))
+    bad = []
+    if (tr, ld) != (s["input_transition_ns"], s["output_load_pf"]):
+        bad.append(f"tests/cases/sta_inv.sdc: {tr} ns / {ld} pF differ from spec sdc")
+    lib = Path(lib_dir) / f"eras_{corner}.lib"
+    t = L.read(lib).one("cell", "eras_inv_1").one("pin", "Y").one("timing")
+    i1, i2, rise = L.table(t.one("cell_rise"))
+    fall = L.table(t.one("cell_fall"))[2]
+    if tr not in i1 or ld not in i2:
+        return bad + [f"{corner}: SDC slew/load not on the table axes"]
+    si, li = i1.index(tr), i2.index(ld)
+    out = sta("\n".join([f"read_liberty {lib}", f"read_verilog {CASES / 'sta_inv.v'}", "link_design sta_inv",
+                         f"read_sdc {CASES / 'sta_inv.sdc'}",
+                         "report_checks -unconstrained -rise_from [get_ports in] -to [get_ports out] -digits 9",
+                         "report_checks -unconstrained -fall_from [get_ports in] -to [get_ports out] -digits 9"]),
+              Path(work) / "sta" / f"arc_{corner}")
+    arcs = re.findall(r"^\s*([-\d.]+)\s+([-\d.]+)\s+([v^]) u1/Y \(eras_inv_1\)", out, re.M)
+    if len(arcs) != 2:
+        return bad + [f"{corner}: no u1/Y arcs in the STA report:\n{out}"]
+    for delay, _, edge in arcs:
+        want = fall[si][li] if edge == "v" else rise[si][li]
+        if abs(float(delay) - want) > 1e-7:  # OpenSTA keeps single-precision floats
+            bad.append(f"{corner}: STA u1/Y {'fall' if edge == 'v' else 'rise'} {delay} ns, table {want} ns")
+    return bad

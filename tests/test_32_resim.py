@@ -1,0 +1,43 @@
+"""(c) Independent re-simulation gate: hand-written decks in bench/ (no eras.char code) re-simulate
+every Liberty entry type of each cell within 5 % or 2 ps (spec gates), and catch planted faults."""
+import pytest
+
+import char_checks as cc
+
+pytestmark = pytest.mark.central
+ENTRIES = sorted(cc.RESIM_ENTRIES)
+
+
+def test_bench_shares_no_code_with_char():
+    assert "eras" not in cc.bench_imports()
+
+
+def test_every_entry_type_and_cell_resimulated(work):
+    rows = cc.resim_rows(work)
+    kinds = {r["kind"] for r in rows}
+    assert {"delay", "transition", "capacitance", "internal_power", "leakage", "text"} <= kinds
+    tables = {r["entry"][0] for r in rows if isinstance(r["entry"], tuple)}
+    assert {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
+            "timing_sense", "leakage"} <= tables
+    assert {r["cell"] for r in rows} == {"eras_inv_1", "eras_tap"}
+
+
+def test_committed_liberty_matches_independent_simulation(work):
+    assert cc.resim_failures(work) == []
+
+
+@pytest.mark.parametrize("how", cc.MUTATIONS)
+def test_planted_liberty_fault_caught(how, work):
+    assert cc.resim_mutated(how, work) != []
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("entry", ENTRIES)
+def test_resim_gate_just_past_fails(entry, side, work):
+    assert cc.resim_case(entry, side, 1.02, work) != []
+
+
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("entry", ENTRIES)
+def test_resim_gate_just_inside_passes(entry, side, work):
+    assert cc.resim_case(entry, side, 0.98, work) == []

@@ -1,0 +1,28 @@
+"""(d) Verilog specify delays equal the Liberty values they name (committed and regenerated)."""
+import pytest
+
+import char_checks as cc
+
+pytestmark = pytest.mark.central
+NAMES = ["eras_inv_1", "eras_tap"]
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_committed_specify_from_committed_liberty(name):
+    assert cc.specify_vs_liberty(cc.REPO / "cells" / name / f"{name}.v", cc.LIB) == []
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_regenerated_specify_from_regenerated_liberty(name, work):
+    r = cc.regenerated(work)
+    assert cc.specify_vs_liberty(r / "cells" / name / f"{name}.v", r / "lib") == []
+
+
+def test_specify_check_catches_a_changed_delay(work, tmp_path):
+    v = (cc.REPO / "cells" / "eras_inv_1" / "eras_inv_1.v").read_text()
+    bad = tmp_path / "eras_inv_1.v"
+    bad.write_text(v.replace("(A => Y) = (", "(A => Y) = (1.5 * "))
+    import re
+    rise = re.search(r"\(A => Y\) = \(([^,]+),", v).group(1)
+    bad.write_text(v.replace(f"= ({rise},", f"= ({float(rise) * 1.001!r},"))
+    assert cc.specify_vs_liberty(bad, cc.LIB) != []
