@@ -26,6 +26,7 @@ from .cells.base import REPO
 from .kit import drc, layers, rules
 from .layout import Layout, Rect
 from .route import Grid, Router, RouteError, Shape
+from .route.router import check_layout
 from .template import Canvas
 
 MACROS_DIR = REPO / "macros"
@@ -284,7 +285,11 @@ class Macro:
                    and s.rect.y0 <= y0 + 1e-9 and s.rect.y1 >= y1 - 1e-9]
             if not run:
                 raise RouteError(f"net {p.net}: route does not cover its edge pin {x},{y0}..{y1}")
-            lay.pin("Metal2", p.net, x - hw, y0, x + hw, y1)
+            pr = lay.pin("Metal2", p.net, x - hw, y0, x + hw, y1)
+            rt.add_obstacle("Metal2", pr, p.net, "edge pin")
+        problems = check_layout(rt, lay)
+        if problems:
+            raise RouteError(f"{self.name}: drawn geometry fails the short check: " + "; ".join(problems[:5]))
         lay.rect("prBoundary.boundary", 0, 0, self.width, self.height)
         return lay
 

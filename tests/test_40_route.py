@@ -195,3 +195,23 @@ def test_spacing_gate_at_and_just_past_the_rule(layer, rule):
         assert not idx.conflicts(at(s)), f"{layer} at {s} flagged"
         assert idx.conflicts(at(s - g)), f"{layer} at {s - g} not flagged"
         assert not idx.conflicts(Shape(layer, at(s - g).rect, "x")), "same net must not conflict"
+
+
+def test_drawn_geometry_check_catches_a_bridge():
+    """The final check over the drawn layout: clean as drawn; a planted Metal2 bridge between two
+    routed nets is reported as a short; a route left undrawn is reported too."""
+    from eras import macro
+    from eras.route.router import check_layout
+    m = macro.MACROS["eras_blk_inv"]()
+    lay = Layout(m.name)
+    rt, _ = m.router(lay)
+    rt.draw(lay)
+    assert not check_layout(rt, lay)
+    a = [s.rect for s in rt.routes["in0"].shapes if s.layer == "Metal2"][0]
+    b = [s.rect for s in rt.routes["mid0"].shapes if s.layer == "Metal2"][0]
+    lay.rect("Metal2.drawing", a.x1 - 0.05, b.y0, b.x0 + 0.05, b.y0 + drc("M2.a"))
+    problems = check_layout(rt, lay)
+    assert any("short" in p for p in problems), problems
+    bare = Layout(m.name)
+    rt2, _ = m.router(bare)
+    assert any("not drawn" in p for p in check_layout(rt2, bare))

@@ -349,6 +349,40 @@ class Router:
         return problems
 
 
+def check_layout(router: "Router", lay: Layout) -> list[str]:
+    """The final short check over the geometry actually drawn in ``lay`` (flattened): every route
+    shape must be there, and no drawn Metal2/Via2/Metal3 shape of a routed net may short or crowd a
+    drawn shape of another or unknown net.  Drawn shapes get their net from the router's records
+    (routes, pins, straps); anything else drawn counts as unknown."""
+    from ..kit import layers
+    s = rules().snap
+    known: dict[tuple, str | None] = {}
+    for sh in router.index.shapes:
+        known.setdefault((sh.layer, sh.rect), sh.net)
+    idx, drawn = ShapeIndex(), []
+    for layer in ("Metal2", "Via2", "Metal3"):
+        ln, dt = layers()[f"{layer}.drawing"]
+        rects = set()
+        for p in lay.cell.get_polygons(depth=None, layer=ln, datatype=dt):
+            (x0, y0), (x1, y1) = p.bounding_box()
+            rects.add(Rect(s(x0), s(y0), s(x1), s(y1)))
+        for r in sorted(rects, key=lambda r: (r.x0, r.y0, r.x1, r.y1)):
+            d = Shape(layer, r, known.get((layer, r)), "drawn")
+            drawn.append(d)
+            idx.add(d)
+    problems = []
+    have = {(d.layer, d.rect) for d in drawn}
+    for net, r in sorted(router.routes.items()):
+        for sh in r.shapes:
+            if (sh.layer, sh.rect) not in have:
+                problems.append(f"net {net}: {sh.layer} {sh.rect} was routed but not drawn")
+    for d in drawn:
+        if d.net in router.routes:
+            for o, why in idx.conflicts(d):
+                problems.append(f"drawn {d.layer} {d.rect} of net {d.net} vs net {o.net}: {why}")
+    return problems
+
+
 def _runs(idx: list[int]):
     """[1,2,3,5,6] -> (1,3), (5,6): consecutive grid indices as runs."""
     start = prev = idx[0]
