@@ -445,3 +445,25 @@ def sta_arc(corner: str, work: Path, lib_dir: Path = LIB) -> list[str]:
         if abs(float(delay) - want) > 1e-7:  # OpenSTA keeps single-precision floats
             bad.append(f"{corner}: STA u1/Y {'fall' if edge == 'v' else 'rise'} {delay} ns, table {want} ns")
     return bad
+
+
+# --- the command line ----------------------------------------------------------------------------
+
+def missing_tool(tool: str, tmp: Path) -> tuple[int, str]:
+    """Run ``eras char all`` with PATH holding every needed tool except ``tool``: (exit, stderr)."""
+    import shutil
+    bin_ = Path(tmp) / f"bin_without_{tool}"
+    bin_.mkdir(parents=True, exist_ok=True)
+    for t in ("magic", "ngspice"):
+        if t != tool and shutil.which(t):
+            (bin_ / t).unlink(missing_ok=True)
+            (bin_ / t).symlink_to(shutil.which(t))
+    env = dict(os.environ, PATH=str(bin_))
+    p = subprocess.run([sys.executable, "-m", "eras.cli", "char", "all", "--jobs", "1", "--run-dir",
+                        str(Path(tmp) / "run")], capture_output=True, text=True, env=env, cwd=REPO)
+    return p.returncode, p.stderr
+
+
+def char_help() -> str:
+    p = subprocess.run([sys.executable, "-m", "eras.cli", "char", "--help"], capture_output=True, text=True, cwd=REPO)
+    return p.stdout
