@@ -36,6 +36,10 @@ CELLS = {
     "eras_inv_1": {"edge": "edge.sp", "leak": "leak_1in.sp", "input": "A", "output": "Y",
                    "wrapper": ("in", "out", "vdd", "vss"), "pins": {"in": "A", "out": "Y", "vdd": "VDD", "vss": "VSS"}},
     "eras_tap": {"leak": "leak_0in.sp", "wrapper": ("vdd", "vss"), "pins": {"vdd": "VDD", "vss": "VSS"}},
+    # the kit cells the datasheets stand beside (their schematic netlists), for the datasheet figures
+    "sg13g2_inv_1": {"edge": "edge.sp", "leak": "leak_1in.sp", "input": "A", "output": "Y",
+                     "wrapper": ("in", "out", "vdd", "vss"), "pins": {"in": "A", "out": "Y", "vdd": "VDD", "vss": "VSS"}},
+    "sg13g2_decap_4": {"leak": "leak_0in.sp", "wrapper": ("vdd", "vss"), "pins": {"vdd": "VDD", "vss": "VSS"}},
 }
 POINTS = ((1, 1), (0, 0), (0, 3), (3, 0))   # (slew index, load index) re-simulated per corner
 CAP_POINT = (1, 1)                  # where the Liberty header says pin capacitance is measured
@@ -200,7 +204,8 @@ def _edge(kit, corner, netlist, cell, thr, slew, load, run, static):
     return out
 
 
-def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: Path, jobs: int = 3) -> dict:
+def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: Path, jobs: int = 3,
+             points=POINTS) -> dict:
     """Re-simulate every cell in ``netlists`` at every corner (``{name: {model, vdd, temp}}``).
 
     Returns {corner: {cell: {entry: (kind, value)}}} with entries named as in ``lookup``."""
@@ -237,7 +242,7 @@ def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: P
             if "edge" in c:
                 static = {st[c["input"]]: {"vdd": r["i(vdd)"], "vss": r["i(vss)"], "vin": r["i(vin)"]}
                           for st, r in zip(states, leaks)}
-                pts = list(POINTS)
+                pts = list(points)
                 with ThreadPoolExecutor(jobs) as ex:
                     outs = list(ex.map(lambda p: _edge(kit, corner, net, cell, thr, slews[p[0]], loads[p[1]],
                                                        base / f"edge_s{p[0]}_l{p[1]}", static), pts))

@@ -467,3 +467,80 @@ def missing_tool(tool: str, tmp: Path) -> tuple[int, str]:
 def char_help() -> str:
     p = subprocess.run([sys.executable, "-m", "eras.cli", "char", "--help"], capture_output=True, text=True, cwd=REPO)
     return p.stdout
+
+
+# --- datasheet figures vs the independent bench ----------------------------------------------------
+
+KIT_PEER = {"eras_inv_1": "sg13g2_inv_1", "eras_tap": "sg13g2_decap_4"}   # as the datasheets state
+
+
+def datasheet_rows(path: Path) -> dict[str, dict[str, tuple[float, float]]]:
+    """{corner: {quantity: (cell figure, kit figure)}} from a datasheet's tables."""
+    out, corner = {}, None
+    for ln in Path(path).read_text().splitlines():
+        m = re.match(r"## (\S+?):", ln)
+        if m:
+            corner = m.group(1)
+            out[corner] = {}
+            continue
+        cols = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if corner and len(cols) == 4 and cols[0] not in ("quantity", "---"):
+            try:
+                out[corner][cols[0]] = (float(cols[1]), float(cols[2]))
+            except ValueError:
+                pass
+    return out
+
+
+def _bench_key(quantity: str):
+    """Datasheet quantity -> (bench entry, scale from Liberty units to the datasheet's)."""
+    pt = (1, 1)  # the datasheets' reference point, Liberty table index (1,1)
+    m = re.fullmatch(r"(\w+) (rise|fall)_capacitance \(fF\)", quantity)
+    if m:
+        return f"{m.group(2)}_capacitance", 1e3
+    m = re.fullmatch(r"\w+->\w+ (cell_rise|cell_fall|rise_transition|fall_transition) \(ps\)", quantity)
+    if m:
+        return (m.group(1), *pt), 1e3
+    m = re.fullmatch(r"\w+->\w+ internal energy, output (rise|fall) \(fJ\)", quantity)
+    if m:
+        return (f"{m.group(1)}_power", *pt), 1e3
+    m = re.fullmatch(r"leakage when (!?)(\w+) \(pW\)", quantity)
+    if m:
+        return ("leakage", ((m.group(2), 0 if m.group(1) else 1),)), 1.0
+    if quantity.startswith("cell_leakage_power"):
+        return "cell_leakage_power", 1.0
+    raise KeyError(quantity)
+
+
+def datasheet_vs_bench(name: str, work: Path, path: Path | None = None) -> list[str]:
+    """Every figure of cells/<name>/datasheet.md, the cell's and the kit cell's, against the
+    independent bench (bench/resim.py) at the same point: within 5 % or 2 ps (spec resim gates)."""
+    rs = resim_module()
+    s = spec()
+    g = s["gates"]
+    peer = KIT_PEER[name]
+    key = ("ds_bench", name, str(work))
+    if key not in _cache:
+        corners = {k: {"model": v["model"], "vdd": float(v["vdd"]), "temp": float(v["temp"])}
+                   for k, v in s["corners"].items()}
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+        nets = {name: extracted(name, work), peer: kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"}
+        _cache[key] = rs.simulate(nets, corners, LIB, kit, Path(work) / "ds_bench" / name, min(jobs(), 4),
+                                  points=((1, 1),))
+    sim = _cache[key]
+    rows = datasheet_rows(path or REPO / "cells" / name / "datasheet.md")
+    bad = []
+    if set(rows) != set(s["corners"]):
+        bad.append(f"datasheet corners {sorted(rows)} != spec corners")
+    for corner, qs in rows.items():
+        for q, figures in qs.items():
+            entry, scale = _bench_key(q)
+            for who, fig in zip((name, peer), figures):
+                kind, val = sim[corner][who][entry]
+                val *= scale
+                lim = g["resim_rel"] * abs(val)
+                if kind in TIME_KINDS:
+                    lim = max(lim, g["resim_abs_ns"] * scale)
+                if abs(fig - val) > lim:
+                    bad.append(f"{corner} {who} {q}: datasheet {fig}, re-simulated {val:.4g} (limit {lim:.3g})")
+    return bad
