@@ -32,7 +32,7 @@ def _count(lyrdb: Path) -> dict[str, int]:
 
 def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
     """Run the kit deck; clean only if it exits 0, writes a report and that report has no item."""
-    run_dir = Path(run_dir)
+    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()  # the deck runs in run_dir
     run_dir.mkdir(parents=True, exist_ok=True)
     cmd = [sys.executable, str(get_kit().drc_script), f"--path={gds}", f"--topcell={top}",
            "--no_density", f"--run_dir={run_dir}", f"--mp={mp}"]

@@ -78,7 +78,8 @@ def count_devices(cir: Path, top: str | None = None) -> int:
 
 
 def run_lvs(gds: Path, cdl: Path, top: str, run_dir: Path, expected: int) -> LvsResult:
-    run_dir = Path(run_dir)
+    # the deck runs in run_dir: every path it is given must be absolute
+    gds, cdl, run_dir = Path(gds).resolve(), Path(cdl).resolve(), Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     cmd = [sys.executable, str(get_kit().lvs_script), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={top}", "--run_mode=deep", f"--run_dir={run_dir}"]
