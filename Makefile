@@ -25,8 +25,8 @@ cells: setup
 	$(ERAS) build all --out $(BUILD)/gds
 
 signoff: cells
-	$(ERAS) drc all eras_array_inv --run-dir $(BUILD)/drc
-	$(ERAS) lvs all eras_array_inv --run-dir $(BUILD)/lvs
+	$(ERAS) drc all eras_array_inv eras_blk_inv --run-dir $(BUILD)/drc
+	$(ERAS) lvs all eras_array_inv eras_blk_inv --run-dir $(BUILD)/lvs
 
 char: setup
 	$(ERAS) char all --jobs $(JOBS) --run-dir $(BUILD)/char
