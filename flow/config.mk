@@ -15,14 +15,14 @@ export VERILOG_FILES = $(DESIGN_DIR)/src/eras_block.v
 export SDC_FILE      = $(DESIGN_DIR)/constraint.sdc
 
 # ---- the hard macro ------------------------------------------------------------------------
-# LEF, CDL and Liberty are the committed views; the GDS is built from source into the run
-# folder by `eras block` (it is never committed).
+# LEF and CDL are the committed views.  `eras block` builds the GDS from source and reduces the
+# committed Liberty of each corner to the macro cell (marked dont_use), both in the run folder.
 export ERAS_MACRO           = eras_blk_inv
 export ERAS_MACRO_INSTANCE  = u_macro
 ERAS_MACRO_LEF      ?= $(ERAS_REPO)/macros/eras_blk_inv/eras_blk_inv.lef
 ERAS_MACRO_CDL      ?= $(ERAS_REPO)/macros/eras_blk_inv/eras_blk_inv.cdl
-ERAS_MACRO_LIB_TYP  ?= $(ERAS_REPO)/lib/eras_blk_inv__tt_1p20V_25C.lib
-ERAS_MACRO_LIB_SLOW ?= $(ERAS_REPO)/lib/eras_blk_inv__ss_1p08V_125C.lib
+ERAS_MACRO_LIB_TYP  ?= $(error ERAS_MACRO_LIB_TYP is not set: run the flow through `eras block`)
+ERAS_MACRO_LIB_SLOW ?= $(error ERAS_MACRO_LIB_SLOW is not set: run the flow through `eras block`)
 ERAS_MACRO_GDS      ?= $(error ERAS_MACRO_GDS is not set: run the flow through `eras block`)
 
 export ADDITIONAL_LEFS      = $(ERAS_MACRO_LEF)
@@ -63,3 +63,6 @@ export OR_SEED = 42
 # Fill cells alone: the kit's decap cells break M1.b in the kit DRC.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export SYNTH_ARGS = -flatten
+export MACRO_PLACE_HALO = $(ERAS_MACRO_HALO)
+# sign-off STA per corner with its RC set, after the flow's own final report
+export POST_FINAL_REPORT_TCL = $(DESIGN_DIR)/sta.tcl
