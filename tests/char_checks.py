@@ -255,7 +255,8 @@ def resim_sim(work: Path) -> dict:
         s = spec()
         corners = {k: {"model": v["model"], "vdd": float(v["vdd"]), "temp": float(v["temp"])}
                    for k, v in s["corners"].items()}
-        nets = {n: extracted(n, work) for n in rs.CELLS}
+        from eras import cells
+        nets = {n: extracted(n, work) for n in cells.CELLS}  # every cell; bench.CELLS must know each
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
         _cache[key] = rs.simulate(nets, corners, LIB, kit, Path(work) / "resim", min(jobs(), 4))
     return _cache[key]

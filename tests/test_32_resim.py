@@ -19,7 +19,8 @@ def test_every_entry_type_and_cell_resimulated(work):
     tables = {r["entry"][0] for r in rows if isinstance(r["entry"], tuple)}
     assert {"cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power",
             "timing_sense", "leakage"} <= tables
-    assert {r["cell"] for r in rows} == {"eras_inv_1", "eras_tap"}
+    from eras import cells
+    assert {r["cell"] for r in rows} == set(cells.CELLS)
 
 
 def test_committed_liberty_matches_independent_simulation(work):
