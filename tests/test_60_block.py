@@ -1,0 +1,145 @@
+"""The routed block: OpenROAD-flow-scripts places and routes eras_block (sg13g2_stdcell flops
+around the hard macro eras_blk_inv) from source in a temporary folder; the merged GDS passes the
+kit's DRC and LVS, and a wire shorting two nets in a copy of it fails LVS.
+
+One flow run (session fixture) serves every test here (a few minutes on 3-8 cores).
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from eras import block
+from eras.kit import layers
+from eras.signoff.lvs import run_lvs
+
+pytestmark = pytest.mark.central
+
+REPO = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="session")
+def spec():
+    return block.load_spec()
+
+
+@pytest.fixture(scope="session")
+def blk(tmp_path_factory):
+    """The whole `eras block` run: macro GDS from source, ORFS, STA, merged DRC and LVS."""
+    jobs = int(os.environ.get("ERAS_JOBS", min(8, os.cpu_count() or 2)))
+    run = tmp_path_factory.mktemp("block")
+    return block.run_block(run, jobs=jobs)
+
+
+def test_flow_wrote_final_views(blk):
+    for f in (blk.flow.gds, blk.flow.cdl, blk.flow.results / "6_final.v", blk.flow.results / "6_final.sdc"):
+        assert f.is_file() and f.stat().st_size > 0, f
+    v = (blk.flow.results / "6_final.v").read_text()
+    assert re.search(r"\beras_blk_inv\s+u_macro\b", v), "the macro is not instantiated in the routed netlist"
+    assert len(re.findall(r"\bsg13g2_dfrbp\w*_1\b", v)) == 4, "expected 4 sg13g2 flops around the macro"
+
+
+def test_flow_applied_spec_constraints(blk, spec):
+    """The SDC that the flow wrote after routing still carries the spec's values."""
+    assert block.check_sdc((blk.flow.results / "6_final.sdc").read_text(), spec) == []
+
+
+def test_floorplan_matches_spec(blk, spec):
+    fp, fl = blk.floorplan, spec["flow"]
+    assert fp["die_um"] == pytest.approx([float(v) for v in fl["die_area"]])
+    x, y, orient = fp["macro_at_um"]
+    # place_macro may move the macro by less than one Metal2 track to put its pins on tracks
+    assert abs(x - fl["macro_location"][0]) < 0.5 and abs(y - fl["macro_location"][1]) < 0.5
+    assert orient == "N"
+
+
+def test_sta_per_corner(blk, spec):
+    fl = spec["flow"]
+    assert list(blk.sta) == fl["corners"]
+    for c, d in blk.sta.items():
+        rcset = spec["corners"][c]["rc"]
+        assert d["rc"] == rcset and d["scale"] == pytest.approx(spec["rc"][rcset]["scale"]), c
+        assert d["setup_ws"] >= 0 and d["hold_ws"] >= 0, (c, d)
+        assert d["setup_tns"] == 0 and d["hold_tns"] == 0, (c, d)
+        assert d["max_slew_viol"] == 0 and d["max_cap_viol"] == 0 and d["max_fanout_viol"] == 0, (c, d)
+    typ = blk.sta[fl["report_corner"]]
+    assert typ["setup_ws"] < spec["sdc"]["clock_period_ns"]
+    # the slow corner with its worse RC set is slower than the typical one
+    slow = [c for c in fl["corners"] if c != fl["report_corner"]][0]
+    assert blk.sta[slow]["setup_ws"] < typ["setup_ws"]
+
+
+def test_macro_paths_timed_when_characterised(blk):
+    """Where the macro has a characterised Liberty, the flop -> macro -> flop paths are timed."""
+    for c, src in blk.views.lib_sources.items():
+        if src == "placeholder":
+            pytest.skip(f"no characterised Liberty of the macro at {c} yet (placeholder used)")
+        assert isinstance(blk.sta[c]["macro_path_ws"], float) and blk.sta[c]["macro_path_ws"] >= 0
+
+
+def test_merged_gds_drc_clean(blk):
+    d = blk.signoff.drc
+    assert d.clean, str(d)
+
+
+def test_merged_gds_lvs_match(blk):
+    from eras import macro
+    l = blk.signoff.lvs
+    assert l.ok, str(l)
+    # the block's schematic holds the macro's devices as well as the standard cells'
+    assert l.expected > macro.MACROS["eras_blk_inv"]().devices
+    assert "Xu_macro " in blk.signoff.cdl.read_text()
+
+
+def test_signoff_used_a_copy(blk):
+    assert blk.signoff.gds != blk.flow.gds and blk.signoff.gds.read_bytes() == blk.flow.gds.read_bytes()
+
+
+# ---------------------------------------------------------------------------------------------
+# negative control: a Metal2 wire shorting two nets of the merged GDS must fail LVS
+# ---------------------------------------------------------------------------------------------
+def _lef_pin_rects(lef: Path, layer: str) -> dict[str, list[tuple[float, ...]]]:
+    out, pin, cur = {}, None, None
+    for line in lef.read_text().splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0] == "PIN":
+            pin = tok[1]
+        elif tok[0] == "END" and len(tok) > 1 and tok[1] == pin:
+            pin = None
+        elif tok[0] == "LAYER":
+            cur = tok[1]
+        elif tok[0] == "RECT" and pin and cur == layer:
+            out.setdefault(pin, []).append(tuple(float(v) for v in tok[1:5]))
+    return out
+
+
+@pytest.mark.parametrize("a,b", [("in0", "out0"), ("in0", "VSS")])
+def test_short_fails_merged_lvs(blk, a, b, tmp_path):
+    """Copy the merged GDS and draw a Metal2 bar from macro pin ``a`` to macro pin ``b`` at their
+    placed positions (two signal nets, or a signal and ground): LVS must no longer match."""
+    rects = _lef_pin_rects(blk.views.lef, "Metal2")
+    ra = rects[a][0]
+    # the piece of b's Metal2 that shares a's y-span
+    rb = next(r for r in rects[b] if r[1] < ra[3] and r[3] > ra[1])
+    x0, y0, _ = blk.floorplan["macro_at_um"]
+    lo, hi = max(ra[1], rb[1]), min(ra[3], rb[3])
+    assert hi - lo >= 0.3, "pins share too little height for a Metal2 bar"
+    ym = (lo + hi) / 2
+    bar = (x0 + min(ra[0], rb[0]), y0 + ym - 0.15, x0 + max(ra[2], rb[2]), y0 + ym + 0.15)
+    lib = gdstk.read_gds(str(blk.signoff.gds))
+    top = next(c for c in lib.top_level() if c.name == block.DESIGN)
+    ln, dt = layers()["Metal2.drawing"]
+    top.add(gdstk.rectangle(bar[:2], bar[2:], layer=ln, datatype=dt))
+    bad = tmp_path / f"{block.DESIGN}.gds"
+    lib.write_gds(str(bad))
+    r = run_lvs(bad, blk.signoff.cdl, block.DESIGN, tmp_path / "lvs", blk.signoff.lvs.expected)
+    assert not r.match, f"a {a}-{b} short passed LVS: {r}"
+    # the deck ran and extracted every device: the mismatch is the short, not a failed run
+    assert r.devices == blk.signoff.lvs.expected, str(r)
