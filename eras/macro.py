@@ -70,6 +70,50 @@ class Macro:
     def devices(self) -> int:
         return sum(cells.get(i.cell).devices for i in self.insts)
 
+    @property
+    def inputs(self) -> list[str]:
+        return [p.net for p in self.io if p.direction == "input"]
+
+    @property
+    def outputs(self) -> list[str]:
+        return [p.net for p in self.io if p.direction == "output"]
+
+    @cached_property
+    def functions(self) -> dict[str, str]:
+        """Each output as a Liberty function of the macro inputs, composed from the cell functions
+        through the instance table (so a wiring change shows up in the macro's timing arcs)."""
+        from .char import logic
+        drivers = {}
+        for i in self.insts:
+            for out, fn in cells.get(i.cell).functions.items():
+                drivers[i.conns[out]] = (logic.parse(fn), i.conns)
+
+        def value(net: str, state: dict[str, int], seen=()) -> int:
+            if net in state:
+                return state[net]
+            if net not in drivers or net in seen:
+                raise ValueError(f"{self.name}: net {net} has no driver (or a loop)")
+            tree, conns = drivers[net]
+            pins = {p: value(n, state, seen + (net,)) for p, n in conns.items() if n != net}
+            return logic.evaluate(tree, pins)
+
+        funcs = {}
+        for o in self.outputs:
+            table = {tuple(st.items()): value(o, st) for st in logic.states(self.inputs)}
+            support = [i for i in self.inputs
+                       if any(v != table[tuple({**dict(k), i: 1 - dict(k)[i]}.items())] for k, v in table.items())]
+            terms = []
+            for st in logic.states(support):
+                full = {i: st.get(i, 0) for i in self.inputs}
+                if table[tuple(full.items())]:
+                    terms.append(logic.when_string(st) if st else "1")
+            funcs[o] = "|".join(f"({t})" if "&" in t and len(terms) > 1 else t for t in terms) or "0"
+        return funcs
+
+    @property
+    def area(self) -> float:
+        return round(self.width * self.height, 4)
+
     def internal_nets(self) -> dict[str, list[tuple[str, str]]]:
         """Every signal net -> the (instance, pin) pairs on it."""
         nets: dict[str, list[tuple[str, str]]] = {}

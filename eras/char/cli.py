@@ -24,7 +24,8 @@ def add_arguments(p: argparse.ArgumentParser) -> None:
                 "  eras char all --jobs 8 --run-dir build/char\n"
                 "  eras char eras_inv_1 --corner tt_1p20V_25C --jobs 3 --run-dir /tmp/c --out /tmp/lib\n"
                 f"corners (spec/signoff.yaml): {', '.join(spec.corners())}")
-    p.add_argument("names", nargs="+", metavar="NAME", help="cell names, or 'all' for every cell in the registry")
+    p.add_argument("names", nargs="+", metavar="NAME",
+                   help="cell or macro names, or 'all' for every cell and macro")
     p.add_argument("--corner", action="append", metavar="C", default=None,
                    help="characterise only this spec corner (repeatable; default: every corner)")
     p.add_argument("--jobs", type=int, default=engine.default_jobs(), metavar="N",
@@ -35,14 +36,26 @@ def add_arguments(p: argparse.ArgumentParser) -> None:
                    help="folder of the Liberty files eras_<corner>.lib (default: lib/)")
     p.add_argument("--cells-dir", type=Path, default=CELLS_DIR, metavar="DIR",
                    help="where cells/<name>/datasheet.md is written (default: cells/)")
+    p.add_argument("--macro-out", type=Path, default=None, metavar="DIR",
+                   help="folder of <macro>/<macro>_<corner>.lib for macros (default: macros/)")
     p.add_argument("--no-datasheet", action="store_true",
                    help="write Liberty only (datasheets need every corner and the kit reference runs)")
 
 
 def run(args) -> int:
-    names = list(cells.CELLS) if args.names == ["all"] else list(dict.fromkeys(args.names))
+    from ..macro import MACROS
+    names = list(cells.CELLS) + list(MACROS) if args.names == ["all"] else list(dict.fromkeys(args.names))
+    macros = [n for n in names if n in MACROS and n not in cells.CELLS]
+    names = [n for n in names if n not in macros]
     for n in names:
         cells.get(n)  # unknown name -> KeyError with the known names
+    if macros:
+        from .macro import write_macro_liberty
+        for p in write_macro_liberty(macros, args.corner or list(spec.corners()), args.jobs,
+                                     Path(args.run_dir) / "macros", args.macro_out):
+            print(p)
+    if not names:
+        return 0
     corners = args.corner or list(spec.corners())
     want_ds = not args.no_datasheet and set(corners) == set(spec.corners())
     extra, keys = [], []

@@ -143,7 +143,7 @@ def assemble(cell: Slice, corner: spec.Corner, jobs: list[tuple], results: list)
     return cc
 
 
-def characterise(names: list[str], corner_names: list[str] | None, workers: int, run_dir: Path,
+def characterise(names: list, corner_names: list[str] | None, workers: int, run_dir: Path,
                  extra: list[tuple] | None = None) -> tuple[dict[str, dict[str, CellChar]], list]:
     """Characterise cells ``names`` at ``corner_names`` (default: every spec corner).
 
@@ -159,7 +159,7 @@ def characterise(names: list[str], corner_names: list[str] | None, workers: int,
     if shutil.which("magic") is None:
         raise RuntimeError("magic not found on PATH (needed to extract the layouts)")
     bench.ngspice()
-    cells = [registry.get(n) for n in names]
+    cells = [registry.get(n) if isinstance(n, str) else n for n in names]  # names or cell-like objects
     duts = {c.name: extract(c, run_dir) for c in cells}
     jobs, spans = [], []
     for corner in use:

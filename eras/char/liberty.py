@@ -15,12 +15,12 @@ from .engine import CellChar
 FMT = "{:.6g}"
 
 
-def lib_name(corner: str) -> str:
-    return f"eras_{corner}"
+def lib_name(corner: str, prefix: str = "eras") -> str:
+    return f"{prefix}_{corner}"
 
 
-def lib_path(lib_dir: Path, corner: str) -> Path:
-    return Path(lib_dir) / f"{lib_name(corner)}.lib"
+def lib_path(lib_dir: Path, corner: str, prefix: str = "eras") -> Path:
+    return Path(lib_dir) / f"{lib_name(corner, prefix)}.lib"
 
 
 def _f(x: float) -> str:
@@ -44,7 +44,7 @@ def _table(kind: str, template: str, corner: spec.Corner, vals: list[list[float]
     return out
 
 
-def _cell_block(cc: CellChar, corner: spec.Corner) -> list[str]:
+def _cell_block(cc: CellChar, corner: spec.Corner, functions: bool = True) -> list[str]:
     lim = spec.limits()
     power = next((p.name for p in cc.pins if p.use == "power"), "VDD")
     ground = next((p.name for p in cc.pins if p.use == "ground"), "VSS")
@@ -74,7 +74,7 @@ def _cell_block(cc: CellChar, corner: spec.Corner) -> list[str]:
                       f"      fall_capacitance : {_f(c['fall'])};"]
             L.append(f"      max_transition : {_f(lim['max_transition_ns'])};")
         if p.direction == "output":
-            if p.name in cc.functions:
+            if functions and p.name in cc.functions:
                 L.append(f'      function : "{cc.functions[p.name]}";')
             L.append(f"      max_capacitance : {_f(lim['max_capacitance_pf'])};")
             for a in cc.arcs:
@@ -101,13 +101,16 @@ def _cell_block(cc: CellChar, corner: spec.Corner) -> list[str]:
     return L
 
 
-def render(corner_name: str, cells: dict[str, CellChar], keep: dict[str, str] | None = None) -> str:
+def render(corner_name: str, cells: dict[str, CellChar], keep: dict[str, str] | None = None,
+           prefix: str = "eras", order: list[str] | None = None, functions: bool = True) -> str:
     """Liberty text of one corner.  ``keep``: cell name -> cell block text reused as is (cells that
-    were not re-characterised this run)."""
+    were not re-characterised this run).  ``prefix``/``order``: library name prefix and cell order
+    (default: the cell registry); ``functions=False`` leaves ``function`` off the output pins (hard
+    macros: synthesis must not map logic onto them)."""
     corner = spec.corners()[corner_name]
     conv = spec.liberty()
     lim = spec.limits()
-    name = lib_name(corner_name)
+    name = lib_name(corner_name, prefix)
     cap_unit = conv.cap_unit
     L = [f"/* {name}: ERAS slices, IHP SG13G2, {corner.model} {corner.vdd:g} V {corner.temp:g} C.",
          "   Written by 'eras char' from ngspice runs on the Magic-extracted layouts; do not edit.",
@@ -163,9 +166,9 @@ def render(corner_name: str, cells: dict[str, CellChar], keep: dict[str, str] | 
               f'    index_2 ("{_row(corner.loads)}");',
               "  }"]
     from .. import cells as registry
-    for cname in registry.CELLS:  # registry order
+    for cname in order or registry.CELLS:  # registry order
         if cname in cells:
-            L += _cell_block(cells[cname], corner)
+            L += _cell_block(cells[cname], corner, functions)
         elif keep and cname in keep:
             L.append(keep[cname].rstrip("\n"))
     L.append("}")
@@ -180,12 +183,13 @@ def cell_blocks(text: str) -> dict[str, str]:
     return out
 
 
-def write(lib_dir: Path, corner_name: str, cells: dict[str, CellChar]) -> Path:
-    """Write lib_dir/eras_<corner>.lib; cells not in ``cells`` keep their block from the existing file."""
-    path = lib_path(lib_dir, corner_name)
+def write(lib_dir: Path, corner_name: str, cells: dict[str, CellChar], prefix: str = "eras",
+          order: list[str] | None = None, functions: bool = True) -> Path:
+    """Write lib_dir/<prefix>_<corner>.lib; cells not in ``cells`` keep their block from the existing file."""
+    path = lib_path(lib_dir, corner_name, prefix)
     path.parent.mkdir(parents=True, exist_ok=True)
     keep = cell_blocks(path.read_text()) if path.is_file() else {}
-    path.write_text(render(corner_name, cells, keep))
+    path.write_text(render(corner_name, cells, keep, prefix, order, functions))
     return path
 
 

@@ -166,7 +166,9 @@ def arcs(inputs: list[str], functions: dict[str, str]) -> list[Arc]:
         if unknown:
             raise ValueError(f"function of {o} uses {sorted(unknown)}, which are not inputs")
         for rel in inputs:
-            others = [i for i in inputs if i != rel]
+            # side conditions only on inputs the function depends on (a macro output of one
+            # row does not need a 'when' on another row's input)
+            others = [i for i in inputs if i != rel and i in variables(tree)]
             found = []
             for side in states(others):
                 lo = evaluate(tree, {**side, rel: 0})
