@@ -6,7 +6,7 @@
 # and the design-rule limits are reported per corner into $REPORTS_DIR/eras_sta.rpt, with one
 # machine-readable line per corner:
 #   ERAS_STA corner <c> rc <set> scale <s> setup_ws <ns> setup_tns <ns> hold_ws <ns>
-#            hold_tns <ns> max_slew_viol <n> max_cap_viol <n> max_fanout_viol <n> min_period <ns>
+#            hold_tns <ns> max_slew_viol <n> max_cap_viol <n> max_fanout_viol <n>
 #            macro_path_ws <ns|none>
 set rpt $::env(REPORTS_DIR)/eras_sta.rpt
 set out [open $rpt w]
@@ -57,7 +57,6 @@ foreach {corner rcset} $::env(ERAS_CORNER_RC) {
   set nslew [sta::max_slew_violation_count]
   set ncap [sta::max_capacitance_violation_count]
   set nfan [sta::max_fanout_violation_count]
-  set period [sta::find_clk_min_period [lindex [all_clocks] 0] 0]
 
   set out [open $rpt a]
   puts $out "\n==== corner $corner (RC set $rcset, x$scale) ===="
@@ -72,9 +71,9 @@ foreach {corner rcset} $::env(ERAS_CORNER_RC) {
   }
   report_check_types -scenes [list $corner] -max_slew -max_capacitance -max_fanout \
     -recovery -removal -violators >> $rpt
-  set line [format "ERAS_STA corner %s rc %s scale %s setup_ws %.4f setup_tns %.4f hold_ws %.4f hold_tns %.4f max_slew_viol %d max_cap_viol %d max_fanout_viol %d min_period %.4f macro_path_ws %s" \
+  set line [format "ERAS_STA corner %s rc %s scale %s setup_ws %.4f setup_tns %.4f hold_ws %.4f hold_tns %.4f max_slew_viol %d max_cap_viol %d max_fanout_viol %d macro_path_ws %s" \
     $corner $rcset $scale [expr { $setup_ws * 1e9 }] [expr { $setup_tns * 1e9 }] \
-    [expr { $hold_ws * 1e9 }] [expr { $hold_tns * 1e9 }] $nslew $ncap $nfan [expr { $period * 1e9 }] \
+    [expr { $hold_ws * 1e9 }] [expr { $hold_tns * 1e9 }] $nslew $ncap $nfan \
     [expr { $macro_ws < 1e29 ? [format %.4f [expr { $macro_ws * 1e9 }]] : "none" }]]
   puts $line
   set out [open $rpt a]

@@ -143,3 +143,46 @@ def test_short_fails_merged_lvs(blk, a, b, tmp_path):
     assert not r.match, f"a {a}-{b} short passed LVS: {r}"
     # the deck ran and extracted every device: the mismatch is the short, not a failed run
     assert r.devices == blk.signoff.lvs.expected, str(r)
+
+
+# ---------------------------------------------------------------------------------------------
+# the macro's Liberty as the flow gets it (fast: no flow run)
+# ---------------------------------------------------------------------------------------------
+CASE_LIB = REPO / "tests" / "cases" / "flow_two_cell.lib"
+
+
+def _sta_reads(lib: Path, tmp_path: Path) -> str:
+    import subprocess
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {lib}\nputs \"CELLS [llength [get_lib_cells */*]]\"\n"
+                      f"puts \"DONTUSE [get_property [get_lib_cells */eras_blk_inv] dont_use]\"\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True)
+    return p.stdout + p.stderr
+
+
+def test_macro_liberty_reduced_to_macro_cell(tmp_path):
+    out = block.extract_macro_liberty(CASE_LIB, "eras_blk_inv", tmp_path / "m.lib")
+    text = out.read_text()
+    assert [n for n, _, _ in block._liberty_groups(text, "cell")] == ["eras_blk_inv"]
+    assert "dont_use : true;" in text and "eras_other" not in text
+    log = _sta_reads(out, tmp_path)
+    assert "CELLS 1" in log and "DONTUSE 1" in log, log
+
+
+def test_macro_liberty_found_per_corner(tmp_path):
+    (tmp_path / "lib").mkdir()
+    shutil.copy(CASE_LIB, tmp_path / "lib" / "eras_tt_1p20V_25C.lib")
+    (tmp_path / "lib" / "eras_ss_1p08V_125C.lib").write_text("library (x) {\n  cell (eras_inv_1) {\n  }\n}\n")
+    assert block.macro_liberty_source("eras_blk_inv", "tt_1p20V_25C", tmp_path) == tmp_path / "lib" / "eras_tt_1p20V_25C.lib"
+    # a corner whose Liberty lacks the macro has none (the run then uses a placeholder, and says so)
+    assert block.macro_liberty_source("eras_blk_inv", "ss_1p08V_125C", tmp_path) is None
+
+
+def test_placeholder_liberty_has_pins_and_no_arcs(tmp_path, spec):
+    pins = [("in0", "input"), ("out0", "output"), ("VDD", "inout")]
+    out = block.placeholder_liberty("eras_blk_inv", pins, "tt_1p20V_25C", spec, tmp_path / "p.lib")
+    text = out.read_text()
+    body = text.split("*/", 1)[1]
+    assert "PLACEHOLDER" in text and "timing" not in body and "VDD" not in body
+    assert "pin (in0)" in body and "pin (out0)" in body
+    assert "CELLS 1" in _sta_reads(out, tmp_path)
