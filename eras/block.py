@@ -195,7 +195,9 @@ class FlowRun:
 def run_flow(spec: dict, views: MacroViews, run_dir: Path, jobs: int, home: Path) -> FlowRun:
     run_dir = Path(run_dir).resolve()
     work = run_dir / "orfs"
-    work.mkdir(parents=True, exist_ok=True)
+    if work.exists():          # every run starts from source: no stale ORFS results
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
     fhome = run_dir / "home"
     fhome.mkdir(parents=True, exist_ok=True)
     tmp = run_dir / "tmp"
@@ -309,7 +311,9 @@ def signoff(flow: FlowRun, views: MacroViews, out: Path, jobs: int, drc: bool = 
     from .signoff.drc import run_drc
     from .signoff.lvs import count_devices, run_lvs
     out = Path(out).resolve()
-    out.mkdir(parents=True, exist_ok=True)
+    if out.exists():           # the deck wrappers read every report in their run folders
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
     gds = out / f"{DESIGN}.gds"
     shutil.copyfile(flow.gds, gds)          # never sign off (or damage) the flow's own file
     cdl = compose_lvs_cdl(flow.cdl, views.cdl, out / f"{DESIGN}.cdl")

@@ -1,0 +1,27 @@
+# flow/: the OpenROAD block `eras_block`
+
+OpenROAD-flow-scripts (`$FLOW_HOME`, platform `ihp-sg13g2`) configuration of a small block in
+which sg13g2_stdcell flops drive the two inputs of the hard macro `eras_blk_inv` and sample its
+two outputs. Run it with
+
+    FLOW_HOME=/opt/orfs/flow .venv/bin/eras block --run-dir build/block --jobs 8
+
+which builds the macro GDS from source, runs the flow in `build/block/orfs` (HOME, TMP and every
+copy the run needs stay in `build/block`), reports STA per corner and signs off a copy of
+`6_final.gds` with the kit's DRC and LVS (`build/block/summary.json`). Nothing here is a copy of
+a `$FLOW_HOME` file.
+
+| file | what |
+| --- | --- |
+| `config.mk` | design config: macro views (`ERAS_MACRO_*`, set by `eras block`), corners named after the spec's corners with their kit Liberty, corner-RC pairs, floorplan, seed, fill cells |
+| `src/eras_block.v` | the block: four flops (async reset) around `eras_blk_inv u_macro` |
+| `constraint.sdc` | clock, I/O delays, input transition, output load, derates, limits: the values of `spec/signoff.yaml` |
+| `macro_place.tcl` | `place_macro` at `ERAS_MACRO_LOCATION`, R0 |
+| `tapcell.tcl` | `cut_rows` with the halo `ERAS_MACRO_HALO` around the macro |
+| `pdn.tcl` | ring, Metal1 rails, a TopMetal1 strap per net reaching over the macro, and a macro grid: Metal3 stripes in the macro's free Metal3 bands joined to its Metal2 power straps and to TopMetal1 |
+| `setRC.tcl` | per-corner layer/wire RC: the platform's `setRC.tcl` values scaled by the corner's RC set |
+| `sta.tcl` | after the final report: OpenRCX extraction scaled per corner, setup/hold/recovery/removal and limit checks per corner into `reports/.../eras_sta.rpt` |
+
+`tests/test_62_signoff_spec.py` compares `constraint.sdc` and `config.mk` with
+`spec/signoff.yaml` (`sdc`, `derates`, `limits`, `corners`, `rc`, `flow`);
+`tests/test_60_block.py` runs the whole block and its sign-off.
