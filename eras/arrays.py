@@ -8,6 +8,7 @@ from __future__ import annotations
 from pathlib import Path
 
 from . import cells
+from .cells.base import pin_order
 from .layout import Layout
 
 # name -> rows of cell names, bottom row first.
@@ -51,21 +52,13 @@ def compose_cdl(name: str, insts: list[tuple[str, str]], path: Path) -> Path:
     lines = [f".SUBCKT {name} VDD VSS"]
     for inst, c in insts:
         cell = cells.get(c)
-        order = _pin_order(cell.cdl, c)
+        order = pin_order(cell.cdl, c)
         nets = [p if p in ("VDD", "VSS") else f"{inst}_{p}" for p in order]
         lines.append(f"{inst} {' '.join(nets)} {c}")
     lines.append(".ENDS")
     parts.append("\n".join(lines) + "\n")
     path.write_text("\n".join(parts))
     return path
-
-
-def _pin_order(cdl: Path, name: str) -> list[str]:
-    for line in cdl.read_text().splitlines():
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].upper() == ".SUBCKT" and tok[1] == name:
-            return tok[2:]
-    raise ValueError(f"{cdl}: no .SUBCKT {name}")
 
 
 def _make(name: str):

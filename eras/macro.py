@@ -22,7 +22,7 @@ from functools import cached_property
 from pathlib import Path
 
 from . import cells
-from .cells.base import REPO
+from .cells.base import REPO, pin_order
 from .kit import drc, layers, rules
 from .layout import Layout, Rect
 from .route import Grid, Router, RouteError, Shape
@@ -135,7 +135,7 @@ class Macro:
         lines = [f".SUBCKT {self.name} {' '.join(ports)}", f"*.PININFO {info}"]
         for i in self.insts:
             c = cells.get(i.cell)
-            order = _pin_order(c.cdl, i.cell)
+            order = pin_order(c.cdl, i.cell)
             nets = []
             for p in order:
                 if p in ("VDD", "VSS"):
@@ -347,14 +347,6 @@ class Macro:
     def write_views(self, folder: Path | None = None) -> list[Path]:
         d = Path(folder) if folder else MACROS_DIR / self.name
         return [self.write_lef(d / f"{self.name}.lef"), self.write_cdl(d / f"{self.name}.cdl")]
-
-
-def _pin_order(cdl: Path, name: str) -> list[str]:
-    for line in cdl.read_text().splitlines():
-        tok = line.split()
-        if len(tok) >= 2 and tok[0].upper() == ".SUBCKT" and tok[1] == name:
-            return tok[2:]
-    raise ValueError(f"{cdl}: no .SUBCKT {name}")
 
 
 def eras_blk_inv() -> Macro:

@@ -11,6 +11,15 @@ REPO = Path(__file__).resolve().parents[2]
 CELLS_DIR = REPO / "cells"
 
 
+def pin_order(cdl: Path, name: str) -> list[str]:
+    """Pins of ``.SUBCKT name`` in a CDL, in their written order."""
+    for line in Path(cdl).read_text().splitlines():
+        tok = line.split()
+        if len(tok) >= 2 and tok[0].upper() == ".SUBCKT" and tok[1] == name:
+            return tok[2:]
+    raise ValueError(f"{cdl}: no .SUBCKT {name}")
+
+
 @dataclass(frozen=True)
 class Pin:
     name: str

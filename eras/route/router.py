@@ -394,23 +394,16 @@ def _runs(idx: list[int]):
     yield start, prev
 
 
-def _components(rects: list[Rect]) -> list[list[Rect]]:
-    n = len(rects)
-    parent = list(range(n))
+def _clusters(n: int, joined) -> list[set[int]]:
+    """Groups of item indices 0..n-1 under the pairwise relation ``joined(a, b)``."""
+    g = nx.Graph()
+    g.add_nodes_from(range(n))
+    g.add_edges_from((a, b) for a in range(n) for b in range(a + 1, n) if joined(a, b))
+    return list(nx.connected_components(g))
 
-    def find(a):
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
-    for a in range(n):
-        for b in range(a + 1, n):
-            if touches(rects[a], rects[b]):
-                parent[find(a)] = find(b)
-    comps: dict[int, list[Rect]] = {}
-    for a in range(n):
-        comps.setdefault(find(a), []).append(rects[a])
-    return list(comps.values())
+
+def _components(rects: list[Rect]) -> list[list[Rect]]:
+    return [[rects[i] for i in sorted(c)] for c in _clusters(len(rects), lambda a, b: touches(rects[a], rects[b]))]
 
 
 def _union_area(rects: list[Rect]) -> float:
@@ -426,25 +419,13 @@ def _union_area(rects: list[Rect]) -> float:
 
 
 def _connected(r: Route) -> bool:
-    """Union-find over a net's route shapes and terminal shapes: Metal2-Metal2 and Metal3-Metal3
+    """A net's route shapes and terminal shapes form one cluster: Metal2-Metal2 and Metal3-Metal3
     touching, Via2 joining what it overlaps on both metals."""
     items = [(s.layer, s.rect) for s in r.shapes] + [t.shape for t in r.terminals]
-    n = len(items)
-    parent = list(range(n))
 
-    def find(a):
-        while parent[a] != a:
-            parent[a] = parent[parent[a]]
-            a = parent[a]
-        return a
-    for a in range(n):
-        for b in range(a + 1, n):
-            la, ra = items[a]
-            lb, rb = items[b]
-            joined = (la == lb and touches(ra, rb)) or \
-                     ("Via2" in (la, lb) and la != lb and overlaps(ra, rb))
-            if joined:
-                parent[find(a)] = find(b)
+    def joined(a: int, b: int) -> bool:
+        (la, ra), (lb, rb) = items[a], items[b]
+        return (la == lb and touches(ra, rb)) or ("Via2" in (la, lb) and la != lb and overlaps(ra, rb))
     nt = len(r.terminals)
-    roots = {find(n - nt + k) for k in range(nt)}
-    return len(roots) == 1
+    terms = set(range(len(items) - nt, len(items)))
+    return any(terms <= c for c in _clusters(len(items), joined))
