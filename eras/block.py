@@ -200,8 +200,6 @@ def run_flow(spec: dict, views: MacroViews, run_dir: Path, jobs: int, home: Path
     work.mkdir(parents=True)
     fhome = run_dir / "home"
     fhome.mkdir(parents=True, exist_ok=True)
-    tmp = run_dir / "tmp"
-    tmp.mkdir(parents=True, exist_ok=True)
     fl = spec["flow"]
     env = dict(os.environ)
     env.update({
