@@ -35,7 +35,7 @@ views: setup
 	$(ERAS) views all
 
 block: setup
-	$(ERAS) block --run-dir $(BUILD)/block
+	$(ERAS) block --run-dir $(BUILD)/block --jobs $(JOBS)
 
 # Tests in the order the spec asks: central cells and the routed block, then sequential
 # cells with their Liberty arcs, then further cells.

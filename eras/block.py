@@ -116,26 +116,6 @@ def extract_macro_liberty(src: Path, macro: str, dst: Path) -> Path:
     return dst
 
 
-def placeholder_liberty(macro: str, pins, corner: str, spec: dict, dst: Path) -> Path:
-    """A pin-only Liberty (no timing arcs) for a macro that has no characterised Liberty yet:
-    the flow can place and route it, but paths through it are untimed (reported as such)."""
-    c = spec["corners"][corner]
-    lines = [f"/* PLACEHOLDER written by eras.block: no characterised Liberty of {macro} at {corner}.",
-             "   Pins only, no timing arcs: paths through the macro are untimed. */",
-             f"library ({macro}_{corner}_placeholder) {{",
-             "  delay_model : table_lookup;", "  capacitive_load_unit (1,pf);", '  time_unit : "1ns";',
-             '  voltage_unit : "1V";', '  current_unit : "1uA";', '  leakage_power_unit : "1pW";',
-             f"  nom_process : {c.get('process', 1.0)}; nom_temperature : {c['temp']}; nom_voltage : {c['vdd']};",
-             f"  cell ({macro}) {{", "    dont_use : true;"]
-    for name, direction in pins:
-        if name in ("VDD", "VSS"):
-            continue
-        lines.append(f"    pin ({name}) {{ direction : {direction}; }}")
-    lines += ["  }", "}", ""]
-    dst.write_text("\n".join(lines))
-    return dst
-
-
 @dataclass
 class MacroViews:
     name: str
@@ -143,11 +123,11 @@ class MacroViews:
     lef: Path
     cdl: Path
     libs: dict[str, Path]
-    lib_sources: dict[str, str]   # corner -> committed source, or "placeholder"
+    lib_sources: dict[str, str]   # corner -> committed source
 
 
 def prepare_macro(spec: dict, out: Path) -> MacroViews:
-    from . import build, macro as macro_mod
+    from . import build
     fl = spec["flow"]
     name = fl["macro"]
     out.mkdir(parents=True, exist_ok=True)
@@ -157,17 +137,15 @@ def prepare_macro(spec: dict, out: Path) -> MacroViews:
     for p in (lef, cdl):
         if not p.is_file():
             raise FileNotFoundError(f"committed macro view missing: {p}")
-    pins = macro_mod.MACROS[name]().pins
     libs, sources = {}, {}
     for corner in fl["corners"]:
         dst = out / f"{name}__{corner}.lib"
         src = macro_liberty_source(name, corner)
-        if src is None:
-            placeholder_liberty(name, pins, corner, spec, dst)
-            sources[corner] = "placeholder"
-        else:
-            extract_macro_liberty(src, name, dst)
-            sources[corner] = str(src.relative_to(REPO))
+        if src is None:  # never time the block around an uncharacterised macro
+            raise FileNotFoundError(f"no committed Liberty of {name} at {corner} in macros/{name}/ or lib/ "
+                                    f"(run: eras char {name})")
+        extract_macro_liberty(src, name, dst)
+        sources[corner] = str(src.relative_to(REPO))
         libs[corner] = dst
     return MacroViews(name, gds, lef, cdl, libs, sources)
 
@@ -597,9 +575,6 @@ def run(args) -> int:
     if "die_um" in fp:
         x0, y0, x1, y1 = fp["die_um"]
         print(f"  die {x1 - x0:g} x {y1 - y0:g} um; core (rows) {fp.get('core_rows_um')}; macro at {fp.get('macro_at_um')}")
-    for c, src in r.views.lib_sources.items():
-        if src == "placeholder":
-            print(f"  WARNING: no characterised Liberty of {r.views.name} at {c}: placeholder (macro paths untimed)")
     for c, d in r.sta.items():
         print(f"  STA {c} (RC {d.get('rc')} x{d.get('scale')}): setup WS {_fmt(d['setup_ws'])} ns TNS "
               f"{_fmt(d['setup_tns'])}, hold WS {_fmt(d['hold_ws'])} ns TNS {_fmt(d['hold_tns'])}, "

@@ -74,11 +74,10 @@ def test_sta_per_corner(blk, spec):
     assert blk.sta[slow]["setup_ws"] < typ["setup_ws"]
 
 
-def test_macro_paths_timed_when_characterised(blk):
-    """Where the macro has a characterised Liberty, the flop -> macro -> flop paths are timed."""
+def test_macro_paths_timed(blk):
+    """The macro's characterised Liberty is used at every flow corner and its paths are timed."""
     for c, src in blk.views.lib_sources.items():
-        if src == "placeholder":
-            pytest.skip(f"no characterised Liberty of the macro at {c} yet (placeholder used)")
+        assert src.startswith("macros/")
         assert isinstance(blk.sta[c]["macro_path_ws"], float) and blk.sta[c]["macro_path_ws"] >= 0
 
 
@@ -174,15 +173,7 @@ def test_macro_liberty_found_per_corner(tmp_path):
     shutil.copy(CASE_LIB, tmp_path / "lib" / "eras_tt_1p20V_25C.lib")
     (tmp_path / "lib" / "eras_ss_1p08V_125C.lib").write_text("library (x) {\n  cell (eras_inv_1) {\n  }\n}\n")
     assert block.macro_liberty_source("eras_blk_inv", "tt_1p20V_25C", tmp_path) == tmp_path / "lib" / "eras_tt_1p20V_25C.lib"
-    # a corner whose Liberty lacks the macro has none (the run then uses a placeholder, and says so)
+    # a corner whose Liberty lacks the macro has none (the run then stops with an error)
     assert block.macro_liberty_source("eras_blk_inv", "ss_1p08V_125C", tmp_path) is None
 
 
-def test_placeholder_liberty_has_pins_and_no_arcs(tmp_path, spec):
-    pins = [("in0", "input"), ("out0", "output"), ("VDD", "inout")]
-    out = block.placeholder_liberty("eras_blk_inv", pins, "tt_1p20V_25C", spec, tmp_path / "p.lib")
-    text = out.read_text()
-    body = text.split("*/", 1)[1]
-    assert "PLACEHOLDER" in text and "timing" not in body and "VDD" not in body
-    assert "pin (in0)" in body and "pin (out0)" in body
-    assert "CELLS 1" in _sta_reads(out, tmp_path)
