@@ -58,12 +58,43 @@ Never committed: GDS, extraction output, waveforms, DEF, routed results, logs. T
 The packages the spec names, gdstk and networkx, are both served by PyPI and used as they are;
 no package was replaced. Pinned versions are in `requirements.txt`.
 
-## Cells
+## Cells and macros
 
-| cell | what | size (um) |
-|---|---|---|
-| `eras_inv_1` | slice inverter, Wn 0.74 / Wp 1.12 (the kit inv_1 sizes) | 1.44 x 5.04 |
-| `eras_tap` | tap slice: ties under both rails and a rail-to-rail decoupling pair | 1.44 x 5.04 |
+| name | what | size (um) | nearest kit cell |
+|---|---|---|---|
+| `eras_inv_1` | slice inverter, Wn 0.74 / Wp 1.12 (the kit inv_1 sizes) | 1.44 x 5.04 (7.258 um2) | `sg13g2_inv_1` (5.443 um2) |
+| `eras_tap` | tap slice: ties under both rails and a rail-to-rail decoupling pair | 1.44 x 5.04 (7.258 um2) | `sg13g2_decap_4` |
+| `eras_blk_inv` | macro: two bit rows (tap, inverter, inverter), tiled and routed by our router | 4.80 x 11.12 | - |
+| `eras_block` | OpenROAD block: four kit flops around the macro (`flow/`) | 150 x 150 die | - |
 
-Every slice carries its own ties under both rails, so any slice passes DRC and LVS alone; the tap
-slice adds decoupling and gives the kit's LVS (which drops device-free circuits) something to compare.
+Every slice carries its own ties under both rails ("tap every slice"), so any slice passes DRC and
+LVS alone; the tap slice adds decoupling and gives the kit's LVS, which drops device-free
+circuits, something to compare. The template (rails, ties, NWell and pSD edges, tracks, pins) is
+in `docs/template.md`, each number beside the rule that sets it. Each cell's one-page datasheet,
+beside the nearest kit cell measured with the same bench, is `cells/<name>/datasheet.md`.
+
+## Corners
+
+From `spec/signoff.yaml`: tt 1.2 V 25 C, ss 1.08 V 125 C and the low-voltage corner tt 0.4 V
+25 C (`lib/eras_<corner>.lib`, `macros/<name>/<name>_<corner>.lib`). The block is timed at the
+two corners the kit has standard-cell Liberty for (tt 1.2 V, ss 1.08 V), each with its RC set.
+
+## What the tests prove (`make test`)
+
+- rules come from the kit's table by rule name; an unknown rule, a malformed table or an unknown
+  kit (`nokit`) is a clear error;
+- every cell, the abutment array and the macro are clean in the kit DRC and match in the kit LVS
+  (match line and device count); the routed block's merged GDS too;
+- damaged copies are caught: a Metal1 space 5 nm below M1.b (the exact rule passes), the output's
+  only via removed, the NMOS drain cut from the PMOS drain, two schematic pins swapped, a LEF pin
+  moved off its shape, a Liberty delay halved, a wire shorting two nets of the merged block;
+- ngspice on the Magic-extracted netlists matches the Verilog model at tt, ss and 0.4 V;
+- committed LEF, Liberty, Verilog and datasheets equal what the source regenerates (Liberty within
+  1 % or 0.5 ps, with a just-past and a just-inside case for each side and entry kind);
+- an independent bench (`bench/`, no shared code) re-simulates every Liberty entry type within 5 %
+  or 2 ps; OpenSTA reads every Liberty without a warning;
+- no cell's Activ, GatPoly and Metal1 equal any kit cell (KLayout XOR; the kit cells themselves are
+  the negative control);
+- the flow's SDC and settings equal the signoff spec.
+
+Figures not met yet are listed in `unmet.yaml`; a skipped test must name one of its rows.
