@@ -16,10 +16,17 @@ Definitions re-implemented here from the Liberty header's text (not from its cod
 
 Usage: python bench/resim.py --netlist eras_inv_1=X.spice --netlist eras_tap=Y.spice --lib lib \\
            --spec spec/signoff.yaml --run-dir DIR [--jobs N]
+       python bench/resim.py --macro eras_blk_inv=M.spice --lib macros/eras_blk_inv \\
+           --spec spec/signoff.yaml --run-dir DIR [--jobs N]
+
+Hard macros (MACROS, VIEWS): each arc is re-simulated on one row of the extracted macro with the
+other row's input tied to VSS and its output open inside the bench wrapper (edge.sp); leakage with
+every input state set (leak_2in.sp).
 """
 from __future__ import annotations
 
 import argparse
+import itertools
 import json
 import os
 import re
@@ -41,6 +48,37 @@ CELLS = {
                      "wrapper": ("in", "out", "vdd", "vss"), "pins": {"in": "A", "out": "Y", "vdd": "VDD", "vss": "VSS"}},
     "sg13g2_decap_4": {"leak": "leak_0in.sp", "wrapper": ("vdd", "vss"), "pins": {"vdd": "VDD", "vss": "VSS"}},
 }
+# Hard macros: hand-written bench views of a macro (what is driven, what is tied, which deck), with
+# the macro's subcircuit name under "subckt".  An arc view runs the one-input deck (edge.sp) on one
+# row: the other row's input is tied to VSS and its output left open inside the wrapper ("tie":
+# macro port -> wrapper-internal node); "held" states those tied inputs for the Liberty "when".
+# The leakage view sets both inputs (leak_2in.sp), outputs open.
+_TIE_ROW1 = {"in1": "vss", "out1": "open_out1"}
+_TIE_ROW0 = {"in0": "vss", "out0": "open_out0"}
+VIEWS = {
+    "eras_blk_inv:in0": {"subckt": "eras_blk_inv", "edge": "edge.sp", "input": "in0", "output": "out0",
+                         "wrapper": ("in", "out", "vdd", "vss"),
+                         "pins": {"in": "in0", "out": "out0", "vdd": "VDD", "vss": "VSS"},
+                         "tie": _TIE_ROW1, "held": {"in1": 0}},
+    "eras_blk_inv:in1": {"subckt": "eras_blk_inv", "edge": "edge.sp", "input": "in1", "output": "out1",
+                         "wrapper": ("in", "out", "vdd", "vss"),
+                         "pins": {"in": "in1", "out": "out1", "vdd": "VDD", "vss": "VSS"},
+                         "tie": _TIE_ROW0, "held": {"in0": 0}},
+    "eras_blk_inv:leak": {"subckt": "eras_blk_inv", "leak": "leak_2in.sp", "inputs": ("in0", "in1"),
+                          "wrapper": ("in0", "in1", "vdd", "vss"),
+                          "pins": {"in0": "in0", "in1": "in1", "vdd": "VDD", "vss": "VSS"},
+                          "tie": {"out0": "open_out0", "out1": "open_out1"}},
+}
+MACROS = {  # macro -> its Liberty file name, its leakage view and its arc views
+    "eras_blk_inv": {"lib": "eras_blk_inv_{corner}.lib", "leak": "eras_blk_inv:leak",
+                     "arcs": ("eras_blk_inv:in0", "eras_blk_inv:in1")},
+}
+
+
+def _desc(name: str) -> dict:
+    return CELLS[name] if name in CELLS else VIEWS[name]
+
+
 POINTS = ((1, 1), (0, 0), (0, 3), (3, 0))   # (slew index, load index) re-simulated per corner
 CAP_POINT = (1, 1)                  # where the Liberty header says pin capacitance is measured
 SETTLED = 0.001                     # output within 0.1 % of VDD at each window's end
@@ -138,18 +176,20 @@ def run_ngspice(deck: str, point: str, run: Path, kit: Path) -> dict:
 
 
 def point_inc(kit: Path, corner: dict, netlist: Path, cell: str, params: dict) -> str:
+    c = _desc(cell)
+    subckt = c.get("subckt", cell)
     sub = Path(netlist).read_text()
-    m = re.search(rf"^\s*\.subckt\s+{cell}\s+(.*)$", sub, re.M | re.I)
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(subckt)}\s+(.*)$", sub, re.M | re.I)
     ports = m.group(1).split()
-    pins = CELLS[cell]["pins"]
-    by_pin = {v.upper(): k for k, v in pins.items()}
+    by_pin = {v.upper(): k for k, v in c["pins"].items()}
+    by_pin.update({k.upper(): v for k, v in c.get("tie", {}).items()})  # ports tied/left open inside
     conn = " ".join(by_pin[p.upper()] for p in ports)
     return "\n".join([
         f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib {corner['model']}",
         f".temp {corner['temp']}",
         f".include {Path(netlist).resolve()}",
-        f".subckt dut {' '.join(CELLS[cell]['wrapper'])}",
-        f"Xcell {conn} {cell}",
+        f".subckt dut {' '.join(c['wrapper'])}",
+        f"Xcell {conn} {subckt}",
         ".ends",
         ".param " + " ".join(f"{k}={v:.9g}" for k, v in params.items()), ""])
 
@@ -158,7 +198,7 @@ def point_inc(kit: Path, corner: dict, netlist: Path, cell: str, params: dict) -
 
 def _leak(kit, corner, netlist, cell, state, run):
     vdd = corner["vdd"]
-    c = CELLS[cell]
+    c = _desc(cell)
     params = {"vdd": vdd}
     if "input" in c:
         params["vin"] = vdd * state[c["input"]]
@@ -174,7 +214,7 @@ def _edge(kit, corner, netlist, cell, thr, slew, load, run, static):
     for _ in range(MAX_DOUBLINGS):
         params = {"vdd": vdd, "tr": tr, "cl": load * 1e-12, "tw": tw, "vmid": vdd * thr["mid"] / 100,
                   "vlo": vdd * thr["lo"] / 100, "vhi": vdd * thr["hi"] / 100}
-        r = run_ngspice(CELLS[cell]["edge"], point_inc(kit, corner, netlist, cell, params), run, kit)
+        r = run_ngspice(_desc(cell)["edge"], point_inc(kit, corner, netlist, cell, params), run, kit)
         keys = ("dly1", "dly2", "slw1", "slw2", "vout0", "vout1", "vout2", "tmid1", "tmid2")
         if all(k in r for k in keys):
             rail1 = vdd if r["vout1"] > vdd / 2 else 0.0
@@ -262,15 +302,102 @@ def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: P
     return res
 
 
+# --- hard macros ---------------------------------------------------------------------------------
+
+def _conventions(lib_path: Path) -> tuple[dict, list, list]:
+    """Thresholds (percent) and table axes of a Liberty under test; refuses units the bench does not read."""
+    lib = parse_liberty(Path(lib_path).read_text())
+    for unit, want in (("time_unit", "1ns"), ("leakage_power_unit", "1pW")):
+        if attr(lib, unit) != want:
+            raise RuntimeError(f"{Path(lib_path).name}: {unit} {attr(lib, unit)} (the bench reads {want})")
+    thr = {"mid": float(attr(lib, "input_threshold_pct_rise")),
+           "lo": float(attr(lib, "slew_lower_threshold_pct_rise")),
+           "hi": float(attr(lib, "slew_upper_threshold_pct_rise"))}
+    tmpl = groups(lib, "lu_table_template")[0]
+    return thr, nums(tmpl["attrs"]["index_1"][0][0]), nums(tmpl["attrs"]["index_2"][0][0])
+
+
+def _leak_macro(kit, corner, netlist, view, state, run):
+    """DC currents of the macro's leakage view with its inputs at ``state``; power (pW) as for cells:
+    delivered by VDD and by every input held at VDD."""
+    vdd = corner["vdd"]
+    params = {"vdd": vdd, **{f"v{p}": vdd * state[p] for p in VIEWS[view]["inputs"]}}
+    r = run_ngspice(VIEWS[view]["leak"], point_inc(kit, corner, netlist, view, params), run, kit)
+    p = -r["i(vdd)"] * vdd + sum(-r[f"i(v{p})"] * vdd * v for p, v in state.items())
+    return r, p * 1e12
+
+
+def simulate_macro(name: str, netlist: Path, corners: dict, lib_dir: Path, kit: Path, run_dir: Path,
+                   jobs: int = 3, points: dict | None = None) -> dict:
+    """Re-simulate hard macro ``name`` (MACROS) from its extracted netlist at every corner.
+
+    ``points``: {arc view: ((slew index, load index), ...)} (default POINTS for every arc view).
+    Every run (all corners) goes into one pool of ``jobs`` workers: the leakage states first (their
+    DC currents are the arcs' static currents), then the edges.  Returns {corner: {view: {entry:
+    (kind, value)}}}, the shape ``check`` compares with {corner: macro Liberty text}."""
+    m = MACROS[name]
+    run_dir = Path(run_dir).resolve()
+    kit = Path(kit)
+    lview = m["leak"]
+    ins = VIEWS[lview]["inputs"]
+    states = [dict(zip(ins, bits)) for bits in itertools.product((0, 1), repeat=len(ins))]
+    conv = {c: _conventions(Path(lib_dir) / m["lib"].format(corner=c)) for c in corners}
+    pts = {v: POINTS for v in m["arcs"]} if points is None else {v: tuple(p) for v, p in points.items()}
+    lk = [(c, st) for c in corners for st in states]
+    with ThreadPoolExecutor(jobs) as ex:
+        leaks = list(ex.map(lambda a: _leak_macro(kit, corners[a[0]], netlist, lview, a[1],
+                                                  run_dir / a[0] / name / ("leak_" + "".join(map(str, a[1].values())))),
+                            lk))
+    leak = {(c, tuple(st.items())): r for (c, st), r in zip(lk, leaks)}
+    res = {c: {} for c in corners}
+    for c, corner in corners.items():
+        pw = [leak[(c, tuple(st.items()))][1] for st in states]
+        ent = {"nom_voltage": ("other", corner["vdd"])}
+        for st, p in zip(states, pw):
+            ent[("leakage", tuple(st.items()))] = ("leakage", p)
+        ent["cell_leakage_power"] = ("leakage", sum(pw) / len(pw))
+        res[c][lview] = ent
+
+    def static(c, view):
+        v = VIEWS[view]
+        out = {}
+        for x in (0, 1):
+            st = {**{p: 0 for p in ins}, **v["held"], v["input"]: x}
+            r = leak[(c, tuple((p, st[p]) for p in ins))][0]
+            out[x] = {"vdd": r["i(vdd)"], "vss": r["i(vss)"], "vin": r[f"i(v{v['input']})"]}
+        return out
+
+    ed = [(c, v, p) for c in corners for v in pts for p in pts[v]]
+    with ThreadPoolExecutor(jobs) as ex:
+        outs = list(ex.map(lambda a: _edge(kit, corners[a[0]], netlist, a[1], conv[a[0]][0],
+                                           conv[a[0]][1][a[2][0]], conv[a[0]][2][a[2][1]],
+                                           run_dir / a[0] / name / f"edge_{VIEWS[a[1]]['input']}_s{a[2][0]}_l{a[2][1]}",
+                                           static(a[0], a[1])), ed))
+    for (c, view, (si, li)), o in zip(ed, outs):
+        ent = res[c].setdefault(view, {})
+        ent[("cell_rise", si, li)] = ("delay", o["delay_rise"])
+        ent[("cell_fall", si, li)] = ("delay", o["delay_fall"])
+        ent[("rise_transition", si, li)] = ("transition", o["slew_rise"])
+        ent[("fall_transition", si, li)] = ("transition", o["slew_fall"])
+        ent[("rise_power", si, li)] = ("internal_power", o["energy_rise"])
+        ent[("fall_power", si, li)] = ("internal_power", o["energy_fall"])
+        ent[("timing_sense", si, li)] = ("text", o["sense"])
+        if (si, li) == CAP_POINT:
+            ent["rise_capacitance"] = ("capacitance", o["cap_rise"])
+            ent["fall_capacitance"] = ("capacitance", o["cap_fall"])
+            ent["capacitance"] = ("capacitance", (o["cap_rise"] + o["cap_fall"]) / 2)
+    return res
+
+
 # --- comparison ----------------------------------------------------------------------------------
 
 def lookup(lib: dict, cell: str, entry):
     """The Liberty's value of a bench entry (None if the Liberty lacks it)."""
-    cg = groups(lib, "cell", cell)
+    c = _desc(cell)
+    cg = groups(lib, "cell", c.get("subckt", cell))
     if len(cg) != 1:
         return None
     cg = cg[0]
-    c = CELLS[cell]
     if entry == "nom_voltage":
         return float(attr(lib, "nom_voltage"))
     if entry == "cell_leakage_power":
@@ -325,20 +452,31 @@ def check(sim: dict, lib_texts: dict, rel: float, abs_ns: float) -> list[dict]:
 
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("--netlist", action="append", required=True, metavar="CELL=PATH")
+    p.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH")
+    p.add_argument("--macro", action="append", default=[], metavar="MACRO=PATH",
+                   help="a hard macro (MACROS) and its extracted netlist; its Liberty: --lib/<file of MACROS>")
     p.add_argument("--lib", type=Path, required=True)
     p.add_argument("--spec", type=Path, required=True)
     p.add_argument("--run-dir", type=Path, required=True)
     p.add_argument("--jobs", type=int, default=3)
     a = p.parse_args(argv)
+    if not a.netlist and not a.macro:
+        p.error("give --netlist and/or --macro")
     import yaml  # only the command line reads the spec; the test passes the values in
     s = yaml.safe_load(a.spec.read_text())
     corners = {k: {"model": v["model"], "vdd": float(v["vdd"]), "temp": float(v["temp"])} for k, v in s["corners"].items()}
     nets = dict(x.split("=", 1) for x in a.netlist)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-    sim = simulate(nets, corners, a.lib, kit, a.run_dir, a.jobs)
-    texts = {c: (a.lib / f"eras_{c}.lib").read_text() for c in corners}
-    rows = check(sim, texts, float(s["gates"]["resim_rel"]), float(s["gates"]["resim_abs_ns"]))
+    rel, abs_ns = float(s["gates"]["resim_rel"]), float(s["gates"]["resim_abs_ns"])
+    rows = []
+    if nets:
+        sim = simulate(nets, corners, a.lib, kit, a.run_dir, a.jobs)
+        texts = {c: (a.lib / f"eras_{c}.lib").read_text() for c in corners}
+        rows += check(sim, texts, rel, abs_ns)
+    for name, net in (x.split("=", 1) for x in a.macro):
+        sim = simulate_macro(name, Path(net), corners, a.lib, kit, a.run_dir / name, a.jobs)
+        texts = {c: (a.lib / MACROS[name]["lib"].format(corner=c)).read_text() for c in corners}
+        rows += check(sim, texts, rel, abs_ns)
     for r in rows:
         print(json.dumps({k: (str(v) if k == "entry" else v) for k, v in r.items()}))
     bad = [r for r in rows if not r["ok"]]
