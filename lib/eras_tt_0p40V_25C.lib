@@ -22,7 +22,7 @@ library (eras_tt_0p40V_25C) {
   default_leakage_power_density : 0;
   default_max_capacitance : 0.3;
   default_max_fanout : 8;
-  default_max_transition : 2.5;
+  default_max_transition : 48;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -83,7 +83,7 @@ library (eras_tt_0p40V_25C) {
       capacitance : 0.00387132;
       rise_capacitance : 0.00387163;
       fall_capacitance : 0.003871;
-      max_transition : 2.5;
+      max_transition : 48;
     }
     pin (Y) {
       direction : output;

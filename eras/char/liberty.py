@@ -72,7 +72,7 @@ def _cell_block(cc: CellChar, corner: spec.Corner, functions: bool = True) -> li
                 L += [f"      capacitance : {_f((c['rise'] + c['fall']) / 2)};",
                       f"      rise_capacitance : {_f(c['rise'])};",
                       f"      fall_capacitance : {_f(c['fall'])};"]
-            L.append(f"      max_transition : {_f(lim['max_transition_ns'])};")
+            L.append(f"      max_transition : {_f(corner.slews[-1])};")
         if p.direction == "output":
             if functions and p.name in cc.functions:
                 L.append(f'      function : "{cc.functions[p.name]}";')
@@ -136,7 +136,7 @@ def render(corner_name: str, cells: dict[str, CellChar], keep: dict[str, str] | 
          "  default_leakage_power_density : 0;",
          f"  default_max_capacitance : {_f(lim['max_capacitance_pf'])};",
          f"  default_max_fanout : {_f(lim['max_fanout'])};",
-         f"  default_max_transition : {_f(lim['max_transition_ns'])};",
+         f"  default_max_transition : {_f(corner.slews[-1])};",  # the table's reach: no extrapolation
          f"  input_threshold_pct_fall : {_f(conv.delay_pct)};",
          f"  input_threshold_pct_rise : {_f(conv.delay_pct)};",
          f"  output_threshold_pct_fall : {_f(conv.delay_pct)};",

@@ -166,9 +166,11 @@ def arcs(inputs: list[str], functions: dict[str, str]) -> list[Arc]:
         if unknown:
             raise ValueError(f"function of {o} uses {sorted(unknown)}, which are not inputs")
         for rel in inputs:
-            # side conditions only on inputs the function depends on (a macro output of one
-            # row does not need a 'when' on another row's input)
+            # side conditions ('when') only on inputs the function depends on (a macro output of
+            # one row needs none on another row's input); the others are still held, at 0, so no
+            # input of the simulated circuit floats
             others = [i for i in inputs if i != rel and i in variables(tree)]
+            idle = {i: 0 for i in inputs if i != rel and i not in others}
             found = []
             for side in states(others):
                 lo = evaluate(tree, {**side, rel: 0})
@@ -177,7 +179,7 @@ def arcs(inputs: list[str], functions: dict[str, str]) -> list[Arc]:
                     found.append((side, "positive_unate" if hi else "negative_unate"))
             for side, sense in found:
                 when = when_string(side) if len(found) > 1 and side else None
-                out.append(Arc(o, rel, sense, tuple(side.items()), when))
+                out.append(Arc(o, rel, sense, tuple({**side, **idle}.items()), when))
     return out
 
 

@@ -22,7 +22,7 @@ library (eras_blk_inv_ss_1p08V_125C) {
   default_leakage_power_density : 0;
   default_max_capacitance : 0.3;
   default_max_fanout : 8;
-  default_max_transition : 2.5;
+  default_max_transition : 1.2;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -90,19 +90,19 @@ library (eras_blk_inv_ss_1p08V_125C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00512468;
-      rise_capacitance : 0.00512455;
-      fall_capacitance : 0.00512481;
-      max_transition : 2.5;
+      capacitance : 0.00512478;
+      rise_capacitance : 0.00512467;
+      fall_capacitance : 0.00512488;
+      max_transition : 1.2;
     }
     pin (in1) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00512468;
-      rise_capacitance : 0.00512455;
-      fall_capacitance : 0.00512481;
-      max_transition : 2.5;
+      capacitance : 0.00512478;
+      rise_capacitance : 0.00512467;
+      fall_capacitance : 0.00512488;
+      max_transition : 1.2;
     }
     pin (out0) {
       direction : output;
@@ -117,30 +117,30 @@ library (eras_blk_inv_ss_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.076143, 0.0957841, 0.162096, 0.334923", \
-            "0.111591, 0.130893, 0.197424, 0.370711", \
-            "0.204407, 0.226017, 0.29303, 0.466452", \
-            "0.328033, 0.359063, 0.431729, 0.604443" \
+            "0.0761438, 0.0957837, 0.162097, 0.334923", \
+            "0.111597, 0.130894, 0.197426, 0.370711", \
+            "0.204407, 0.226018, 0.293032, 0.466452", \
+            "0.328013, 0.35905, 0.431731, 0.604458" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.0266013, 0.0503216, 0.142328, 0.389292", \
-            "0.0268519, 0.0504284, 0.142331, 0.389293", \
-            "0.0385358, 0.0576136, 0.144486, 0.389738", \
-            "0.0665413, 0.0833141, 0.154988, 0.393325" \
+            "0.0266017, 0.0503224, 0.142328, 0.389292", \
+            "0.026853, 0.0504289, 0.142331, 0.389293", \
+            "0.0385539, 0.0576353, 0.144487, 0.389738", \
+            "0.0665537, 0.0833528, 0.155018, 0.393326" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.0830622, 0.101482, 0.158935, 0.306109", \
-            "0.117691, 0.135955, 0.193743, 0.341212", \
-            "0.208151, 0.22929, 0.289436, 0.43764", \
-            "0.320395, 0.349503, 0.416908, 0.565663" \
+            "0.083065, 0.101483, 0.158935, 0.306109", \
+            "0.117693, 0.135955, 0.193743, 0.341212", \
+            "0.208146, 0.229289, 0.289432, 0.437635", \
+            "0.320388, 0.349499, 0.416908, 0.565665" \
           );
         }
         fall_transition (delay_template) {
@@ -148,9 +148,9 @@ library (eras_blk_inv_ss_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
             "0.0256028, 0.0443248, 0.116454, 0.312842", \
-            "0.0258875, 0.0445157, 0.116474, 0.312842", \
-            "0.0375586, 0.0534968, 0.120826, 0.313894", \
-            "0.0640946, 0.0784936, 0.134553, 0.319673" \
+            "0.0258874, 0.0445153, 0.116474, 0.312842", \
+            "0.0375598, 0.0534973, 0.120831, 0.313894", \
+            "0.064099, 0.0785101, 0.134553, 0.319673" \
           );
         }
       }
@@ -160,20 +160,20 @@ library (eras_blk_inv_ss_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.00698128, 0.00715864, 0.00727007, 0.0072383", \
-            "0.00660067, 0.00669503, 0.00687962, 0.00691616", \
-            "0.00661769, 0.00668554, 0.00675943, 0.00692304", \
-            "0.00766626, 0.00766506, 0.00773459, 0.00783004" \
+            "0.00700127, 0.00719577, 0.00733919, 0.00735409", \
+            "0.00662308, 0.00676643, 0.00695115, 0.00703429", \
+            "0.00664963, 0.0067349, 0.00690377, 0.00705022", \
+            "0.00772108, 0.00773783, 0.00783938, 0.00798137" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.00558159, 0.00578578, 0.00592021, 0.00594385", \
-            "0.00524054, 0.00540777, 0.00559812, 0.00567225", \
-            "0.00525602, 0.00535814, 0.00555946, 0.00571001", \
-            "0.0062541, 0.00627274, 0.00640036, 0.0065664" \
+            "0.00557793, 0.0057818, 0.00591619, 0.00593983", \
+            "0.005239, 0.00540589, 0.00559648, 0.0056706", \
+            "0.00526352, 0.00536561, 0.00556674, 0.00571736", \
+            "0.00628502, 0.00630419, 0.00643154, 0.00659752" \
           );
         }
       }
@@ -191,30 +191,30 @@ library (eras_blk_inv_ss_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.076143, 0.0957841, 0.162096, 0.334923", \
-            "0.111591, 0.130893, 0.197424, 0.370711", \
-            "0.204407, 0.226017, 0.29303, 0.466452", \
-            "0.328033, 0.359063, 0.431729, 0.604443" \
+            "0.0761438, 0.0957837, 0.162097, 0.334923", \
+            "0.111597, 0.130894, 0.197426, 0.370711", \
+            "0.204407, 0.226018, 0.293032, 0.466452", \
+            "0.328013, 0.35905, 0.431731, 0.604458" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.0266013, 0.0503216, 0.142328, 0.389292", \
-            "0.0268519, 0.0504284, 0.142331, 0.389293", \
-            "0.0385358, 0.0576136, 0.144486, 0.389738", \
-            "0.0665413, 0.0833141, 0.154988, 0.393325" \
+            "0.0266017, 0.0503224, 0.142328, 0.389292", \
+            "0.026853, 0.0504289, 0.142331, 0.389293", \
+            "0.0385539, 0.0576353, 0.144487, 0.389738", \
+            "0.0665537, 0.0833528, 0.155018, 0.393326" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.0830622, 0.101482, 0.158935, 0.306109", \
-            "0.117691, 0.135955, 0.193743, 0.341212", \
-            "0.208151, 0.22929, 0.289436, 0.43764", \
-            "0.320395, 0.349503, 0.416908, 0.565663" \
+            "0.083065, 0.101483, 0.158935, 0.306109", \
+            "0.117693, 0.135955, 0.193743, 0.341212", \
+            "0.208146, 0.229289, 0.289432, 0.437635", \
+            "0.320388, 0.349499, 0.416908, 0.565665" \
           );
         }
         fall_transition (delay_template) {
@@ -222,9 +222,9 @@ library (eras_blk_inv_ss_1p08V_125C) {
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
             "0.0256028, 0.0443248, 0.116454, 0.312842", \
-            "0.0258875, 0.0445157, 0.116474, 0.312842", \
-            "0.0375586, 0.0534968, 0.120826, 0.313894", \
-            "0.0640946, 0.0784936, 0.134553, 0.319673" \
+            "0.0258874, 0.0445153, 0.116474, 0.312842", \
+            "0.0375598, 0.0534973, 0.120831, 0.313894", \
+            "0.064099, 0.0785101, 0.134553, 0.319673" \
           );
         }
       }
@@ -234,20 +234,20 @@ library (eras_blk_inv_ss_1p08V_125C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.0069813, 0.0071587, 0.0072702, 0.00723841", \
-            "0.0066007, 0.00669506, 0.00687964, 0.00691627", \
-            "0.00661773, 0.00668563, 0.00675961, 0.00692318", \
-            "0.00766633, 0.00766517, 0.00773465, 0.0078302" \
+            "0.00700127, 0.00719577, 0.00733919, 0.00735409", \
+            "0.00662308, 0.00676643, 0.00695115, 0.00703429", \
+            "0.00664963, 0.0067349, 0.00690377, 0.00705022", \
+            "0.00772108, 0.00773783, 0.00783938, 0.00798137" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.00558159, 0.00578576, 0.00592022, 0.00594386", \
-            "0.00524055, 0.00540778, 0.00559814, 0.00567226", \
-            "0.00525606, 0.0053581, 0.00555951, 0.00571006", \
-            "0.00625412, 0.00627289, 0.00640043, 0.00656647" \
+            "0.00557793, 0.0057818, 0.00591619, 0.00593983", \
+            "0.005239, 0.00540589, 0.00559648, 0.0056706", \
+            "0.00526352, 0.00536561, 0.00556674, 0.00571736", \
+            "0.00628502, 0.00630419, 0.00643154, 0.00659752" \
           );
         }
       }

@@ -22,7 +22,7 @@ library (eras_blk_inv_tt_0p40V_25C) {
   default_leakage_power_density : 0;
   default_max_capacitance : 0.3;
   default_max_fanout : 8;
-  default_max_transition : 2.5;
+  default_max_transition : 48;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -93,7 +93,7 @@ library (eras_blk_inv_tt_0p40V_25C) {
       capacitance : 0.00476844;
       rise_capacitance : 0.00476892;
       fall_capacitance : 0.00476797;
-      max_transition : 2.5;
+      max_transition : 48;
     }
     pin (in1) {
       direction : input;
@@ -102,7 +102,7 @@ library (eras_blk_inv_tt_0p40V_25C) {
       capacitance : 0.00476844;
       rise_capacitance : 0.00476892;
       fall_capacitance : 0.00476797;
-      max_transition : 2.5;
+      max_transition : 48;
     }
     pin (out0) {
       direction : output;
@@ -119,7 +119,7 @@ library (eras_blk_inv_tt_0p40V_25C) {
           values ( \
             "11.6441, 13.4, 19.069, 33.7793", \
             "13.8731, 15.6235, 21.3133, 36.0407", \
-            "21.798, 23.5346, 29.2281, 43.9891", \
+            "21.7981, 23.5346, 29.2281, 43.9891", \
             "43.237, 44.9871, 50.6914, 65.4725" \
           );
         }
@@ -128,7 +128,7 @@ library (eras_blk_inv_tt_0p40V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
             "3.20968, 5.08124, 12.4356, 32.3988", \
-            "3.20986, 5.08199, 12.4355, 32.3988", \
+            "3.20986, 5.082, 12.4355, 32.3988", \
             "3.21619, 5.08741, 12.436, 32.3988", \
             "3.25592, 5.10573, 12.4374, 32.3987" \
           );
@@ -137,10 +137,10 @@ library (eras_blk_inv_tt_0p40V_25C) {
           index_1 ("0.5, 4, 16, 48");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "8.83341, 11.5926, 21.3062, 46.8188", \
+            "8.83342, 11.5926, 21.3062, 46.8188", \
             "11.1104, 13.8568, 23.5985, 49.1637", \
-            "18.9289, 21.6443, 31.3771, 56.9956", \
-            "38.8524, 41.5451, 51.2292, 76.8506" \
+            "18.9289, 21.6443, 31.3771, 56.9957", \
+            "38.8525, 41.5451, 51.2293, 76.8505" \
           );
         }
         fall_transition (delay_template) {
@@ -160,20 +160,20 @@ library (eras_blk_inv_tt_0p40V_25C) {
           index_1 ("0.5, 4, 16, 48");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.000965313, 0.000983555, 0.00099154, 0.000984017", \
-            "0.000942584, 0.000959288, 0.000971543, 0.000967776", \
-            "0.000911341, 0.000923619, 0.000935743, 0.000939733", \
-            "0.000879805, 0.000892363, 0.000905916, 0.000914409" \
+            "0.00096591, 0.000984156, 0.000992181, 0.000984742", \
+            "0.00094318, 0.000959872, 0.000972183, 0.000968504", \
+            "0.000911915, 0.000924199, 0.000936385, 0.000940461", \
+            "0.000880364, 0.000892938, 0.000906519, 0.000915182" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.5, 4, 16, 48");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.000771806, 0.000792441, 0.000805381, 0.000799128", \
-            "0.000760115, 0.000777795, 0.000796063, 0.000797723", \
-            "0.000729036, 0.000742858, 0.000759451, 0.000769535", \
-            "0.000696386, 0.000709126, 0.000724618, 0.000738671" \
+            "0.000771237, 0.000791877, 0.00080486, 0.000798655", \
+            "0.000759557, 0.000777228, 0.000795553, 0.000797258", \
+            "0.000728498, 0.000742322, 0.000758977, 0.000769103", \
+            "0.000695937, 0.000708687, 0.000724205, 0.000738312" \
           );
         }
       }
@@ -193,7 +193,7 @@ library (eras_blk_inv_tt_0p40V_25C) {
           values ( \
             "11.6441, 13.4, 19.069, 33.7793", \
             "13.8731, 15.6235, 21.3133, 36.0407", \
-            "21.798, 23.5346, 29.2281, 43.9891", \
+            "21.7981, 23.5346, 29.2281, 43.9891", \
             "43.237, 44.9871, 50.6914, 65.4725" \
           );
         }
@@ -202,7 +202,7 @@ library (eras_blk_inv_tt_0p40V_25C) {
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
             "3.20968, 5.08124, 12.4356, 32.3988", \
-            "3.20986, 5.08199, 12.4355, 32.3988", \
+            "3.20986, 5.082, 12.4355, 32.3988", \
             "3.21619, 5.08741, 12.436, 32.3988", \
             "3.25592, 5.10573, 12.4374, 32.3987" \
           );
@@ -211,10 +211,10 @@ library (eras_blk_inv_tt_0p40V_25C) {
           index_1 ("0.5, 4, 16, 48");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "8.83341, 11.5926, 21.3062, 46.8188", \
+            "8.83342, 11.5926, 21.3062, 46.8188", \
             "11.1104, 13.8568, 23.5985, 49.1637", \
-            "18.9289, 21.6443, 31.3771, 56.9956", \
-            "38.8524, 41.5451, 51.2292, 76.8506" \
+            "18.9289, 21.6443, 31.3771, 56.9957", \
+            "38.8525, 41.5451, 51.2293, 76.8505" \
           );
         }
         fall_transition (delay_template) {
@@ -234,20 +234,20 @@ library (eras_blk_inv_tt_0p40V_25C) {
           index_1 ("0.5, 4, 16, 48");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.000965311, 0.000983555, 0.000991541, 0.000984013", \
-            "0.000942584, 0.000959287, 0.000971541, 0.000967772", \
-            "0.00091134, 0.000923621, 0.00093574, 0.000939731", \
-            "0.000879802, 0.000892361, 0.000905916, 0.000914425" \
+            "0.00096591, 0.000984156, 0.000992181, 0.000984742", \
+            "0.00094318, 0.000959872, 0.000972183, 0.000968504", \
+            "0.000911915, 0.000924199, 0.000936385, 0.000940461", \
+            "0.000880364, 0.000892938, 0.000906519, 0.000915182" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.5, 4, 16, 48");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.000771807, 0.000792439, 0.00080538, 0.000799125", \
-            "0.000760115, 0.000777796, 0.000796062, 0.00079772", \
-            "0.000729038, 0.000742856, 0.000759451, 0.000769533", \
-            "0.000696385, 0.000709122, 0.000724617, 0.000738667" \
+            "0.000771237, 0.000791877, 0.00080486, 0.000798655", \
+            "0.000759557, 0.000777228, 0.000795553, 0.000797258", \
+            "0.000728498, 0.000742322, 0.000758977, 0.000769103", \
+            "0.000695937, 0.000708687, 0.000724205, 0.000738312" \
           );
         }
       }

@@ -22,7 +22,7 @@ library (eras_blk_inv_tt_1p20V_25C) {
   default_leakage_power_density : 0;
   default_max_capacitance : 0.3;
   default_max_fanout : 8;
-  default_max_transition : 2.5;
+  default_max_transition : 1.2;
   input_threshold_pct_fall : 50;
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
@@ -90,19 +90,19 @@ library (eras_blk_inv_tt_1p20V_25C) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00531638;
-      rise_capacitance : 0.0053164;
-      fall_capacitance : 0.00531637;
-      max_transition : 2.5;
+      capacitance : 0.00531666;
+      rise_capacitance : 0.00531647;
+      fall_capacitance : 0.00531685;
+      max_transition : 1.2;
     }
     pin (in1) {
       direction : input;
       related_power_pin : "VDD";
       related_ground_pin : "VSS";
-      capacitance : 0.00531638;
-      rise_capacitance : 0.0053164;
-      fall_capacitance : 0.00531637;
-      max_transition : 2.5;
+      capacitance : 0.00531666;
+      rise_capacitance : 0.00531647;
+      fall_capacitance : 0.00531685;
+      max_transition : 1.2;
     }
     pin (out0) {
       direction : output;
@@ -117,40 +117,40 @@ library (eras_blk_inv_tt_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.0500189, 0.0625901, 0.105035, 0.215392", \
-            "0.0824108, 0.0949324, 0.13742, 0.248151", \
-            "0.147023, 0.162514, 0.205791, 0.316631", \
-            "0.229172, 0.251982, 0.302561, 0.412951" \
+            "0.0500103, 0.062596, 0.105035, 0.215391", \
+            "0.0824097, 0.0949325, 0.137421, 0.248151", \
+            "0.147022, 0.162519, 0.205793, 0.316634", \
+            "0.22916, 0.251998, 0.302582, 0.412963" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.0169657, 0.0322933, 0.0917954, 0.251577", \
-            "0.0184639, 0.0329213, 0.0918201, 0.251579", \
-            "0.0299003, 0.0412435, 0.0944982, 0.252571", \
-            "0.0506248, 0.0630862, 0.106132, 0.255747" \
+            "0.0169672, 0.0322942, 0.0917953, 0.251577", \
+            "0.0184661, 0.0329213, 0.0918201, 0.251579", \
+            "0.0299157, 0.0412649, 0.0944988, 0.252571", \
+            "0.0506314, 0.0631012, 0.106172, 0.25575" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.0550579, 0.0664589, 0.101207, 0.189307", \
-            "0.086813, 0.0983282, 0.133379, 0.221744", \
-            "0.147607, 0.162329, 0.200154, 0.289427", \
-            "0.217757, 0.238744, 0.284699, 0.375288" \
+            "0.0550641, 0.066459, 0.101207, 0.189307", \
+            "0.0868151, 0.0983316, 0.133384, 0.221744", \
+            "0.147606, 0.162336, 0.20015, 0.289426", \
+            "0.217768, 0.238758, 0.284705, 0.375293" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.0159005, 0.0272068, 0.0704864, 0.188727", \
-            "0.0174294, 0.0280496, 0.0706154, 0.18873", \
-            "0.0286577, 0.0378666, 0.0758503, 0.191089", \
-            "0.0486509, 0.058729, 0.0905329, 0.196389" \
+            "0.0159019, 0.0272068, 0.0704864, 0.188727", \
+            "0.0174335, 0.0280507, 0.0706158, 0.18873", \
+            "0.0286603, 0.0378672, 0.0758545, 0.191089", \
+            "0.0486516, 0.0587324, 0.0905453, 0.196391" \
           );
         }
       }
@@ -160,20 +160,20 @@ library (eras_blk_inv_tt_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.00857182, 0.00877596, 0.00891384, 0.0088453", \
-            "0.00812868, 0.0081807, 0.00843324, 0.00847822", \
-            "0.00872995, 0.00875401, 0.00871986, 0.00895852", \
-            "0.0117154, 0.0116135, 0.0115918, 0.0116383" \
+            "0.00861, 0.00885529, 0.00906466, 0.00910188", \
+            "0.00817294, 0.00833703, 0.00858966, 0.00874034", \
+            "0.00879577, 0.00885948, 0.00904117, 0.00924118", \
+            "0.0118336, 0.0117727, 0.0118234, 0.0119747" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.00684222, 0.00710516, 0.00730095, 0.00734523", \
-            "0.00647932, 0.00667545, 0.00694785, 0.00708465", \
-            "0.00713059, 0.00721418, 0.00744553, 0.00765879", \
-            "0.0101546, 0.0100885, 0.0101798, 0.0103736" \
+            "0.00684028, 0.00710134, 0.00729709, 0.00734128", \
+            "0.00648251, 0.00667718, 0.00694971, 0.00708651", \
+            "0.00715236, 0.00723673, 0.0074669, 0.00768066", \
+            "0.0102306, 0.0101648, 0.0102557, 0.0104493" \
           );
         }
       }
@@ -191,40 +191,40 @@ library (eras_blk_inv_tt_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.0500189, 0.0625901, 0.105035, 0.215392", \
-            "0.0824108, 0.0949324, 0.13742, 0.248151", \
-            "0.147023, 0.162514, 0.205791, 0.316631", \
-            "0.229172, 0.251982, 0.302561, 0.412951" \
+            "0.0500103, 0.062596, 0.105035, 0.215391", \
+            "0.0824097, 0.0949325, 0.137421, 0.248151", \
+            "0.147022, 0.162519, 0.205793, 0.316634", \
+            "0.22916, 0.251998, 0.302582, 0.412963" \
           );
         }
         rise_transition (delay_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.0169657, 0.0322933, 0.0917954, 0.251577", \
-            "0.0184639, 0.0329213, 0.0918201, 0.251579", \
-            "0.0299003, 0.0412435, 0.0944982, 0.252571", \
-            "0.0506248, 0.0630862, 0.106132, 0.255747" \
+            "0.0169672, 0.0322942, 0.0917953, 0.251577", \
+            "0.0184661, 0.0329213, 0.0918201, 0.251579", \
+            "0.0299157, 0.0412649, 0.0944988, 0.252571", \
+            "0.0506314, 0.0631012, 0.106172, 0.25575" \
           );
         }
         cell_fall (delay_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.0550579, 0.0664589, 0.101207, 0.189307", \
-            "0.086813, 0.0983282, 0.133379, 0.221744", \
-            "0.147607, 0.162329, 0.200154, 0.289427", \
-            "0.217757, 0.238744, 0.284699, 0.375288" \
+            "0.0550641, 0.066459, 0.101207, 0.189307", \
+            "0.0868151, 0.0983316, 0.133384, 0.221744", \
+            "0.147606, 0.162336, 0.20015, 0.289426", \
+            "0.217768, 0.238758, 0.284705, 0.375293" \
           );
         }
         fall_transition (delay_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.0159005, 0.0272068, 0.0704864, 0.188727", \
-            "0.0174294, 0.0280496, 0.0706154, 0.18873", \
-            "0.0286577, 0.0378666, 0.0758503, 0.191089", \
-            "0.0486509, 0.058729, 0.0905329, 0.196389" \
+            "0.0159019, 0.0272068, 0.0704864, 0.188727", \
+            "0.0174335, 0.0280507, 0.0706158, 0.18873", \
+            "0.0286603, 0.0378672, 0.0758545, 0.191089", \
+            "0.0486516, 0.0587324, 0.0905453, 0.196391" \
           );
         }
       }
@@ -234,20 +234,20 @@ library (eras_blk_inv_tt_1p20V_25C) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.00857181, 0.00877588, 0.00891374, 0.00884526", \
-            "0.00812865, 0.00818055, 0.00843309, 0.00847819", \
-            "0.0087299, 0.00875392, 0.00871965, 0.00895848", \
-            "0.0117154, 0.0116134, 0.0115917, 0.0116383" \
+            "0.00861, 0.00885529, 0.00906466, 0.00910188", \
+            "0.00817294, 0.00833703, 0.00858966, 0.00874034", \
+            "0.00879577, 0.00885948, 0.00904117, 0.00924118", \
+            "0.0118336, 0.0117727, 0.0118234, 0.0119747" \
           );
         }
         fall_power (energy_template) {
           index_1 ("0.02, 0.1, 0.4, 1.2");
           index_2 ("0.001, 0.005, 0.02, 0.06");
           values ( \
-            "0.00684218, 0.00710513, 0.00730095, 0.00734536", \
-            "0.00647933, 0.0066754, 0.0069478, 0.00708479", \
-            "0.00713055, 0.00721413, 0.00744551, 0.00765896", \
-            "0.0101545, 0.0100885, 0.0101797, 0.0103738" \
+            "0.00684028, 0.00710134, 0.00729709, 0.00734128", \
+            "0.00648251, 0.00667718, 0.00694971, 0.00708651", \
+            "0.00715236, 0.00723673, 0.0074669, 0.00768066", \
+            "0.0102306, 0.0101648, 0.0102557, 0.0104493" \
           );
         }
       }
