@@ -57,6 +57,16 @@ def extracted(name: str, work: Path) -> Path:
     return _cache[key]
 
 
+def kit_extracted(cell: str, work: Path) -> Path:
+    """A kit cell's own layout (the kit GDS) extracted with Magic (eras.signoff.pex, not eras.char)."""
+    key = ("kitpex", cell, str(work))
+    if key not in _cache:
+        from eras.signoff.kit_xor import kit_gds
+        from eras.signoff.pex import extract
+        _cache[key] = extract(kit_gds(), cell, Path(work) / "pex3_kit" / cell)
+    return _cache[key]
+
+
 # --- (a) function after extraction ---------------------------------------------------------------
 
 def verilog_outputs(model: Path, name: str, inputs: list[str], outputs: list[str], vectors: list[dict],
@@ -525,7 +535,7 @@ def datasheet_vs_bench(name: str, work: Path, path: Path | None = None) -> list[
         corners = {k: {"model": v["model"], "vdd": float(v["vdd"]), "temp": float(v["temp"])}
                    for k, v in s["corners"].items()}
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-        nets = {name: extracted(name, work), peer: kit / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"}
+        nets = {name: extracted(name, work), peer: kit_extracted(peer, work)}
         _cache[key] = rs.simulate(nets, corners, LIB, kit, Path(work) / "ds_bench" / name, min(jobs(), 4),
                                   points=((1, 1),))
     sim = _cache[key]

@@ -67,8 +67,18 @@ def extract(cell: Slice, run_dir: Path) -> Dut:
 
 
 def kit_dut(subckt: str) -> Dut:
+    """A kit cell from its schematic netlist (no parasitics)."""
     from ..kit import get_kit
     return Dut.from_netlist(get_kit().root / KIT_SPICE, subckt)
+
+
+def kit_extracted_dut(cell: str, run_dir: Path) -> Dut:
+    """A kit cell from its own layout (the kit GDS), extracted with Magic exactly as ERAS cells are,
+    so that a datasheet compares layout with layout."""
+    from ..signoff.kit_xor import kit_gds
+    from ..signoff.pex import extract as pex
+    net = pex(kit_gds(), cell, Path(run_dir) / "pex_kit" / cell)
+    return Dut.from_netlist(net, cell)
 
 
 # --- jobs (top-level functions so the pool can pickle them) -----------------------------------
