@@ -22,7 +22,7 @@ $(VENV)/.stamp: requirements.txt pyproject.toml
 	touch $@
 
 cells: setup
-	$(ERAS) build all --out $(BUILD)/gds
+	$(ERAS) build all eras_array_inv eras_blk_inv --out $(BUILD)/gds
 
 signoff: cells
 	$(ERAS) drc all eras_array_inv eras_blk_inv --run-dir $(BUILD)/drc
@@ -33,6 +33,7 @@ char: setup
 
 views: setup
 	$(ERAS) views all
+	$(VENV)/bin/python -m eras.macro
 
 block: setup
 	$(ERAS) block --run-dir $(BUILD)/block --jobs $(JOBS)

@@ -36,7 +36,9 @@ def add_arguments(p):
 
 
 def run(args) -> int:
-    names = list(cells.CELLS) if args.names == ["all"] else args.names
+    names = []
+    for n in args.names:
+        names.extend(cells.CELLS if n == "all" else [n])
     for n in names:
         print(build(n, args.out))
     return 0
