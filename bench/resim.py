@@ -244,6 +244,21 @@ def _edge(kit, corner, netlist, cell, thr, slew, load, run, static):
     return out
 
 
+def _edge_entries(ent: dict, si: int, li: int, o: dict) -> None:
+    """Liberty entries of one simulated table point (and the pin capacitances at CAP_POINT)."""
+    ent[("cell_rise", si, li)] = ("delay", o["delay_rise"])
+    ent[("cell_fall", si, li)] = ("delay", o["delay_fall"])
+    ent[("rise_transition", si, li)] = ("transition", o["slew_rise"])
+    ent[("fall_transition", si, li)] = ("transition", o["slew_fall"])
+    ent[("rise_power", si, li)] = ("internal_power", o["energy_rise"])
+    ent[("fall_power", si, li)] = ("internal_power", o["energy_fall"])
+    ent[("timing_sense", si, li)] = ("text", o["sense"])
+    if (si, li) == CAP_POINT:
+        ent["rise_capacitance"] = ("capacitance", o["cap_rise"])
+        ent["fall_capacitance"] = ("capacitance", o["cap_fall"])
+        ent["capacitance"] = ("capacitance", (o["cap_rise"] + o["cap_fall"]) / 2)
+
+
 def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: Path, jobs: int = 3,
              points=POINTS) -> dict:
     """Re-simulate every cell in ``netlists`` at every corner (``{name: {model, vdd, temp}}``).
@@ -287,17 +302,7 @@ def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: P
                     outs = list(ex.map(lambda p: _edge(kit, corner, net, cell, thr, slews[p[0]], loads[p[1]],
                                                        base / f"edge_s{p[0]}_l{p[1]}", static), pts))
                 for (si, li), o in zip(pts, outs):
-                    ent[("cell_rise", si, li)] = ("delay", o["delay_rise"])
-                    ent[("cell_fall", si, li)] = ("delay", o["delay_fall"])
-                    ent[("rise_transition", si, li)] = ("transition", o["slew_rise"])
-                    ent[("fall_transition", si, li)] = ("transition", o["slew_fall"])
-                    ent[("rise_power", si, li)] = ("internal_power", o["energy_rise"])
-                    ent[("fall_power", si, li)] = ("internal_power", o["energy_fall"])
-                    ent[("timing_sense", si, li)] = ("text", o["sense"])
-                    if (si, li) == CAP_POINT:
-                        ent["rise_capacitance"] = ("capacitance", o["cap_rise"])
-                        ent["fall_capacitance"] = ("capacitance", o["cap_fall"])
-                        ent["capacitance"] = ("capacitance", (o["cap_rise"] + o["cap_fall"]) / 2)
+                    _edge_entries(ent, si, li, o)
             res[cname][cell] = ent
     return res
 
@@ -374,18 +379,7 @@ def simulate_macro(name: str, netlist: Path, corners: dict, lib_dir: Path, kit: 
                                            run_dir / a[0] / name / f"edge_{VIEWS[a[1]]['input']}_s{a[2][0]}_l{a[2][1]}",
                                            static(a[0], a[1])), ed))
     for (c, view, (si, li)), o in zip(ed, outs):
-        ent = res[c].setdefault(view, {})
-        ent[("cell_rise", si, li)] = ("delay", o["delay_rise"])
-        ent[("cell_fall", si, li)] = ("delay", o["delay_fall"])
-        ent[("rise_transition", si, li)] = ("transition", o["slew_rise"])
-        ent[("fall_transition", si, li)] = ("transition", o["slew_fall"])
-        ent[("rise_power", si, li)] = ("internal_power", o["energy_rise"])
-        ent[("fall_power", si, li)] = ("internal_power", o["energy_fall"])
-        ent[("timing_sense", si, li)] = ("text", o["sense"])
-        if (si, li) == CAP_POINT:
-            ent["rise_capacitance"] = ("capacitance", o["cap_rise"])
-            ent["fall_capacitance"] = ("capacitance", o["cap_fall"])
-            ent["capacitance"] = ("capacitance", (o["cap_rise"] + o["cap_fall"]) / 2)
+        _edge_entries(res[c].setdefault(view, {}), si, li, o)
     return res
 
 
