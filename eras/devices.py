@@ -76,8 +76,9 @@ def mos(lay: Layout, model: str, x0: float, y0: float, w: float, l: float | None
     return dev
 
 
-def mos_length(nf: int = 1, l: float = 0.13) -> float:
-    """Activ length in x of a device with ``nf`` fingers."""
+def mos_length(nf: int = 1, l: float | None = None) -> float:
+    """Activ length in x of a device with ``nf`` fingers (default L: the thin-oxide minimum, Gat.a1)."""
+    l = l if l is not None else drc("Gat.a1")
     a, c, f = drc("Cnt.a"), drc("Cnt.c"), drc("Cnt.f")
     return 2 * (c + a + f) + nf * l + (nf - 1) * (2 * f + a)
 
