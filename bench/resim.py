@@ -268,15 +268,7 @@ def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: P
     kit = Path(kit)
     res = {}
     for cname, corner in corners.items():
-        lib = parse_liberty((Path(lib_dir) / f"eras_{cname}.lib").read_text())
-        for unit, want in (("time_unit", "1ns"), ("leakage_power_unit", "1pW")):
-            if attr(lib, unit) != want:
-                raise RuntimeError(f"eras_{cname}.lib: {unit} {attr(lib, unit)} (the bench reads {want})")
-        thr = {"mid": float(attr(lib, "input_threshold_pct_rise")),
-               "lo": float(attr(lib, "slew_lower_threshold_pct_rise")),
-               "hi": float(attr(lib, "slew_upper_threshold_pct_rise"))}
-        tmpl = groups(lib, "lu_table_template")[0]
-        slews, loads = nums(tmpl["attrs"]["index_1"][0][0]), nums(tmpl["attrs"]["index_2"][0][0])
+        thr, slews, loads = _conventions(Path(lib_dir) / f"eras_{cname}.lib")
         res[cname] = {}
         for cell, net in netlists.items():
             c = CELLS[cell]
