@@ -1,4 +1,9 @@
-"""A thin drawing surface over gdstk: rectangles and labels by the kit's layer names, on grid."""
+"""A thin drawing surface over gdstk: rectangles and labels by the kit's layer names, on grid.
+
+A ``Layout`` also keeps the *promises* its device primitives made when they drew (``Promise``:
+"this region holds exactly n cuts on this layer"), so an independent counter
+(``eras.signoff.conformance``) can hold the written GDS to them.  Recording a promise draws nothing.
+"""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -23,6 +28,36 @@ class Rect:
     def cy(self) -> float:
         return (self.y0 + self.y1) / 2
 
+    def intersect(self, other: "Rect") -> "Rect":
+        """The overlap of two rectangles; an empty overlap is an error (a cut there joins nothing)."""
+        r = Rect(max(self.x0, other.x0), max(self.y0, other.y0), min(self.x1, other.x1), min(self.y1, other.y1))
+        if r.x1 - r.x0 <= 0 or r.y1 - r.y0 <= 0:
+            raise ValueError(f"rectangles {self} and {other} do not overlap")
+        return r
+
+    def placed(self, x: float, y: float, mirror_y: bool = False) -> "Rect":
+        """This rectangle of a child instanced at (x, y) (``Layout.place``), in the parent's frame."""
+        s = kit.rules().snap
+        if mirror_y:  # MX: y -> -y, then the offset
+            return Rect(s(x + self.x0), s(y - self.y1), s(x + self.x1), s(y - self.y0))
+        return Rect(s(x + self.x0), s(y + self.y0), s(x + self.x1), s(y + self.y1))
+
+
+@dataclass(frozen=True)
+class Promise:
+    """What a primitive promised when it drew: ``region`` holds exactly ``count`` shapes of ``cut``.
+
+    ``region`` is the overlap of the two conductors the cuts join (e.g. Activ and Metal1 of a
+    contact column), so a cut counts only where it joins both.  ``cell`` is the path of cell names
+    from the layout asked down to the one the primitive drew into (``top/child``).
+    """
+
+    cut: str        # kit layer name of the cut, without purpose: Cont | Via1 | Via2
+    region: Rect
+    count: int
+    what: str       # the primitive and its role, for messages ('S/D column 0 of sg13_lv_nmos', 'Via1 landing' ...)
+    cell: str
+
 
 class Layout:
     """One gdstk cell plus the pins it exports; coordinates in um, snapped to the kit grid."""
@@ -32,6 +67,7 @@ class Layout:
         self.cell = gdstk.Cell(name)
         self.pins: dict[str, list[tuple[str, Rect]]] = {}
         self.refs: list[tuple["Layout", float, float, bool]] = []
+        self.promises: list[Promise] = []  # this cell's own; all_promises() adds the placed children
 
     def rect(self, layer: str, x0: float, y0: float, x1: float, y1: float) -> Rect:
         r = kit.rules()
@@ -62,6 +98,26 @@ class Layout:
         """Instance ``child`` with its origin at (x, y); ``mirror_y`` flips it about its own x axis (MX)."""
         self.refs.append((child, x, y, mirror_y))
         self.cell.add(gdstk.Reference(child.cell, (x, y), x_reflection=mirror_y))
+
+    def promise(self, cut: str, region: Rect, count: int, what: str) -> Promise:
+        """Record that ``region`` holds exactly ``count`` ``cut`` shapes (draws nothing)."""
+        try:
+            kit.layers()[f"{cut}.drawing"]
+        except KeyError:
+            raise ValueError(f"{self.name}: promise on unknown cut layer '{cut}'") from None
+        if count < 1:
+            raise ValueError(f"{self.name}: promise of {count} {cut} in {what}: at least one")
+        p = Promise(cut, region, count, what, self.name)
+        self.promises.append(p)
+        return p
+
+    def all_promises(self) -> list[Promise]:
+        """Promises of this cell and of every placed child (recursively), in this cell's frame."""
+        out = list(self.promises)
+        for child, x, y, mirror in self.refs:
+            for p in child.all_promises():
+                out.append(Promise(p.cut, p.region.placed(x, y, mirror), p.count, p.what, f"{self.name}/{p.cell}"))
+        return out
 
     def library(self) -> gdstk.Library:
         lib = gdstk.Library(unit=1e-6, precision=1e-9)

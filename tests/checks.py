@@ -20,3 +20,22 @@ def lvs(name: str, work: Path, gds: Path | None = None, cdl: Path | None = None,
     """Kit LVS on ``name`` built from source; ``gds``/``cdl`` substitute damaged copies."""
     t = targets.prepare(name, work / "lvs" / name)
     return run_lvs(gds or t.gds, cdl or t.cdl, name, work / "lvs" / name / tag, t.devices)
+
+
+def verb(*argv) -> tuple[int, str]:
+    """``eras VERB ...`` in this process: (exit code, what it printed on stdout and stderr)."""
+    import contextlib
+    import io
+
+    from eras.cli import main
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(out):
+        rc = main([str(a) for a in argv])
+    return rc, out.getvalue()
+
+
+def pex(name: str, work: Path, gds: Path | None = None, tag: str = "run") -> Path:
+    """Magic extraction of ``name`` built from source (or of ``gds``), checked against its schematic."""
+    from eras.signoff.pex import extract
+    t = targets.prepare(name, work / "pex" / name)
+    return extract(gds or t.gds, name, work / "pex" / name / tag, t.cdl)

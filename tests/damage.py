@@ -65,3 +65,27 @@ def swap_pins_in_cdl(cdl: Path, out: Path, subckt: str, a: str, b: str) -> Path:
         lines.append(line)
     out.write_text("\n".join(lines) + "\n")
     return out
+
+
+def _nth_inside(r, box, layer: str, rect, which: int):
+    """The ``which``-th shape (sorted bottom to top, then left to right) lying wholly inside ``rect``."""
+    inside = sorted(r.inside(kdb.Region(box(*rect))).each(), key=lambda p: (p.bbox().bottom, p.bbox().left))
+    assert inside, f"nothing on {layer} inside {rect}"
+    return inside[which]
+
+
+def remove_one(gds: Path, out: Path, layer: str, rect: tuple[float, float, float, float], which: int = 0) -> Path:
+    """A copy without one shape of ``layer`` lying inside ``rect`` (``which``: index from the bottom),
+    e.g. one contact of a multi-contact column."""
+    return _edit(gds, out, layer, lambda r, box: r - kdb.Region(_nth_inside(r, box, layer, rect, which)))
+
+
+def move_one(gds: Path, out: Path, layer: str, rect: tuple[float, float, float, float], which: int,
+             dx: float, dy: float) -> Path:
+    """A copy in which one shape of ``layer`` inside ``rect`` (``which``: index from the bottom) is
+    moved by (dx, dy) um."""
+    def fn(r, box):
+        p = _nth_inside(r, box, layer, rect, which)
+        shift = kdb.Trans(box(dx, dy, dx + 1, dy + 1).p1)  # um -> database units, on the same rounding
+        return (r - kdb.Region(p)) + kdb.Region(p.transformed(shift))
+    return _edit(gds, out, layer, fn)

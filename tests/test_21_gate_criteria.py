@@ -29,6 +29,20 @@ def test_device_count_is_hierarchical(tmp_path):
     assert count_devices(cir, "inv") == 2
 
 
+def test_device_count_by_fingers(tmp_path):
+    """Magic extracts one device a gate finger (X lines named by the kit device); a CDL line with
+    m and ng stands for m x ng of them, and only when fingers are asked for."""
+    cdl = tmp_path / "x.cdl"
+    cdl.write_text(".SUBCKT inv4 A Y VDD VSS\nMP0 Y A VDD VDD sg13_lv_pmos m=1 w=4.48u l=130n ng=4\n"
+                   "MN0 Y A VSS VSS sg13_lv_nmos m=2 w=2.96u l=130n ng=2\n.ENDS\n")
+    assert count_devices(cdl, "inv4") == 2
+    assert count_devices(cdl, "inv4", fingers=True) == 8
+    net = tmp_path / "x.spice"
+    net.write_text(".subckt inv A Y VDD VSS\nX0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n"
+                   "X1 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\nC0 Y A 0.1f\n.ends\n")
+    assert count_devices(net, "inv") == count_devices(net, "inv", fingers=True) == 2
+
+
 def test_match_line_is_required(tmp_path, monkeypatch):
     """run_lvs reads the log: no match line (the runner exits 0 anyway) means no match."""
     class P:
@@ -36,6 +50,8 @@ def test_match_line_is_required(tmp_path, monkeypatch):
         stdout = "ERROR : Netlists don't match\n"
         stderr = ""
     monkeypatch.setattr(lvs_mod.subprocess, "run", lambda *a, **k: P)
+    (tmp_path / "a.gds").write_bytes(b"")
+    (tmp_path / "a.cdl").write_text(".SUBCKT a\n.ENDS\n")
     r = lvs_mod.run_lvs(tmp_path / "a.gds", tmp_path / "a.cdl", "a", tmp_path / "run", 0)
     assert not r.match and not r.ok
     P.stdout = "INFO : Congratulations! Netlists match.\n"

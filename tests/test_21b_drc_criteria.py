@@ -28,6 +28,7 @@ def test_drc_criteria(tmp_path, monkeypatch, rc, items, report, clean):
             stdout = stderr = ""
         return P
     monkeypatch.setattr(drc_mod.subprocess, "run", fake)
+    (tmp_path / "x.gds").write_bytes(b"")
     r = drc_mod.run_drc(tmp_path / "x.gds", "x", run)
     assert r.clean is clean
     if items:

@@ -60,7 +60,8 @@ def extract(cell: Slice, run_dir: Path) -> Dut:
     d.mkdir(parents=True, exist_ok=True)
     gds = d / f"{cell.name}.gds"
     cell.layout().write(gds)
-    net = pex(gds, cell.name, d)
+    cdl = cell.write_cdl(d / f"{cell.name}.cdl") if hasattr(cell, "write_cdl") else cell.cdl
+    net = pex(gds, cell.name, d / "run", cdl)
     power = next((p.name for p in cell.pins if p.use == "power"), "VDD")
     ground = next((p.name for p in cell.pins if p.use == "ground"), "VSS")
     return Dut.from_netlist(net, cell.name, power, ground)
@@ -72,12 +73,18 @@ def kit_dut(subckt: str) -> Dut:
     return Dut.from_netlist(get_kit().root / KIT_SPICE, subckt)
 
 
+def kit_cdl() -> Path:
+    """The kit's standard-cell schematic (CDL): what an extracted kit cell must carry."""
+    from ..kit import get_kit
+    return get_kit().stdcell / "cdl" / "sg13g2_stdcell.cdl"
+
+
 def kit_extracted_dut(cell: str, run_dir: Path) -> Dut:
     """A kit cell from its own layout (the kit GDS), extracted with Magic exactly as ERAS cells are,
     so that a datasheet compares layout with layout."""
     from ..signoff.kit_xor import kit_gds
     from ..signoff.pex import extract as pex
-    net = pex(kit_gds(), cell, Path(run_dir) / "pex_kit" / cell)
+    net = pex(kit_gds(), cell, Path(run_dir) / "pex_kit" / cell, kit_cdl())
     return Dut.from_netlist(net, cell)
 
 

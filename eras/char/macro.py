@@ -28,6 +28,10 @@ class MacroCell:
     def layout(self) -> Layout:
         return self._macro.layout()
 
+    def write_cdl(self, path: Path) -> Path:
+        """The macro's schematic (composed from the cell CDLs), which its extraction must carry."""
+        return self._macro.write_cdl(path)
+
     @classmethod
     def of(cls, m) -> "MacroCell":
         use = {"VDD": "power", "VSS": "ground"}

@@ -1,23 +1,28 @@
-"""``eras drc NAME... --run-dir DIR``"""
+"""``eras drc NAME... --run-dir DIR``: the kit's DRC, then the cut counts the kit's DRC cannot see
+(every contact column and via landing holds the cuts its primitive promised)."""
 from __future__ import annotations
 
 from pathlib import Path
 
-from . import targets
+from . import conformance, targets
 from .drc import run_drc
 
 
 def add_arguments(p):
     p.add_argument("names", nargs="+", metavar="NAME", help="cell, array or macro ('all' = every cell)")
-    p.add_argument("--run-dir", type=Path, default=Path("build/drc"))
+    p.add_argument("--run-dir", type=Path, default=Path("build/drc"),
+                   help="DIR/NAME/ holds the built GDS; DIR/NAME/run/ is emptied and holds the deck's run")
     p.add_argument("--mp", type=int, default=1, help="worker processes for run_drc.py")
+    targets.add_override_arguments(p, cdl=False)
 
 
 def run(args) -> int:
     bad = 0
-    for n in targets.names(args.names):
-        t = targets.prepare(n, args.run_dir / n)
+    for n in targets.names(args.names, overrides=args.gds is not None):
+        t = targets.prepare(n, args.run_dir / n, gds=args.gds)
         r = run_drc(t.gds, n, args.run_dir / n / "run", mp=args.mp)
         print(f"DRC {n}: {r}")
-        bad += not r.clean
+        cuts = conformance.check(t.gds, n, conformance.promises_of(n)[1])
+        print(f"cuts {n}: " + ("as the primitives promise" if not cuts else "; ".join(cuts)))
+        bad += (not r.clean) + bool(cuts)
     return 1 if bad else 0

@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit import get_kit
+from . import rundir
 
 
 @dataclass
@@ -31,15 +32,16 @@ def _count(lyrdb: Path) -> dict[str, int]:
 
 
 def run_drc(gds: Path, top: str, run_dir: Path, mp: int = 1) -> DrcResult:
-    """Run the kit deck; clean only if it exits 0, writes a report and that report has no item."""
-    gds, run_dir = Path(gds).resolve(), Path(run_dir).resolve()  # the deck runs in run_dir
-    run_dir.mkdir(parents=True, exist_ok=True)
+    """Run the kit deck in an emptied ``run_dir``; clean only if it exits 0 and writes a report in
+    this run that has no item."""
+    gds = Path(gds).resolve()
+    run_dir = rundir.fresh(run_dir, gds)  # the deck runs in run_dir; nothing of an earlier run is read
     cmd = [sys.executable, str(get_kit().drc_script), f"--path={gds}", f"--topcell={top}",
            "--no_density", f"--run_dir={run_dir}", f"--mp={mp}"]
     proc = subprocess.run(cmd, capture_output=True, text=True, cwd=run_dir)
     log = run_dir / "eras_drc.log"
     log.write_text(proc.stdout + proc.stderr)
-    dbs = sorted(run_dir.glob("*.lyrdb"))
+    dbs = rundir.written(run_dir, "*.lyrdb")
     if not dbs:
         return DrcResult(False, {"no report written": 1}, log)
     counts: dict[str, int] = {}

@@ -16,28 +16,49 @@ class Target:
     devices: int
 
 
-def names(args_names: list[str]) -> list[str]:
+def add_override_arguments(p, cdl: bool) -> None:
+    """``--gds`` (and ``--cdl``): check these files instead of the ones built from source."""
+    p.add_argument("--gds", type=Path, default=None, metavar="FILE",
+                   help="check this GDS instead of the one built from source (one NAME only)")
+    if cdl:
+        p.add_argument("--cdl", type=Path, default=None, metavar="FILE",
+                       help="compare with this schematic instead of the cell's own CDL (one NAME only)")
+
+
+def names(args_names: list[str], overrides: bool = False) -> list[str]:
     out = []
     for n in args_names:
         out.extend(cells.CELLS if n == "all" else [n])
+    if overrides and len(out) != 1:
+        raise ValueError(f"--gds/--cdl name the files of one cell, not of {len(out)} ({', '.join(out)})")
     return out
 
 
-def prepare(name: str, out: Path) -> Target:
-    """Build ``name`` into ``out`` and return its GDS, schematic and expected device count."""
+def prepare(name: str, out: Path, gds: Path | None = None, cdl: Path | None = None) -> Target:
+    """Build ``name`` into ``out`` and return its GDS, schematic and expected device count.
+
+    ``gds``/``cdl``: files to check instead of the built layout and the committed schematic."""
+    for f in (gds, cdl):
+        if f is not None and not Path(f).is_file():
+            raise FileNotFoundError(f"{name}: no such file {f}")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    gds = out / f"{name}.gds"
+    built = out / f"{name}.gds"
     if name in cells.CELLS:
         c = cells.get(name)
-        c.layout().write(gds)
-        return Target(name, gds, c.cdl, c.devices)
+        if gds is None:
+            c.layout().write(built)
+        return Target(name, Path(gds or built), Path(cdl or c.cdl), c.devices)
     if name in arrays.ARRAY_ROWS:
         lay, insts = arrays.tile(name, arrays.ARRAY_ROWS[name])
-        lay.write(gds)
-        cdl = arrays.compose_cdl(name, insts, out / f"{name}.cdl")
-        return Target(name, gds, cdl, sum(cells.get(c).devices for _, c in insts))
+        if gds is None:
+            lay.write(built)
+        cdl = cdl or arrays.compose_cdl(name, insts, out / f"{name}.cdl")
+        return Target(name, Path(gds or built), Path(cdl), sum(cells.get(c).devices for _, c in insts))
     from .. import macro  # macros know their own CDL and device count
+    if name not in macro.MACROS:
+        raise KeyError(f"unknown cell, array or macro '{name}'")
     m = macro.MACROS[name]()
-    m.layout().write(gds)
-    return Target(name, gds, m.write_cdl(out / f"{name}.cdl"), m.devices)
+    if gds is None:
+        m.layout().write(built)
+    return Target(name, Path(gds or built), Path(cdl or m.write_cdl(out / f"{name}.cdl")), m.devices)
