@@ -10,9 +10,9 @@ export PDK_ROOT ?= /opt/pdk
 export OMP_WAIT_POLICY := passive
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup cells signoff views char block test test-central test-sequential test-more clean
+.PHONY: all setup cells signoff views char resim block test test-central test-sequential test-more clean
 
-all: setup cells signoff char views block
+all: setup cells signoff char views resim block
 
 setup: $(VENV)/.stamp
 $(VENV)/.stamp: requirements.txt pyproject.toml
@@ -34,6 +34,19 @@ char: setup
 views: setup
 	$(ERAS) views all
 	$(VENV)/bin/python -m eras.macro
+
+# The independent bench (bench/resim.py, no eras code) over every table point of every cell and of the
+# macro's arc views at every corner, with the Liberty read back against the spec, on netlists built
+# and extracted from source now; the bench finds each cell's extracted netlist by the path `eras pex` prints.
+resim: setup
+	@set -eo pipefail; nets=""; \
+	for n in $$($(VENV)/bin/python -c 'from eras import cells; print(*cells.CELLS)'); do \
+	  nets="$$nets --netlist $$n=$$($(ERAS) pex $$n --run-dir $(BUILD)/resim/pex | tail -n 1)"; done; \
+	$(VENV)/bin/python bench/resim.py $$nets --lib lib --spec spec/signoff.yaml --points all \
+	  --run-dir $(BUILD)/resim/cells --jobs $(JOBS) --rows $(BUILD)/resim/cells.jsonl
+	@set -eo pipefail; m=$$($(ERAS) pex eras_blk_inv --run-dir $(BUILD)/resim/pex | tail -n 1); \
+	$(VENV)/bin/python bench/resim.py --macro eras_blk_inv=$$m --lib macros/eras_blk_inv --spec spec/signoff.yaml \
+	  --points all --run-dir $(BUILD)/resim/macro --jobs $(JOBS) --rows $(BUILD)/resim/eras_blk_inv.jsonl
 
 block: setup
 	$(ERAS) block --run-dir $(BUILD)/block --jobs $(JOBS)

@@ -14,10 +14,20 @@ Definitions re-implemented here from the Liberty header's text (not from its cod
   leakage = power delivered by VDD and by inputs held at VDD, per input state; cell_leakage_power =
   the mean over the states.
 
+Beside the numbers, each Liberty is read back with the same parser and judged on its own:
+  header_problems  units, thresholds, nom_* and operating conditions, voltage_map, template and
+                   table axes, limits against spec/signoff.yaml (values passed in by the caller);
+  arc_problems     timing_sense, when and sdf_cond of every timing/internal_power group derived from
+                   the output's function (own Liberty expression parser: parse_expr, evaluate);
+  function_problems  each function against ngspice DC levels of the extracted netlist at every input
+                   state (logic_dc.sp);
+  unsimulated      which table points, pin capacitances and leakage states a run did not cover.
+
 Usage: python bench/resim.py --netlist eras_inv_1=X.spice --netlist eras_tap=Y.spice --lib lib \\
-           --spec spec/signoff.yaml --run-dir DIR [--jobs N]
+           --spec spec/signoff.yaml --run-dir DIR [--jobs N] [--corner C ...] [--points sample|all]
        python bench/resim.py --macro eras_blk_inv=M.spice --lib macros/eras_blk_inv \\
-           --spec spec/signoff.yaml --run-dir DIR [--jobs N]
+           --spec spec/signoff.yaml --run-dir DIR [--jobs N] [--corner C ...] [--points sample|all]
+--points all re-simulates every point of every table at each chosen corner (`make resim`: all corners).
 
 Hard macros (MACROS, VIEWS): each arc is re-simulated on one row of the extracted macro with the
 other row's input tied to VSS and its output open inside the bench wrapper (edge.sp); leakage with
@@ -151,12 +161,120 @@ def table(g):
 
 
 def when_true(when: str, state: dict) -> bool:
-    """A product of literals ('A', '!A', 'A&!B') under ``state``."""
-    for lit in when.replace(" ", "").split("&"):
-        neg = lit.startswith("!")
-        if state[lit.lstrip("!")] != (0 if neg else 1):
-            return False
-    return True
+    """A Liberty condition ('A', '!A', 'A&!B', any expression below) under ``state``."""
+    return evaluate(parse_expr(when), state) == 1
+
+
+# --- Liberty boolean expressions (own parser) ---------------------------------------------------
+# The Liberty grammar: '!' before or "'" after an operand inverts it; '&', '*' or juxtaposition is
+# AND; '|' or '+' is OR; '^' is XOR; parentheses; constants 0 and 1.  Precedence (Liberty reference
+# manual): inversion first, then XOR, then AND, then OR, each left to right.  Trees are nested tuples:
+# ('var', name), ('const', 0|1), ('not', t), ('and'|'or'|'xor', t1, t2).
+
+_EXPR_TOK = re.compile(r"\s*(?:([A-Za-z_][\w.\[\]]*)|([01])(?![\w.])|([!'&*|+^()]))")
+
+
+def _expr_tokens(expr: str) -> list[str]:
+    toks, pos = [], 0
+    while pos < len(expr.rstrip()):
+        m = _EXPR_TOK.match(expr, pos)
+        if not m:
+            raise ValueError(f"Liberty expression {expr!r}: cannot read {expr[pos:].strip()[:10]!r}")
+        toks.append(next(g for g in m.groups() if g is not None))
+        pos = m.end()
+    return toks
+
+
+def parse_expr(expr: str):
+    """The tree of a Liberty function or ``when`` string (ValueError names the string)."""
+    toks = _expr_tokens(expr)
+    pos = 0
+
+    def peek():
+        return toks[pos] if pos < len(toks) else None
+
+    def take(want=None):
+        nonlocal pos
+        tok = peek()
+        if tok is None or (want is not None and tok != want):
+            raise ValueError(f"Liberty expression {expr!r}: expected {want or 'an operand'}, found {tok or 'the end'}")
+        pos += 1
+        return tok
+
+    def starts_operand(tok) -> bool:  # juxtaposition: an operand right after an operand is AND
+        return tok is not None and tok not in ("'", "&", "*", "|", "+", "^", ")")
+
+    def operand():
+        tok = take()
+        if tok == "!":
+            node = ("not", operand())
+        elif tok == "(":
+            node = or_()
+            take(")")
+        elif tok in ("0", "1"):
+            node = ("const", int(tok))
+        elif re.fullmatch(r"[A-Za-z_][\w.\[\]]*", tok):
+            node = ("var", tok)
+        else:
+            raise ValueError(f"Liberty expression {expr!r}: unexpected {tok!r}")
+        while peek() == "'":
+            take()
+            node = ("not", node)
+        return node
+
+    def xor():
+        node = operand()
+        while peek() == "^":
+            take()
+            node = ("xor", node, operand())
+        return node
+
+    def and_():
+        node = xor()
+        while peek() in ("&", "*") or starts_operand(peek()):
+            if peek() in ("&", "*"):
+                take()
+            node = ("and", node, xor())
+        return node
+
+    def or_():
+        node = and_()
+        while peek() in ("|", "+"):
+            take()
+            node = ("or", node, and_())
+        return node
+
+    if not toks:
+        raise ValueError(f"Liberty expression {expr!r} is empty")
+    tree = or_()
+    if peek() is not None:
+        raise ValueError(f"Liberty expression {expr!r}: unexpected {peek()!r}")
+    return tree
+
+
+def evaluate(tree, state: dict) -> int:
+    """0 or 1: ``tree`` with its variables set from ``state`` (KeyError names a missing variable)."""
+    op = tree[0]
+    if op == "var":
+        return 1 if state[tree[1]] else 0
+    if op == "const":
+        return tree[1]
+    if op == "not":
+        return 1 - evaluate(tree[1], state)
+    a, b = evaluate(tree[1], state), evaluate(tree[2], state)
+    return a & b if op == "and" else a | b if op == "or" else a ^ b
+
+
+def support(tree) -> set:
+    """Names of the variables in ``tree``."""
+    if tree[0] == "var":
+        return {tree[1]}
+    return set().union(*(support(t) for t in tree[1:] if isinstance(t, tuple)))
+
+
+def input_states(names) -> list[dict]:
+    """Every assignment of 0/1 to ``names`` (first name most significant)."""
+    return [dict(zip(names, bits)) for bits in itertools.product((0, 1), repeat=len(names))]
 
 
 # --- running ngspice ---------------------------------------------------------------------------
@@ -175,23 +293,40 @@ def run_ngspice(deck: str, point: str, run: Path, kit: Path) -> dict:
     return {k.lower(): float(v) for k, v in _LINE.findall(p.stdout)}
 
 
-def point_inc(kit: Path, corner: dict, netlist: Path, cell: str, params: dict) -> str:
-    c = _desc(cell)
-    subckt = c.get("subckt", cell)
-    sub = Path(netlist).read_text()
-    m = re.search(rf"^\s*\.subckt\s+{re.escape(subckt)}\s+(.*)$", sub, re.M | re.I)
-    ports = m.group(1).split()
-    by_pin = {v.upper(): k for k, v in c["pins"].items()}
-    by_pin.update({k.upper(): v for k, v in c.get("tie", {}).items()})  # ports tied/left open inside
-    conn = " ".join(by_pin[p.upper()] for p in ports)
+def subckt_ports(netlist: Path, subckt: str) -> list[str]:
+    """Port names of ``.subckt <subckt>`` in a SPICE netlist (continuation lines included)."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    m = re.search(rf"^\s*\.subckt\s+{re.escape(subckt)}\s+(.*)$", text, re.M | re.I)
+    if not m:
+        raise RuntimeError(f"{netlist}: no .subckt {subckt}")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def wrapper_inc(kit: Path, corner: dict, netlist: Path, subckt: str, wrapper: tuple, by_port: dict,
+                params: dict, extra: tuple = ()) -> str:
+    """point.inc: model section, temperature, the netlist and ``.subckt dut <wrapper>`` that connects
+    each port of ``subckt`` to the wrapper node ``by_port[PORT]`` (upper-case port names)."""
+    ports = subckt_ports(netlist, subckt)
+    unknown = [p for p in ports if p.upper() not in by_port]
+    if unknown:
+        raise RuntimeError(f"{netlist}: port(s) {', '.join(unknown)} of {subckt} have no place in the bench wrapper")
+    conn = " ".join(by_port[p.upper()] for p in ports)
     return "\n".join([
         f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib {corner['model']}",
         f".temp {corner['temp']}",
         f".include {Path(netlist).resolve()}",
-        f".subckt dut {' '.join(c['wrapper'])}",
+        f".subckt dut {' '.join(wrapper)}",
         f"Xcell {conn} {subckt}",
+        *extra,
         ".ends",
         ".param " + " ".join(f"{k}={v:.9g}" for k, v in params.items()), ""])
+
+
+def point_inc(kit: Path, corner: dict, netlist: Path, cell: str, params: dict) -> str:
+    c = _desc(cell)
+    by_port = {v.upper(): k for k, v in c["pins"].items()}
+    by_port.update({k.upper(): v for k, v in c.get("tie", {}).items()})  # ports tied/left open inside
+    return wrapper_inc(kit, corner, netlist, c.get("subckt", cell), c["wrapper"], by_port, params)
 
 
 # --- simulation ----------------------------------------------------------------------------------
@@ -259,9 +394,15 @@ def _edge_entries(ent: dict, si: int, li: int, o: dict) -> None:
         ent["capacitance"] = ("capacitance", (o["cap_rise"] + o["cap_fall"]) / 2)
 
 
+def every_point(slews: list, loads: list) -> tuple:
+    """Every (slew index, load index) of a table on these axes."""
+    return tuple(itertools.product(range(len(slews)), range(len(loads))))
+
+
 def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: Path, jobs: int = 3,
-             points=POINTS) -> dict:
-    """Re-simulate every cell in ``netlists`` at every corner (``{name: {model, vdd, temp}}``).
+             points=POINTS, full=()) -> dict:
+    """Re-simulate every cell in ``netlists`` at every corner (``{name: {model, vdd, temp}}``):
+    ``points`` (table indices) at each corner, every point of the tables at the corners in ``full``.
 
     Returns {corner: {cell: {entry: (kind, value)}}} with entries named as in ``lookup``."""
     run_dir = Path(run_dir).resolve()
@@ -289,7 +430,7 @@ def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: P
             if "edge" in c:
                 static = {st[c["input"]]: {"vdd": r["i(vdd)"], "vss": r["i(vss)"], "vin": r["i(vin)"]}
                           for st, r in zip(states, leaks)}
-                pts = list(points)
+                pts = list(every_point(slews, loads) if cname in full else points)
                 with ThreadPoolExecutor(jobs) as ex:
                     outs = list(ex.map(lambda p: _edge(kit, corner, net, cell, thr, slews[p[0]], loads[p[1]],
                                                        base / f"edge_s{p[0]}_l{p[1]}", static), pts))
@@ -325,10 +466,11 @@ def _leak_macro(kit, corner, netlist, view, state, run):
 
 
 def simulate_macro(name: str, netlist: Path, corners: dict, lib_dir: Path, kit: Path, run_dir: Path,
-                   jobs: int = 3, points: dict | None = None) -> dict:
+                   jobs: int = 3, points: dict | None = None, full=()) -> dict:
     """Re-simulate hard macro ``name`` (MACROS) from its extracted netlist at every corner.
 
-    ``points``: {arc view: ((slew index, load index), ...)} (default POINTS for every arc view).
+    ``points``: {arc view: ((slew index, load index), ...)} (default POINTS for every arc view);
+    at the corners in ``full`` every arc view of MACROS is re-simulated at every table point.
     Every run (all corners) goes into one pool of ``jobs`` workers: the leakage states first (their
     DC currents are the arcs' static currents), then the edges.  Returns {corner: {view: {entry:
     (kind, value)}}}, the shape ``check`` compares with {corner: macro Liberty text}."""
@@ -364,7 +506,8 @@ def simulate_macro(name: str, netlist: Path, corners: dict, lib_dir: Path, kit: 
             out[x] = {"vdd": r["i(vdd)"], "vss": r["i(vss)"], "vin": r[f"i(v{v['input']})"]}
         return out
 
-    ed = [(c, v, p) for c in corners for v in pts for p in pts[v]]
+    plan = {c: ({v: every_point(conv[c][1], conv[c][2]) for v in m["arcs"]} if c in full else pts) for c in corners}
+    ed = [(c, v, p) for c in corners for v in plan[c] for p in plan[c][v]]
     with ThreadPoolExecutor(jobs) as ex:
         outs = list(ex.map(lambda a: _edge(kit, corners[a[0]], netlist, a[1], conv[a[0]][0],
                                            conv[a[0]][1][a[2][0]], conv[a[0]][2][a[2][1]],
@@ -436,6 +579,376 @@ def check(sim: dict, lib_texts: dict, rel: float, abs_ns: float) -> list[dict]:
     return rows
 
 
+def unsimulated(sim_corner: dict, text: str) -> list[str]:
+    """Entries of a corner's Liberty that the bench did not re-simulate at that corner (``sim_corner``:
+    {cell or view: entries}, one corner of ``simulate``/``simulate_macro``): every cell must have a
+    bench view, and every point of every timing and internal_power table, every timing_sense, input
+    pin capacitance, leakage state and cell_leakage_power must be among the simulated entries."""
+    lib = parse_liberty(text)
+    bad = []
+    for cg in groups(lib, "cell"):
+        cell = cg["args"][0]
+        views = {b: e for b, e in sim_corner.items() if _desc(b).get("subckt", b) == cell}
+        if not views:
+            bad.append(f"cell {cell}: no bench view re-simulated")
+            continue
+
+        def having(entry, **want):  # bench views of this cell with these descriptions (and the entry)
+            return [b for b, e in views.items() if (entry is None or entry in e)
+                    and all(_desc(b).get(k) == v for k, v in want.items())]
+
+        if not having("cell_leakage_power"):
+            bad.append(f"cell {cell}: cell_leakage_power not re-simulated")
+        for g in groups(cg, "leakage_power"):
+            when = attr(g, "when")
+            if when is not None and not any(k[0] == "leakage" and set(support(parse_expr(when))) <= dict(k[1]).keys()
+                                             and when_true(when, dict(k[1]))
+                                             for e in views.values() for k in e if isinstance(k, tuple)):
+                bad.append(f'cell {cell}: leakage_power when "{when}" not re-simulated')
+        for pin in groups(cg, "pin"):
+            pname = pin["args"][0]
+            for cap in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if attr(pin, cap) is not None and not having(cap, input=pname):
+                    bad.append(f"cell {cell} pin {pname}: {cap} not re-simulated")
+            for kind in ("timing", "internal_power"):
+                for g in groups(pin, kind):
+                    rel = attr(g, "related_pin")
+                    for t in g["groups"]:
+                        if "values" not in t["attrs"]:
+                            continue
+                        rows = [nums(r) for r in t["attrs"]["values"][0]]
+                        for si, li in itertools.product(range(len(rows)), range(max(map(len, rows), default=0))):
+                            if not having((t["type"], si, li), input=rel, output=pname):
+                                bad.append(f"cell {cell} {rel}->{pname} {t['type']} ({si},{li}) not re-simulated")
+                    if kind == "timing" and not any(k[0] == "timing_sense" for b in having(None, input=rel, output=pname)
+                                                    for k in views[b] if isinstance(k, tuple)):
+                        bad.append(f"cell {cell} {rel}->{pname} timing_sense not re-simulated")
+    return bad
+
+
+# --- the Liberty's header read back against the spec --------------------------------------------
+
+UNITS = {"time_unit": "time_unit", "voltage_unit": "voltage_unit", "current_unit": "current_unit",
+         "leakage_power_unit": "leakage_unit"}           # Liberty attribute -> spec `liberty` key
+THRESHOLDS = {f"{a}_{e}": k for a, k in (("input_threshold_pct", "delay_threshold_pct"),
+                                         ("output_threshold_pct", "delay_threshold_pct"),
+                                         ("slew_lower_threshold_pct", "slew_lower_pct"),
+                                         ("slew_upper_threshold_pct", "slew_upper_pct")) for e in ("rise", "fall")}
+TEMPLATES = {"lu_table_template": "input_net_transition", "power_lut_template": "input_transition_time"}
+LOAD_VARIABLE = "total_output_net_capacitance"
+
+
+def _same(got, want) -> bool:
+    """Numbers compare as numbers (1.2 == 1.20), anything else as text."""
+    try:
+        return float(got) == float(want)
+    except (TypeError, ValueError):
+        return str(got) == str(want)
+
+
+def _axis(node, key) -> list | None:
+    v = node["attrs"].get(key)
+    return nums(v[0][0]) if v and v[0] else None
+
+
+def header_problems(text: str, corner: str, spec: dict, name: str = "Liberty") -> list[str]:
+    """One corner's Liberty read back with this file's parser against the signoff spec (``spec``: the
+    parsed spec/signoff.yaml; sections corners, liberty, char, limits): units, every threshold,
+    slew_derate_from_library 1 (the tables' transitions are the spec's 20-80 % times as they are),
+    nom_*, operating_conditions and default_operating_conditions, voltage_map of every pg_pin,
+    template variables and axes, the index_1/index_2 and shape of every table (the spec ``char`` axes
+    of the corner), max_transition (the largest table transition) and the capacitance and fanout limits.
+    Each attribute read must appear exactly once."""
+    lib = parse_liberty(text)
+    c, conv, lim = spec["corners"][corner], spec["liberty"], spec["limits"]
+    slews = [float(x) for x in spec["char"][corner]["slews"]]
+    loads = [float(x) for x in spec["char"][corner]["loads"]]
+    bad = []
+
+    def one(node, key, where):
+        v = node["attrs"].get(key)
+        if not v:
+            bad.append(f"{where}: no {key}")
+            return None
+        if len(v) > 1:
+            bad.append(f"{where}: {key} given {len(v)} times")
+            return None
+        return v[0]
+
+    def want(node, key, value, where, source):
+        got = one(node, key, where)
+        if got is not None and not _same(got, value):
+            bad.append(f"{where}: {key} {got}, spec {source} {value}")
+
+    if not (lib["args"] and lib["args"][0].endswith(f"_{corner}")):
+        bad.append(f"{name}: library {lib['args']} is not named for corner {corner}")
+    for key, sk in UNITS.items():
+        want(lib, key, conv[sk], name, f"liberty.{sk}")
+    cap = one(lib, "capacitive_load_unit", name)
+    if cap is not None and not (len(cap) == 2 and _same(cap[0], 1) and cap[1] == conv["cap_unit"]):
+        bad.append(f"{name}: capacitive_load_unit {tuple(cap)}, spec liberty.cap_unit (1, {conv['cap_unit']})")
+    for key, sk in THRESHOLDS.items():
+        want(lib, key, conv[sk], name, f"liberty.{sk}")
+    want(lib, "slew_derate_from_library", 1, name, "(transitions are the table values as they are)")
+    for key, sk in (("nom_voltage", "vdd"), ("nom_temperature", "temp"), ("nom_process", "process")):
+        want(lib, key, c[sk], name, f"corners.{corner}.{sk}")
+    ocs = groups(lib, "operating_conditions")
+    if [g["args"][:1] for g in ocs] != [[corner]]:
+        bad.append(f"{name}: operating_conditions {[g['args'] for g in ocs]}, spec one named {corner}")
+    for g in ocs:
+        for key, sk in (("voltage", "vdd"), ("temperature", "temp"), ("process", "process")):
+            want(g, key, c[sk], f"{name}: operating_conditions ({g['args'][0] if g['args'] else ''})",
+                 f"corners.{corner}.{sk}")
+    want(lib, "default_operating_conditions", corner, name, "corner")
+    vmap = {}
+    for args in lib["attrs"].get("voltage_map", []):
+        if len(args) != 2 or args[0] in vmap:
+            bad.append(f"{name}: voltage_map {tuple(args)} malformed or repeated")
+            continue
+        vmap[args[0]] = args[1]
+    supply = {"primary_power": ("vdd", c["vdd"]), "primary_ground": ("0 V", 0)}
+    for cg in groups(lib, "cell"):
+        for pg in groups(cg, "pg_pin"):
+            where = f"{name}: cell {cg['args'][0]} pg_pin {pg['args'][0]}"
+            vname, kind = attr(pg, "voltage_name"), attr(pg, "pg_type")
+            if kind not in supply:
+                bad.append(f"{where}: pg_type {kind} (the bench knows {', '.join(supply)})")
+            elif vname not in vmap:
+                bad.append(f"{where}: voltage_name {vname} is not in voltage_map")
+            elif not _same(vmap[vname], supply[kind][1]):
+                bad.append(f"{where}: voltage_map ({vname}, {vmap[vname]}), spec {supply[kind][0]} {supply[kind][1]}")
+    tnames = {}
+    for kind, var1 in TEMPLATES.items():
+        for g in groups(lib, kind):
+            tname = g["args"][0] if g["args"] else ""
+            tnames[tname] = kind
+            where = f"{name}: {kind} ({tname})"
+            want(g, "variable_1", var1, where, "axis")
+            want(g, "variable_2", LOAD_VARIABLE, where, "axis")
+            for key, ax, sk in (("index_1", slews, "slews"), ("index_2", loads, "loads")):
+                got = _axis(g, key)
+                if got != ax:
+                    bad.append(f"{where}: {key} {got}, spec char.{corner}.{sk} {ax}")
+    if set(tnames.values()) != set(TEMPLATES):
+        bad.append(f"{name}: templates {sorted(tnames)}; expected one of each of {', '.join(TEMPLATES)}")
+
+    def tables(node, where):
+        for g in node["groups"]:
+            here = f"{where} {g['type']}({','.join(g['args'])})"
+            if "values" in g["attrs"]:
+                if not g["args"] or g["args"][0] not in tnames:
+                    bad.append(f"{here}: no such template")
+                for key, ax, sk in (("index_1", slews, "slews"), ("index_2", loads, "loads")):
+                    got = _axis(g, key)
+                    if got is not None and got != ax:
+                        bad.append(f"{here}: {key} {got}, spec char.{corner}.{sk} {ax}")
+                rows = [nums(r) for r in g["attrs"]["values"][0]]
+                if [len(r) for r in rows] != [len(loads)] * len(slews):
+                    bad.append(f"{here}: values {len(rows)} rows of {[len(r) for r in rows]}, "
+                               f"spec {len(slews)}x{len(loads)}")
+            else:
+                tables(g, here)
+
+    want(lib, "default_max_transition", slews[-1], name, f"char.{corner}.slews[-1]")
+    want(lib, "default_max_capacitance", lim["max_capacitance_pf"], name, "limits.max_capacitance_pf")
+    want(lib, "default_max_fanout", lim["max_fanout"], name, "limits.max_fanout")
+    for cg in groups(lib, "cell"):
+        where = f"{name}: cell {cg['args'][0]}"
+        tables(cg, where)
+        for pin in groups(cg, "pin"):
+            pw = f"{where} pin {pin['args'][0]}"
+            if "max_transition" in pin["attrs"]:
+                want(pin, "max_transition", slews[-1], pw, f"char.{corner}.slews[-1]")
+            if "max_capacitance" in pin["attrs"]:
+                want(pin, "max_capacitance", lim["max_capacitance_pf"], pw, "limits.max_capacitance_pf")
+    return bad
+
+
+# --- timing_sense and when, derived from the function -------------------------------------------
+
+def state_text(state: dict) -> str:
+    """A state as a Liberty condition ('!B&C'); 'always' for no side inputs."""
+    return "&".join(n if v else f"!{n}" for n, v in state.items()) or "always"
+
+
+def _arc_groups(tree, inputs: list, rel: str, gs: list, kind: str, where: str) -> list[str]:
+    """The ``kind`` groups (timing or internal_power) of one related pin -> output: their whens must
+    partition exactly the side-input states under which ``rel`` toggles the output; a timing group's
+    sense must be the function's in every state it covers and its sdf_cond must equal its when."""
+    side = [i for i in inputs if i != rel]
+    states = input_states(side)
+    sense = {}
+    for k, st in enumerate(states):
+        lo, hi = evaluate(tree, {**st, rel: 0}), evaluate(tree, {**st, rel: 1})
+        if lo != hi:
+            sense[k] = "positive_unate" if hi else "negative_unate"
+    if not sense:
+        return [f"{where}: {len(gs)} {kind} group(s) from {rel}, which the function does not depend on"] if gs else []
+    if not gs:
+        return [f"{where}: no {kind} group from {rel}, which toggles the output"]
+    bad, covered = [], {}
+    for n, g in enumerate(gs):
+        when = attr(g, "when")
+        label = f"{kind} group {n + 1} from {rel} " + (f'(when "{when}")' if when is not None else "(no when)")
+        cover = list(range(len(states)))
+        if when is not None:
+            try:
+                wt = parse_expr(when)
+            except ValueError as e:
+                bad.append(f"{where}: {label}: {e}")
+                continue
+            if support(wt) - set(side):
+                bad.append(f"{where}: {label} names {sorted(support(wt) - set(side))}, not side inputs of {rel}")
+                continue
+            cover = [k for k, st in enumerate(states) if evaluate(wt, st)]
+            if not cover:
+                bad.append(f"{where}: {label} holds in no state of the side inputs")
+        for k in cover:
+            covered.setdefault(k, []).append(n)
+            if k not in sense:
+                bad.append(f"{where}: {label} covers {state_text(states[k])}, where {rel} does not toggle the output")
+        if kind != "timing":
+            continue
+        senses = {sense[k] for k in cover if k in sense}
+        derived = senses.pop() if len(senses) == 1 else "non_unate" if senses else None
+        if derived is not None and attr(g, "timing_sense") != derived:
+            bad.append(f"{where}: {label} timing_sense {attr(g, 'timing_sense')}, the function gives {derived}")
+        sdf = attr(g, "sdf_cond")
+        if (sdf is None) != (when is None):
+            bad.append(f"{where}: {label} sdf_cond {sdf!r} does not match its when")
+        elif sdf is not None:
+            try:
+                st_ = parse_expr(sdf)
+                same = support(st_) <= set(side) and all(evaluate(st_, st) == evaluate(wt, st) for st in states)
+            except ValueError:
+                same = False
+            if not same:
+                bad.append(f'{where}: {label} sdf_cond "{sdf}" differs from its when')
+    for k, ns in sorted(covered.items()):
+        if len(ns) > 1:
+            bad.append(f"{where}: {kind} groups {[n + 1 for n in ns]} from {rel} overlap at {state_text(states[k])}")
+    for k in sorted(sense):
+        if k not in covered:
+            bad.append(f"{where}: no {kind} group from {rel} covers {state_text(states[k])}, where it toggles the output")
+    return bad
+
+
+def arc_problems(text: str, name: str = "Liberty") -> list[str]:
+    """Every timing() and internal_power() group of every output pin with a ``function`` against that
+    function, evaluated with this file's parser: per related pin -> output the whens partition exactly
+    the side-input states (all other input pins) under which the pin toggles the output; each timing
+    group's timing_sense holds in every state it covers, its sdf_cond equals its when; no group from a
+    pin the function does not depend on, a group from every pin it depends on.  Output pins without a
+    function (a hard macro's, by design) carry no logic to derive arcs from and are not read."""
+    lib = parse_liberty(text)
+    bad = []
+    for cg in groups(lib, "cell"):
+        cell = cg["args"][0]
+        pins = groups(cg, "pin")
+        inputs = [p["args"][0] for p in pins if attr(p, "direction") == "input"]
+        for pin in pins:
+            fn = attr(pin, "function")
+            if attr(pin, "direction") != "output" or fn is None:
+                continue
+            where = f"{name}: cell {cell} pin {pin['args'][0]}"
+            try:
+                tree = parse_expr(fn)
+            except ValueError as e:
+                bad.append(f"{where}: {e}")
+                continue
+            if support(tree) - set(inputs):
+                bad.append(f'{where}: function "{fn}" names {sorted(support(tree) - set(inputs))}, not input pins')
+                continue
+            for kind in ("timing", "internal_power"):
+                gs = groups(pin, kind)
+                for g in gs:
+                    rel = (attr(g, "related_pin") or "").split()
+                    if not rel or set(rel) - set(inputs):
+                        bad.append(f"{where}: {kind} group with related_pin {attr(g, 'related_pin')!r}, not input pins")
+                for rel in inputs:
+                    mine = [g for g in gs if rel in (attr(g, "related_pin") or "").split()]
+                    bad += _arc_groups(tree, inputs, rel, mine, kind, where)
+    return bad
+
+
+# --- the function strings against the extracted netlist (DC) -------------------------------------
+
+LOGIC_DECK = "logic_dc.sp"
+LOGIC_INPUTS, LOGIC_OUTPUTS = 6, 4      # the deck's fixed wrapper ports i0..i5, o0..o3
+LOGIC_HI, LOGIC_LO = 0.9, 0.1           # >= 90 % of VDD is 1, <= 10 % is 0, anything between fails
+SUPPLY_NODE = {"primary_power": "vdd", "primary_ground": "vss"}
+
+
+def _logic_levels(kit: Path, corner: dict, netlist: Path, cell: str, inputs: list, outputs: list,
+                  supplies: dict, state: dict, run: Path) -> dict:
+    """DC output voltages of ``cell`` with its inputs at ``state`` (logic_dc.sp)."""
+    vdd = corner["vdd"]
+    by_port = {p.upper(): f"i{k}" for k, p in enumerate(inputs)}
+    by_port.update({p.upper(): f"o{k}" for k, p in enumerate(outputs)})
+    by_port.update({p.upper(): node for p, node in supplies.items()})
+    wrapper = tuple(f"i{k}" for k in range(LOGIC_INPUTS)) + tuple(f"o{k}" for k in range(LOGIC_OUTPUTS)) + ("vdd", "vss")
+    # wrapper outputs the cell lacks: tied to vss inside the wrapper so that no node floats
+    extra = tuple(f"Rtie_o{k} o{k} vss 1" for k in range(len(outputs), LOGIC_OUTPUTS))
+    params = {"vdd": vdd, **{f"v{k}": vdd * (state[inputs[k]] if k < len(inputs) else 0) for k in range(LOGIC_INPUTS)}}
+    r = run_ngspice(LOGIC_DECK, wrapper_inc(kit, corner, netlist, cell, wrapper, by_port, params, extra), run, kit)
+    return {p: r[f"v(o{k})"] for k, p in enumerate(outputs)}
+
+
+def function_problems(text: str, cell: str, netlist: Path, corners: dict, kit: Path, run_dir: Path,
+                      jobs: int = 2, name: str = "Liberty") -> list[str]:
+    """The ``function`` of every output pin of ``cell`` in a Liberty against ngspice on the extracted
+    netlist: a DC operating point at every input state and corner (``{name: {model, vdd, temp}}``),
+    each output thresholded (>= 90 % VDD is 1, <= 10 % is 0, between is a failure) and compared with
+    the function evaluated by this file's parser.  A cell without output pins has nothing to check."""
+    lib = parse_liberty(text)
+    cg = groups(lib, "cell", cell)
+    if len(cg) != 1:
+        return [f"{name}: {len(cg)} cell groups named {cell}"]
+    pins = groups(cg[0], "pin")
+    inputs = [p["args"][0] for p in pins if attr(p, "direction") == "input"]
+    outs = [(p["args"][0], attr(p, "function")) for p in pins if attr(p, "direction") == "output"]
+    if not outs:
+        return []
+    bad, trees = [], {}
+    for pin, fn in outs:
+        try:
+            trees[pin] = parse_expr(fn) if fn is not None else None
+        except ValueError as e:
+            bad.append(f"{name}: cell {cell} pin {pin}: {e}")
+            continue
+        if fn is None:
+            bad.append(f"{name}: cell {cell} output pin {pin} has no function")
+        elif support(trees[pin]) - set(inputs):
+            bad.append(f'{name}: cell {cell} pin {pin}: function "{fn}" names {sorted(support(trees[pin]) - set(inputs))}, '
+                       "not input pins")
+    supplies = {}
+    for pg in groups(cg[0], "pg_pin"):
+        if attr(pg, "pg_type") not in SUPPLY_NODE:
+            bad.append(f"{name}: cell {cell} pg_pin {pg['args'][0]}: pg_type {attr(pg, 'pg_type')} has no bench node")
+        supplies[pg["args"][0]] = SUPPLY_NODE.get(attr(pg, "pg_type"))
+    if len(inputs) > LOGIC_INPUTS or len(outs) > LOGIC_OUTPUTS:
+        bad.append(f"{name}: cell {cell} has {len(inputs)} inputs and {len(outs)} outputs; {LOGIC_DECK} "
+                   f"takes {LOGIC_INPUTS} and {LOGIC_OUTPUTS}")
+    if bad:
+        return bad
+    outputs = [p for p, _ in outs]
+    runs = [(cn, st) for cn in corners for st in input_states(inputs)]
+    run_dir = Path(run_dir).resolve()
+    with ThreadPoolExecutor(jobs) as ex:
+        volts = list(ex.map(lambda a: _logic_levels(
+            Path(kit), corners[a[0]], netlist, cell, inputs, outputs, supplies, a[1],
+            run_dir / a[0] / cell / ("dc_" + ("".join(map(str, a[1].values())) or "none"))), runs))
+    for (cn, st), v in zip(runs, volts):
+        vdd = corners[cn]["vdd"]
+        for pin, fn in outs:
+            bit = 1 if v[pin] >= LOGIC_HI * vdd else 0 if v[pin] <= LOGIC_LO * vdd else None
+            want = evaluate(trees[pin], st)
+            if bit != want:
+                bad.append(f'{name}: {cell} {cn} {state_text(st)}: {pin} = {v[pin]:.4g} V '
+                           f'({"between" if bit is None else bit}), function "{fn}" gives {want}')
+    return bad
+
+
 def main(argv=None) -> int:
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     p.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH")
@@ -445,29 +958,62 @@ def main(argv=None) -> int:
     p.add_argument("--spec", type=Path, required=True)
     p.add_argument("--run-dir", type=Path, required=True)
     p.add_argument("--jobs", type=int, default=3)
+    p.add_argument("--corner", action="append", default=[], metavar="CORNER",
+                   help="a spec corner to check (repeatable; default every corner of the spec)")
+    p.add_argument("--points", choices=("sample", "all"), default="sample",
+                   help="table points re-simulated: 'sample' (POINTS) or 'all' (every point of every table)")
+    p.add_argument("--rows", type=Path, metavar="FILE",
+                   help="write every compared entry to FILE (JSON lines) and print only the failing ones")
     a = p.parse_args(argv)
     if not a.netlist and not a.macro:
         p.error("give --netlist and/or --macro")
     import yaml  # only the command line reads the spec; the test passes the values in
     s = yaml.safe_load(a.spec.read_text())
-    corners = {k: {"model": v["model"], "vdd": float(v["vdd"]), "temp": float(v["temp"])} for k, v in s["corners"].items()}
+    unknown = [c for c in a.corner if c not in s["corners"]]
+    if unknown:
+        p.error(f"--corner {', '.join(unknown)}: not a corner of {a.spec}")
+    corners = {k: {"model": v["model"], "vdd": float(v["vdd"]), "temp": float(v["temp"])}
+               for k, v in s["corners"].items() if not a.corner or k in a.corner}
+    full = tuple(corners) if a.points == "all" else ()
     nets = dict(x.split("=", 1) for x in a.netlist)
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     rel, abs_ns = float(s["gates"]["resim_rel"]), float(s["gates"]["resim_abs_ns"])
+    files = {c: a.lib / f"eras_{c}.lib" for c in corners} if nets else {}
+    files |= {(name, c): a.lib / MACROS[name]["lib"].format(corner=c) for name in (x.split("=", 1)[0] for x in a.macro)
+              for c in corners}
+    texts = {k: f.read_text() for k, f in files.items()}
+    # a header that is not the spec's makes every number below meaningless: report it and stop
+    problems = [m for k, t in texts.items()
+                for m in header_problems(t, k[1] if isinstance(k, tuple) else k, s, str(files[k]))]
+    if problems:
+        print("\n".join(problems))
+        print(f"{len(problems)} header problems; nothing re-simulated", file=sys.stderr)
+        return 1
+    problems = [m for k, t in texts.items() for m in arc_problems(t, str(files[k]))]
     rows = []
     if nets:
-        sim = simulate(nets, corners, a.lib, kit, a.run_dir, a.jobs)
-        texts = {c: (a.lib / f"eras_{c}.lib").read_text() for c in corners}
-        rows += check(sim, texts, rel, abs_ns)
+        for c, (cell, net) in itertools.product(corners, nets.items()):
+            problems.extend(function_problems(texts[c], cell, Path(net), {c: corners[c]}, kit, a.run_dir / "logic",
+                                              a.jobs, str(files[c])))
+        sim = simulate(nets, corners, a.lib, kit, a.run_dir, a.jobs, full=full)
+        rows += check(sim, {c: texts[c] for c in corners}, rel, abs_ns)
+        problems.extend(f"{c}: {m}" for c in full for m in unsimulated(sim[c], texts[c]))
     for name, net in (x.split("=", 1) for x in a.macro):
-        sim = simulate_macro(name, Path(net), corners, a.lib, kit, a.run_dir / name, a.jobs)
-        texts = {c: (a.lib / MACROS[name]["lib"].format(corner=c)).read_text() for c in corners}
-        rows += check(sim, texts, rel, abs_ns)
-    for r in rows:
-        print(json.dumps({k: (str(v) if k == "entry" else v) for k, v in r.items()}))
+        sim = simulate_macro(name, Path(net), corners, a.lib, kit, a.run_dir / name, a.jobs, full=full)
+        rows += check(sim, {c: texts[(name, c)] for c in corners}, rel, abs_ns)
+        problems.extend(f"{c}: {m}" for c in full for m in unsimulated(sim[c], texts[(name, c)]))
+    lines = [(r["ok"], json.dumps({k: (str(v) if k == "entry" else v) for k, v in r.items()})) for r in rows]
+    if a.rows:
+        a.rows.parent.mkdir(parents=True, exist_ok=True)
+        a.rows.write_text("".join(f"{ln}\n" for _, ln in lines))
+    for ok, ln in lines:
+        if not (ok and a.rows):
+            print(ln)
+    for m in problems:
+        print(m)
     bad = [r for r in rows if not r["ok"]]
-    print(f"{len(rows) - len(bad)}/{len(rows)} entries agree", file=sys.stderr)
-    return 1 if bad else 0
+    print(f"{len(rows) - len(bad)}/{len(rows)} entries agree; {len(problems)} read-back problems", file=sys.stderr)
+    return 1 if bad or problems else 0
 
 
 if __name__ == "__main__":

@@ -52,8 +52,9 @@ def extracted(name: str, work: Path) -> Path:
         d = Path(work) / "pex3" / name
         d.mkdir(parents=True, exist_ok=True)
         gds = d / f"{name}.gds"
-        cells.get(name).layout().write(gds)
-        _cache[key] = extract(gds, name, d)
+        c = cells.get(name)
+        c.layout().write(gds)
+        _cache[key] = extract(gds, name, d / "run", c.cdl)
     return _cache[key]
 
 
@@ -61,9 +62,10 @@ def kit_extracted(cell: str, work: Path) -> Path:
     """A kit cell's own layout (the kit GDS) extracted with Magic (eras.signoff.pex, not eras.char)."""
     key = ("kitpex", cell, str(work))
     if key not in _cache:
+        from eras.char.engine import kit_cdl
         from eras.signoff.kit_xor import kit_gds
         from eras.signoff.pex import extract
-        _cache[key] = extract(kit_gds(), cell, Path(work) / "pex3_kit" / cell)
+        _cache[key] = extract(kit_gds(), cell, Path(work) / "pex3_kit" / cell, kit_cdl())
     return _cache[key]
 
 
@@ -257,19 +259,39 @@ def bench_imports() -> set[str]:
     return mods
 
 
+def bench_corners() -> dict[str, dict]:
+    """Spec corners as the bench takes them: {name: {model, vdd, temp}}."""
+    return {k: {"model": v["model"], "vdd": float(v["vdd"]), "temp": float(v["temp"])}
+            for k, v in spec()["corners"].items()}
+
+
+def full_corner() -> str:
+    """The corner at which CI re-simulates every table point: the spec's first corner."""
+    return next(iter(spec()["corners"]))
+
+
+def kit_root() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+
+
 def resim_sim(work: Path) -> dict:
-    """The bench's simulated entries for every cell and spec corner (cached)."""
+    """The bench's simulated entries for every cell and spec corner (cached): every table point at
+    the spec's first corner, the bench's POINTS sample at the others."""
     key = ("resim", str(work))
     if key not in _cache:
         rs = resim_module()
-        s = spec()
-        corners = {k: {"model": v["model"], "vdd": float(v["vdd"]), "temp": float(v["temp"])}
-                   for k, v in s["corners"].items()}
         from eras import cells
         nets = {n: extracted(n, work) for n in cells.CELLS}  # every cell; bench.CELLS must know each
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-        _cache[key] = rs.simulate(nets, corners, LIB, kit, Path(work) / "resim", min(jobs(), 4))
+        _cache[key] = rs.simulate(nets, bench_corners(), LIB, kit_root(), Path(work) / "resim", min(jobs(), 4),
+                                  full=(full_corner(),))
     return _cache[key]
+
+
+def resim_unsimulated(work: Path, corner: str | None = None) -> list[str]:
+    """Entries of the committed cell Liberty the bench did not re-simulate at ``corner`` (default the
+    full corner): every table point, pin capacitance and leakage state of every cell must be covered."""
+    corner = corner or full_corner()
+    return resim_module().unsimulated(resim_sim(work)[corner], lib_texts()[corner])
 
 
 def lib_texts() -> dict[str, str]:
@@ -355,6 +377,9 @@ def mutate(text: str, how: str) -> str:
         m = re.search(r"^  cell \(eras_inv_1\) \{\n.*?^  \}\n", text, re.M | re.S).group(0)
         vals = [float(x) for x in re.findall(r"value : ([^;]+);", m)]
         return set_entry(text, "eras_inv_1", "cell_leakage_power", min(vals))[0]
+    if how == "point_doubled":  # one table point outside the old POINTS sample
+        _, old = set_entry(text, "eras_inv_1", "cell_rise", None, DOUBLED_POINT)
+        return set_entry(text, "eras_inv_1", "cell_rise", old * 2, DOUBLED_POINT)[0]
     if how == "min_for_max_delay":  # both delay tables = min(rise, fall)
         r, f = _tables(text, "eras_inv_1", "cell_rise"), _tables(text, "eras_inv_1", "cell_fall")
         for i in range(len(r)):
@@ -368,7 +393,8 @@ def mutate(text: str, how: str) -> str:
 
 MUTATIONS = ("delay_halved", "power_doubled", "cap_halved", "leakage_doubled", "edge_swapped_delay",
              "edge_swapped_transition", "edge_swapped_power", "sense_swapped", "leakage_states_swapped",
-             "min_for_max_leakage", "min_for_max_delay")
+             "min_for_max_leakage", "min_for_max_delay", "point_doubled")
+DOUBLED_POINT = (2, 1)   # not in bench POINTS: only a full-table re-simulation sees it
 
 
 def resim_mutated(how: str, work: Path, corner: str = "tt_1p20V_25C") -> list[str]:
@@ -376,6 +402,213 @@ def resim_mutated(how: str, work: Path, corner: str = "tt_1p20V_25C") -> list[st
     texts[corner] = mutate(texts[corner], how)
     return resim_failures(work, texts)
 
+
+
+# --- (c2) the Liberty read back by the independent bench (no eras code) ----------------------------
+
+def header_problems(path: Path, corner: str) -> list[str]:
+    """The bench's read-back of one corner's Liberty (units, thresholds, operating conditions,
+    voltage_map, template and table axes, limits) against spec/signoff.yaml, loaded here."""
+    return resim_module().header_problems(Path(path).read_text(), corner, spec(), Path(path).name)
+
+
+# Damaged copies of the committed tt cell Liberty, one header fact each: (pattern, replacement), the
+# pattern matching exactly once.  Every unit, every threshold, each operating condition, the
+# voltage_map, a template axis, one table's axis and each limit.
+HEADER_DAMAGE = {
+    "time_unit": (r'time_unit : "1ns";', 'time_unit : "1ps";'),
+    "capacitive_load_unit": (r"capacitive_load_unit \(1,pf\);", "capacitive_load_unit (1,ff);"),
+    "voltage_unit": (r'voltage_unit : "1V";', 'voltage_unit : "1mV";'),
+    "current_unit": (r'current_unit : "1uA";', 'current_unit : "1mA";'),
+    "leakage_power_unit": (r'leakage_power_unit : "1pW";', 'leakage_power_unit : "1nW";'),
+    **{f"{a}_{e}": (rf"\b{a}_{e} : (\d+);", f"{a}_{e} : 45;")
+       for a in ("input_threshold_pct", "output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+       for e in ("rise", "fall")},
+    "slew_derate_from_library": (r"slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;"),
+    "nom_voltage": (r"nom_voltage : 1.2;", "nom_voltage : 1.08;"),
+    "nom_temperature": (r"nom_temperature : 25;", "nom_temperature : 125;"),
+    "nom_process": (r"nom_process : 1;", "nom_process : 1.1;"),
+    "operating_voltage": (r"(operating_conditions \(\w+\) \{\n(?:.*\n)*?\s*)voltage : 1.2;", r"\1voltage : 1.08;"),
+    "operating_temperature": (r"(operating_conditions \(\w+\) \{\n(?:.*\n)*?\s*)temperature : 25;", r"\1temperature : 125;"),
+    "operating_process": (r"(operating_conditions \(\w+\) \{\n(?:.*\n)*?\s*)process : 1;", r"\1process : 1.1;"),
+    "operating_conditions_name": (r"operating_conditions \(tt_1p20V_25C\)", "operating_conditions (ss_1p08V_125C)"),
+    "default_operating_conditions": (r"default_operating_conditions : tt_1p20V_25C;",
+                                     "default_operating_conditions : ss_1p08V_125C;"),
+    "voltage_map_vdd": (r"voltage_map \(VDD, 1.2\);", "voltage_map (VDD, 1.08);"),
+    "voltage_map_vss": (r"voltage_map \(VSS, 0\);", "voltage_map (VSS, 0.1);"),
+    "template_slew_axis": (r'(lu_table_template \(delay_template\) \{\n(?:.*\n)*?\s*index_1 \("0.02, 0.1, )0.4',
+                           r"\g<1>0.5"),
+    "template_load_axis": (r'(power_lut_template \(energy_template\) \{\n(?:.*\n)*?\s*index_2 \("0.001, 0.005, )0.02',
+                           r"\g<1>0.025"),
+    "template_variable": (r"variable_1 : input_net_transition;", "variable_1 : total_output_net_capacitance;"),
+    "table_load_axis": (r'(cell_fall \(delay_template\) \{\n\s*index_1 \("[^"]*"\);\n\s*index_2 \("0.001, )0.005',
+                        r"\g<1>0.006"),
+    "table_slew_axis": (r'(fall_power \(energy_template\) \{\n\s*index_1 \("0.02, 0.1, 0.4, )1.2', r"\g<1>1.3"),
+    "table_row_missing": (r'(rise_transition \(delay_template\) \{\n(?:.*\n){3})\s*"[^"]*", \\\n', r"\1"),
+    "pin_max_transition": (r"(\n\s+)max_transition : 1.2;", r"\1max_transition : 2.5;"),
+    "default_max_transition": (r"default_max_transition : 1.2;", "default_max_transition : 2.5;"),
+    "default_max_capacitance": (r"default_max_capacitance : 0.3;", "default_max_capacitance : 0.5;"),
+    "pin_max_capacitance": (r"(\n\s+)max_capacitance : 0.3;", r"\1max_capacitance : 0.5;"),
+    "default_max_fanout": (r"default_max_fanout : 8;", "default_max_fanout : 10;"),
+    "library_name": (r"library \(eras_tt_1p20V_25C\)", "library (eras_ss_1p08V_125C)"),
+}
+# Just-inside copies: the same facts written differently (numbers as other decimals, attributes moved);
+# the read-back compares values, so each must pass.
+HEADER_EQUIVALENT = {
+    "numbers_rewritten": [(r"nom_voltage : 1.2;", "nom_voltage : 1.20;"),
+                          (r"nom_temperature : 25;", "nom_temperature : 25.0;"),
+                          (r"voltage_map \(VDD, 1.2\);", "voltage_map (VDD, 1.200);"),
+                          (r'(lu_table_template \(delay_template\) \{\n(?:.*\n)*?\s*index_1 \()"0.02, ', r'\1"2e-2, '),
+                          (r"default_max_fanout : 8;", "default_max_fanout : 8.0;")],
+    "attributes_moved": [(r"(  slew_derate_from_library : 1;\n)(  nom_process : 1;\n)", r"\2\1")],
+}
+
+
+def _sub_once(text: str, pattern: str, repl: str, what: str) -> str:
+    new, n = re.subn(pattern, repl, text, count=1)
+    if n != 1 or new == text:
+        raise AssertionError(f"{what}: pattern {pattern!r} not found in the committed Liberty")
+    return new
+
+
+def damaged_header(how: str, tmp: Path, corner: str = "tt_1p20V_25C") -> Path:
+    """A temporary copy of the committed cell Liberty with one header fact damaged (HEADER_DAMAGE)."""
+    path = Path(tmp) / f"eras_{corner}.lib"
+    path.write_text(_sub_once((LIB / path.name).read_text(), *HEADER_DAMAGE[how], how))
+    return path
+
+
+def equivalent_header(how: str, tmp: Path, corner: str = "tt_1p20V_25C") -> Path:
+    """A temporary copy of the committed cell Liberty with the same facts written differently."""
+    path = Path(tmp) / f"eras_{corner}.lib"
+    text = (LIB / path.name).read_text()
+    for pattern, repl in HEADER_EQUIVALENT[how]:
+        text = _sub_once(text, pattern, repl, how)
+    path.write_text(text)
+    return path
+
+
+def function_dc(name: str, work: Path, texts: dict[str, str] | None = None) -> list[str]:
+    """Each corner's Liberty function strings of cell ``name`` against ngspice DC levels of its
+    extracted netlist at that corner, every input state (bench function_problems)."""
+    rs = resim_module()
+    texts = texts or lib_texts()
+    bad = []
+    for c, corner in bench_corners().items():
+        bad += rs.function_problems(texts[c], name, extracted(name, work), {c: corner}, kit_root(),
+                                    Path(work) / "logic" / name, min(jobs(), 2), f"eras_{c}.lib")
+    return bad
+
+
+def with_function(text: str, cell: str, wrap: str) -> str:
+    """``text`` with the first function string of ``cell`` rewritten: ``wrap`` holds '{}' for the old one."""
+    m = re.search(rf"^  cell \({re.escape(cell)}\) \{{\n.*?^  \}}\n", text, re.M | re.S)
+    block = m.group(0)
+    f = re.search(r'function : "([^"]*)";', block)
+    block = block[:f.start(1)] + wrap.format(f.group(1)) + block[f.end(1):]
+    return text[:m.start()] + block + text[m.end():]
+
+
+def function_dc_rewritten(name: str, wrap: str, work: Path, corner: str = "tt_1p20V_25C") -> list[str]:
+    """The DC function check on a copy of the committed Liberty whose ``name`` function is ``wrap``ped
+    (e.g. '!({})' inverts it, '({})\\'\\'' writes the same function another way)."""
+    texts = lib_texts()
+    texts[corner] = with_function(texts[corner], name, wrap)
+    return function_dc(name, work, texts)
+
+
+def expr_value(expr: str, state: dict[str, int]) -> int:
+    """A Liberty function string evaluated by the bench's own parser."""
+    rs = resim_module()
+    return rs.evaluate(rs.parse_expr(expr), state)
+
+
+def arc_problems(text: str, name: str = "Liberty") -> list[str]:
+    """The bench's arc check: timing_sense, when and sdf_cond of every group derived from the function."""
+    return resim_module().arc_problems(text, name)
+
+
+def bench_cli(netlists: dict[str, Path], lib_dir: Path, work: Path, *extra: str) -> tuple[int, str]:
+    """bench/resim.py's command line on ``netlists`` ({cell: path}) and ``lib_dir``: (exit, output)."""
+    args = [f"--netlist={n}={p}" for n, p in netlists.items()]
+    p = subprocess.run([sys.executable, str(REPO / "bench" / "resim.py"), *args, "--lib", str(lib_dir),
+                        "--spec", str(SPEC), "--run-dir", str(Path(work) / "bench_cli"), "--jobs", "2", *extra],
+                       capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    return p.returncode, p.stdout + p.stderr
+
+
+def bench_cli_header(how: str | None, work: Path, tmp: Path, corner: str = "tt_1p20V_25C") -> tuple[int, str]:
+    """The bench command line on the tap cell at ``corner`` with a copy of the cell Liberty folder whose
+    ``corner`` file has header damage ``how`` (HEADER_DAMAGE; None = as committed)."""
+    lib = Path(tmp) / "lib"
+    lib.mkdir(parents=True, exist_ok=True)
+    for c, text in lib_texts().items():
+        (lib / f"eras_{c}.lib").write_text(text)
+    if how:
+        damaged_header(how, lib, corner)
+    return bench_cli({"eras_tap": extracted("eras_tap", work)}, lib, work, "--corner", corner)
+
+WHEN_CASE = CASES / "when_arcs.lib"   # hand-written: case_xor2 (Y = A^B), case_maj3 (CO = majority)
+
+
+def _group_span(text: str, cell: str, kind: str, related: str, when: str) -> tuple[int, int]:
+    """Start and end of the ``kind`` group of ``cell`` with this related_pin and when (two-space indent)."""
+    m = re.search(rf"^  cell \({re.escape(cell)}\) \{{\n.*?^  \}}\n", text, re.M | re.S)
+    for g in re.finditer(rf"^(\s+){kind} \(\) \{{\n.*?^\1\}}\n", m.group(0), re.M | re.S):
+        if f'related_pin : "{related}";' in g.group(0) and f'when : "{when}";' in g.group(0):
+            return m.start() + g.start(), m.start() + g.end()
+    raise KeyError(f"{cell}: no {kind} group {related} when {when}")
+
+
+def _edit_group(text: str, cell: str, kind: str, related: str, when: str, old: str, new: str) -> str:
+    a, b = _group_span(text, cell, kind, related, when)
+    block = text[a:b]
+    if old not in block:
+        raise KeyError(f"{cell} {kind} {related} when {when}: no {old!r}")
+    return text[:a] + block.replace(old, new) + text[b:]
+
+
+def _drop_group(text: str, cell: str, kind: str, related: str, when: str) -> str:
+    a, b = _group_span(text, cell, kind, related, when)
+    return text[:a] + text[b:]
+
+
+def _drop_related(text: str, cell: str, related: str) -> str:
+    for kind, when in (("timing", "!A"), ("timing", "A"), ("internal_power", "!A"), ("internal_power", "A")):
+        text = _drop_group(text, cell, kind, related, when)
+    return text
+
+
+# damaged copies of the canned Liberty: how -> (edit, a phrase the bench's finding must contain)
+WHEN_DAMAGE = {
+    "when_inverted": (lambda t: _edit_group(t, "case_xor2", "timing", "A", "!B", '"!B"', '"B"'), "overlap"),
+    "when_arc_missing": (lambda t: _drop_group(t, "case_maj3", "timing", "A", "B&!C"), "covers B&!C"),
+    "when_overlapping": (lambda t: _edit_group(t, "case_maj3", "timing", "A", "!B&C", '"!B&C"', '"B^C"'), "overlap"),
+    "sense_swapped": (lambda t: _edit_group(t, "case_xor2", "timing", "B", "A", "negative_unate", "positive_unate"),
+                      "timing_sense positive_unate, the function gives negative_unate"),
+    "when_too_wide": (lambda t: _edit_group(t, "case_maj3", "internal_power", "C", "!A&B", '"!A&B"', '"B"'),
+                      "does not toggle"),
+    "sdf_cond_differs": (lambda t: _edit_group(t, "case_maj3", "timing", "C", "A&!B", 'sdf_cond : "A&!B"',
+                                               'sdf_cond : "A"'), "sdf_cond"),
+    "arc_from_independent_pin": (lambda t: t.replace('function : "A^B";', 'function : "A";'),
+                                 "from B, which the function does not depend on"),
+    "dependent_pin_without_arc": (lambda t: _drop_related(t, "case_xor2", "B"), "no timing group from B"),
+}
+# just-inside: the same conditions written in other Liberty notation (postfix ', juxtaposition)
+WHEN_EQUIVALENT = {
+    "when_postfix": lambda t: _edit_group(t, "case_maj3", "timing", "A", "!B&C", 'when : "!B&C"', "when : \"B' C\""),
+    "function_rewritten": lambda t: t.replace('function : "(A B)+(A C)+(B C)";', 'function : "A*(B+C) | B&C";'),
+}
+
+
+def when_case(how: str | None = None, equivalent: str | None = None) -> list[str]:
+    """The arc check on the canned Liberty, as written or with one damage / equivalent rewrite."""
+    text = WHEN_CASE.read_text()
+    if how:
+        text = WHEN_DAMAGE[how][0](text)
+    if equivalent:
+        text = WHEN_EQUIVALENT[equivalent](text)
+    return arc_problems(text, WHEN_CASE.name)
 
 # --- (d) Verilog specify vs Liberty --------------------------------------------------------------
 

@@ -8,7 +8,6 @@ come from tests/char_checks.py.
 """
 from __future__ import annotations
 
-import os
 import re
 from pathlib import Path
 
@@ -88,14 +87,17 @@ def extracted(work: Path) -> Path:
     key = ("pex", str(work))
     if key not in _cache:
         from eras.build import build
+        from eras.macro import MACROS
         from eras.signoff.pex import extract
         d = Path(work) / "pex3" / MACRO
-        _cache[key] = extract(build(MACRO, d), MACRO, d)
+        cdl = MACROS[MACRO]().write_cdl(d / f"{MACRO}.cdl")
+        _cache[key] = extract(build(MACRO, d), MACRO, d / "run", cdl)
     return _cache[key]
 
 
-# arc view -> table points re-simulated: in0 -> out0 at the cell bench's four points, in1 -> out1
-# at the pin-capacitance point only (the rows are drawn alike; one point keeps the run short)
+# arc view -> table points re-simulated at the corners other than the spec's first: in0 -> out0 at the
+# cell bench's four points, in1 -> out1 at the pin-capacitance point only (the rows are drawn alike;
+# one point keeps the run short).  At the spec's first corner every point of both arc views.
 POINTS = {f"{MACRO}:in0": None, f"{MACRO}:in1": ((1, 1),)}
 
 
@@ -104,14 +106,34 @@ def resim_sim(work: Path) -> dict:
     key = ("resim", str(work))
     if key not in _cache:
         rs = cc.resim_module()
-        s = cc.spec()
-        cs = {k: {"model": v["model"], "vdd": float(v["vdd"]), "temp": float(v["temp"])}
-              for k, v in s["corners"].items()}
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
         pts = {v: (p if p is not None else rs.POINTS) for v, p in POINTS.items()}
-        _cache[key] = rs.simulate_macro(MACRO, extracted(work), cs, MDIR, kit, Path(work) / "mresim",
-                                        min(cc.jobs(), 4), pts)
+        _cache[key] = rs.simulate_macro(MACRO, extracted(work), cc.bench_corners(), MDIR, cc.kit_root(),
+                                        Path(work) / "mresim", min(cc.jobs(), 4), pts, full=(cc.full_corner(),))
     return _cache[key]
+
+
+def resim_unsimulated(work: Path, corner: str | None = None) -> list[str]:
+    """Entries of the committed macro Liberty the bench did not re-simulate at ``corner`` (default the
+    full corner): every table point of both rows' arcs, pin capacitance and leakage state."""
+    corner = corner or cc.full_corner()
+    return cc.resim_module().unsimulated(resim_sim(work)[corner], lib_texts()[corner])
+
+
+def header_problems(corner: str, folder: Path = MDIR) -> list[str]:
+    """The bench's read-back of the macro Liberty's header against the spec (cc.header_problems)."""
+    return cc.header_problems(lib_path(corner, folder), corner)
+
+
+# damaged copies of the tt macro Liberty (same patterns as the cell library's, tests/char_checks.py)
+HEADER_DAMAGE = ("nom_temperature", "operating_voltage", "capacitive_load_unit", "table_load_axis",
+                 "slew_upper_threshold_pct_fall")
+
+
+def damaged_header(how: str, tmp: Path, corner: str = "tt_1p20V_25C") -> Path:
+    """A temporary copy of the macro Liberty with one header fact damaged (cc.HEADER_DAMAGE)."""
+    path = lib_path(corner, tmp)
+    path.write_text(cc._sub_once(lib_path(corner).read_text(), *cc.HEADER_DAMAGE[how], how))
+    return path
 
 
 def resim_rows(work: Path, texts: dict[str, str] | None = None) -> list[dict]:
@@ -147,10 +169,23 @@ def mutate(text: str, how: str) -> str:
         return cc._swap_groups(text, "cell_rise", "cell_fall")
     if how == "rise_fall_swapped_transition":
         return cc._swap_groups(text, "rise_transition", "fall_transition")
+    if how == "point_doubled_in1":  # row 1 (in1 -> out1), a point outside both old samples
+        return _scale_pin_point(text, "out1", "cell_fall", cc.DOUBLED_POINT, 2.0)
     raise KeyError(how)
 
 
-MUTATIONS = ("delay_halved", "rise_fall_swapped_delay", "rise_fall_swapped_transition")
+def _scale_pin_point(text: str, pin: str, what: str, index: tuple[int, int], factor: float) -> str:
+    """``text`` with one point of the first ``what`` table under ``pin`` of the macro scaled."""
+    start = text.index(f"    pin ({pin}) {{\n")
+    end = text.index("\n    }\n", start)
+    block = f"  cell ({MACRO}) {{\n" + text[start:end] + "\n  }\n"   # the pin alone, as set_entry reads a cell
+    _, old = cc.set_entry(block, MACRO, what, None, index)
+    new, _ = cc.set_entry(block, MACRO, what, old * factor, index)
+    body = new[len(f"  cell ({MACRO}) {{\n"):-len("\n  }\n")]
+    return text[:start] + body + text[end:]
+
+
+MUTATIONS = ("delay_halved", "rise_fall_swapped_delay", "rise_fall_swapped_transition", "point_doubled_in1")
 
 
 def resim_mutated(how: str, work: Path, corner: str = "tt_1p20V_25C") -> list[str]:

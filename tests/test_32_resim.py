@@ -1,5 +1,7 @@
 """(c) Independent re-simulation gate: hand-written decks in bench/ (no eras.char code) re-simulate
-every Liberty entry type of each cell within 5 % or 2 ps (spec gates), and catch planted faults."""
+every Liberty entry type of each cell within 5 % or 2 ps (spec gates), and catch planted faults.
+At the spec's first corner every point of every table is re-simulated; the other corners take the
+bench's POINTS sample (`make resim` runs every point at every corner)."""
 import pytest
 
 import char_checks as cc
@@ -21,6 +23,20 @@ def test_every_entry_type_and_cell_resimulated(work):
             "timing_sense", "leakage"} <= tables
     from eras import cells
     assert {r["cell"] for r in rows} == set(cells.CELLS)
+
+
+def test_every_table_point_resimulated_at_first_corner(work):
+    assert cc.resim_unsimulated(work) == []
+
+
+def test_coverage_check_sees_a_sampled_corner(work):  # negative control: POINTS leave table points out
+    assert any("(2,1) not re-simulated" in m for m in cc.resim_unsimulated(work, "ss_1p08V_125C"))
+
+
+def test_doubled_point_outside_old_sample_caught(work):
+    assert cc.DOUBLED_POINT not in cc.resim_module().POINTS
+    assert any(f"('cell_rise', {cc.DOUBLED_POINT[0]}, {cc.DOUBLED_POINT[1]})" in m
+               for m in cc.resim_mutated("point_doubled", work))
 
 
 def test_committed_liberty_matches_independent_simulation(work):

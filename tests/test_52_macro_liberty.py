@@ -1,9 +1,11 @@
 """The hard macro's Liberty (macros/eras_blk_inv/eras_blk_inv_<corner>.lib) under the cell Liberty's
 gates: (1) regeneration from source within 1 % or 0.5 ps (spec gates, eras.char.compare); (2) the
-independent bench (bench/resim.py, no eras code) re-simulates the extracted macro, arc in0 -> out0
-(in1 tied to VSS, out1 open) at four table points and in1 -> out1 at index (1,1), every entry type and
-all four leakage states, within 5 % or 2 ps; (3) OpenSTA reads every macro Liberty silently and times
-in -> eras_blk_inv -> out at the table value at index (1,1) (0.1 ns / 0.005 pF at 1.2 V)."""
+independent bench (bench/resim.py, no eras code) re-simulates the extracted macro, both arcs (the
+other row's input tied to VSS, its output open) at every table point at the spec's first corner, and
+at the other corners in0 -> out0 at four table points and in1 -> out1 at index (1,1), every entry type
+and all four leakage states, within 5 % or 2 ps, and reads each macro Liberty's header back against
+the spec; (3) OpenSTA reads every macro Liberty silently and times in -> eras_blk_inv -> out at the
+table value at index (1,1) (0.1 ns / 0.005 pF at 1.2 V)."""
 import pytest
 
 import char_checks as cc
@@ -55,6 +57,24 @@ def test_committed_macro_liberty_matches_independent_simulation(work):
 @pytest.mark.parametrize("how", mc.MUTATIONS)
 def test_planted_macro_liberty_fault_caught(how, work):
     assert mc.resim_mutated(how, work) != []
+
+
+def test_every_macro_table_point_resimulated_at_first_corner(work):
+    assert mc.resim_unsimulated(work) == []
+
+
+def test_macro_coverage_check_sees_a_sampled_corner(work):  # negative control: row 1 sampled at (1,1) only
+    assert any("in1->out1 cell_rise (0,0) not re-simulated" in m for m in mc.resim_unsimulated(work, CORNERS[1]))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_macro_liberty_header_matches_spec(corner):
+    assert mc.header_problems(corner) == []
+
+
+@pytest.mark.parametrize("how", mc.HEADER_DAMAGE)
+def test_damaged_macro_liberty_header_fails(how, tmp_path):
+    assert mc.header_problems(CORNERS[0], mc.damaged_header(how, tmp_path).parent) != []
 
 
 # --- (3) OpenSTA -----------------------------------------------------------------------------------

@@ -1,7 +1,7 @@
 """Liberty function strings (``!A``, ``A&B``, ``(A*B)+C``, ``A^B``): evaluation, arcs, Verilog.
 
 Grammar (Liberty): ``!`` or postfix ``'`` = not, ``&``/``*``/juxtaposition = and, ``|``/``+`` = or,
-``^`` = xor, parentheses, constants 0/1.
+``^`` = xor, parentheses, constants 0/1; XOR binds tighter than AND (``A&B^C`` is ``A&(B^C)``).
 """
 from __future__ import annotations
 
@@ -46,26 +46,27 @@ class _Parser:
             raise ValueError(f"trailing '{self.peek()}' in function '{self.expr}'")
         return node
 
+    # Precedence (Liberty reference manual, and OpenSTA): inversion, then XOR, then AND, then OR.
     def or_(self):
-        node = self.xor()
+        node = self.and_()
         while self.peek() in ("|", "+"):
             self.take()
-            node = ("or", node, self.xor())
-        return node
-
-    def xor(self):
-        node = self.and_()
-        while self.peek() == "^":
-            self.take()
-            node = ("xor", node, self.and_())
+            node = ("or", node, self.and_())
         return node
 
     def and_(self):
-        node = self.unary()
+        node = self.xor()
         while self.peek() in ("&", "*") or (self.peek() is not None and self.peek() not in ("|", "+", "^", ")")):
             if self.peek() in ("&", "*"):
                 self.take()
-            node = ("and", node, self.unary())
+            node = ("and", node, self.xor())
+        return node
+
+    def xor(self):
+        node = self.unary()
+        while self.peek() == "^":
+            self.take()
+            node = ("xor", node, self.unary())
         return node
 
     def unary(self):
