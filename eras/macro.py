@@ -1,8 +1,9 @@
 """Routed macros: rows of slices tiled by our code, joined by our router (eras.route).
 
 ``MACROS[name]()`` returns a ``Macro`` with ``.layout()``, ``.write_cdl(path)`` (composed from the
-cell CDLs by code, never extracted), ``.devices`` (transistors, for LVS), ``.write_lef(path)``
-(CLASS BLOCK) and ``.pins`` ((name, direction) pairs).
+cell CDLs by code, never extracted), ``.write_verilog(path)`` (structural, the same instance table),
+``.devices`` (transistors, for LVS), ``.write_lef(path)`` (CLASS BLOCK) and ``.pins`` ((name,
+direction) pairs).
 
 Floorplan of a macro (bottom row first, odd rows mirrored so neighbouring rows share a rail):
 
@@ -150,6 +151,58 @@ class Macro:
         path.write_text("\n".join(parts))
         return path
 
+    def _verilog_conns(self, inst: Inst) -> tuple[list[str], list[str]]:
+        """(power, signal) named connections of one instance, in its CDL pin order (as
+        ``write_cdl`` walks them): VDD/VSS to the macro's own rails, the rest by the instance table."""
+        power, signal = [], []
+        for p in pin_order(cells.get(inst.cell).cdl, inst.cell):
+            if p in ("VDD", "VSS"):
+                power.append(f".{p}({p})")
+            elif p in inst.conns:
+                signal.append(f".{p}({inst.conns[p]})")
+            else:
+                raise ValueError(f"{self.name}: {inst.name}.{p} ({inst.cell}) is not connected")
+        return power, signal
+
+    @staticmethod
+    def _port_lines(power: list[str], signal: list[str], indent: str) -> list[str]:
+        """A comma-separated list with the power entries under `ifdef USE_POWER_PINS, so the list
+        is well formed with and without the define."""
+        lines = []
+        if power:
+            lines.append("`ifdef USE_POWER_PINS")
+            lines += [f"{indent}{e}{'' if k == len(power) - 1 and not signal else ','}"
+                      for k, e in enumerate(power)]
+            lines.append("`endif")
+        lines += [f"{indent}{e}{'' if k == len(signal) - 1 else ','}" for k, e in enumerate(signal)]
+        return lines
+
+    def write_verilog(self, path) -> Path:
+        """Structural netlist of the cell instances (the cells' own modules, cells/<cell>/<cell>.v):
+        the same instance table as ``write_cdl``; power ports and connections under
+        `ifdef USE_POWER_PINS, as in the cell models."""
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        ports = [n for n, _ in self.pins]
+        power = [f"inout {n}" for n, d in self.pins if n in ("VDD", "VSS")]
+        signal = [f"{d} {n}" for n, d in self.pins if n not in ("VDD", "VSS")]
+        lines = [f"// {self.name}: structural netlist of its slices.  Written by eras/macro.py"
+                 " ('python -m eras.macro'); do not edit.",
+                 "`timescale 1ns/1ps",
+                 f"module {self.name} ("]
+        lines += self._port_lines(power, signal, "    ")
+        lines.append(");")
+        wires = sorted(n for n in self.internal_nets() if n not in ports)
+        lines += [f"  wire {n};" for n in wires]
+        for i in self.insts:
+            pw, sig = self._verilog_conns(i)
+            lines.append(f"  {i.cell} {i.name} (")
+            lines += self._port_lines(pw, sig, "    ")
+            lines.append("  );")
+        lines.append("endmodule")
+        path.write_text("\n".join(lines) + "\n")
+        return path
+
     # --- the floorplan -----------------------------------------------------------------------
     @cached_property
     def _cells(self):
@@ -268,6 +321,9 @@ class Macro:
                     for iy in range(n):
                         cy = yr - (n - 1) * (a + b) / 2 + iy * (a + b)
                         lay.rect("Via1.drawing", cx - a / 2, cy - a / 2, cx + a / 2, cy + a / 2)
+                # The array joins the strap to the rail (Metal1 of the slices, rail_half about yr).
+                lay.promise("Via1", strap.intersect(Rect(strap.x0, yr - c.rail_half, strap.x1, yr + c.rail_half)),
+                            nx_ * n, f"{net} strap Via1 array (rail y={yr:g})")
             # Metal3 strap on the net's track of every row, full width, Via2 onto the Metal2 strap.
             from . import devices
             for j in range(len(self.rows)):
@@ -346,7 +402,8 @@ class Macro:
 
     def write_views(self, folder: Path | None = None) -> list[Path]:
         d = Path(folder) if folder else MACROS_DIR / self.name
-        return [self.write_lef(d / f"{self.name}.lef"), self.write_cdl(d / f"{self.name}.cdl")]
+        return [self.write_lef(d / f"{self.name}.lef"), self.write_cdl(d / f"{self.name}.cdl"),
+                self.write_verilog(d / f"{self.name}.v")]
 
 
 def eras_blk_inv() -> Macro:
@@ -368,7 +425,7 @@ MACROS = {"eras_blk_inv": eras_blk_inv}
 
 
 def main(argv: list[str] | None = None) -> int:
-    """``python -m eras.macro [NAME...] [--out DIR]``: write macros/<name>/<name>.lef and .cdl."""
+    """``python -m eras.macro [NAME...] [--out DIR]``: write macros/<name>/<name>.lef, .cdl and .v."""
     import argparse
     p = argparse.ArgumentParser(prog="python -m eras.macro", description=main.__doc__)
     p.add_argument("names", nargs="*", default=sorted(MACROS), metavar="NAME")

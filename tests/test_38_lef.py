@@ -1,4 +1,6 @@
-"""LEF views: committed equals regenerated, pins equal the GDS pin shapes, a moved pin is caught."""
+"""LEF views: committed equals regenerated, pins equal the GDS pin shapes, a moved pin is caught;
+the LEF against the fresh GDS by code that is not the writer's (tests/lefcheck.py: cover, SIZE,
+ORIGIN, FOREIGN, SITE, CLASS, DIRECTION, USE), each with damaged and just-inside copies."""
 from pathlib import Path
 
 import pytest
@@ -67,3 +69,40 @@ def test_moved_lef_pin_is_caught(name, dx, dy, built):
     text = lefcheck.moved(path.read_text(), name, _first_pin(name), dx * g, dy * g)
     assert text != path.read_text()
     assert lefcheck.check_files(text, built[name], name), "a pin moved off its shape passed"
+
+
+# --- the LEF against the fresh GDS, read by code that is not the writer's (tests/lefcheck.py) -------
+
+@pytest.mark.parametrize("name", NAMES)
+def test_lef_matches_fresh_gds(name, built):
+    """Pins + OBS cover all Metal1-3; SIZE/ORIGIN from prBoundary; FOREIGN, SITE, CLASS; DIRECTION
+    and USE as the CDL and Liberty say; lib/eras.lef's MACRO equals the cell's own."""
+    problems = lefcheck.lef_problems(name, built[name])
+    assert not problems, problems
+
+
+@pytest.mark.parametrize("how", sorted(lefcheck.DAMAGES))
+@pytest.mark.parametrize("name", NAMES)
+def test_damaged_lef_is_caught(name, how, built):
+    problems = lefcheck.damaged_problems(name, built[name], how)
+    assert any(lefcheck.DAMAGES[how][1] in p for p in problems), f"LEF damage {how} passed: {problems}"
+
+
+@pytest.mark.parametrize("how", sorted(lefcheck.INSIDE))
+@pytest.mark.parametrize("name", NAMES)
+def test_just_inside_lef_passes(name, how, built):
+    problems = lefcheck.damaged_problems(name, built[name], how)
+    assert not problems, problems
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_gds_without_prboundary_is_caught(name, built, tmp_path):
+    bad = lefcheck.without_layer(built[name], tmp_path / f"{name}.gds", "prBoundary.boundary")
+    problems = lefcheck.lef_problems(name, bad)
+    assert any("no prBoundary" in p for p in problems), problems
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_library_macro_differing_from_cell_lef_is_caught(name, built):
+    problems = lefcheck.library_edit_problems(name, built[name])
+    assert any("lib/eras.lef differs" in p for p in problems), problems

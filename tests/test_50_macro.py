@@ -1,10 +1,12 @@
-"""The routed macro eras_blk_inv: kit DRC and LVS, committed views, LEF pins on GDS pin shapes."""
+"""The routed macro eras_blk_inv: kit DRC and LVS, committed views, the LEF against the fresh GDS
+(tests/lefcheck.py), the structural Verilog compiled with the cell models."""
 import re
 
 import pytest
 
 import checks
 import lefcheck
+import viewcheck
 from eras import macro
 from eras.kit import rules
 
@@ -53,10 +55,11 @@ def test_swapped_io_in_cdl_fails_lvs(work, tmp_path):
     assert not r.match and not r.ok, f"swapped in0/out0 passed LVS: {r}"
 
 
-@pytest.mark.parametrize("view", ["lef", "cdl"])
+@pytest.mark.parametrize("view", ["lef", "cdl", "v"])
 def test_committed_views_are_regenerated(view, blk, tmp_path):
     committed = DIR / f"{NAME}.{view}"
-    new = (blk.write_lef if view == "lef" else blk.write_cdl)(tmp_path / f"{NAME}.{view}")
+    write = {"lef": blk.write_lef, "cdl": blk.write_cdl, "v": blk.write_verilog}[view]
+    new = write(tmp_path / f"{NAME}.{view}")
     assert committed.is_file(), f"{committed} not committed"
     assert committed.read_bytes() == new.read_bytes(), f"{committed} differs from the regenerated one"
 
@@ -98,3 +101,49 @@ def test_signal_pins_on_boundary_and_power_straps(blk):
 def test_every_top_net_labelled(gds, blk):
     pins = lefcheck.gds_pins(gds, NAME)
     assert set(pins) == {n for n, _ in blk.pins}
+
+
+# --- the LEF against the fresh GDS, read by code that is not the writer's (tests/lefcheck.py) -------
+
+def test_lef_matches_fresh_gds(gds):
+    """Pins + OBS cover all Metal1-3; SIZE/ORIGIN from prBoundary; FOREIGN; CLASS BLOCK, no SITE;
+    DIRECTION and USE as the CDL and Liberty say."""
+    problems = lefcheck.lef_problems(NAME, gds)
+    assert not problems, problems
+
+
+@pytest.mark.parametrize("how", sorted(lefcheck.DAMAGES))
+def test_damaged_lef_is_caught(how, gds):
+    problems = lefcheck.damaged_problems(NAME, gds, how)
+    assert any(lefcheck.DAMAGES[how][1] in p for p in problems), f"LEF damage {how} passed: {problems}"
+
+
+@pytest.mark.parametrize("how", sorted(lefcheck.INSIDE))
+def test_just_inside_lef_passes(how, gds):
+    problems = lefcheck.damaged_problems(NAME, gds, how)
+    assert not problems, problems
+
+
+def test_gds_without_prboundary_is_caught(gds, tmp_path):
+    bad = lefcheck.without_layer(gds, tmp_path / f"{NAME}.gds", "prBoundary.boundary")
+    problems = lefcheck.lef_problems(NAME, bad)
+    assert any("no prBoundary" in p for p in problems), problems
+
+
+# --- the structural Verilog ------------------------------------------------------------------------
+
+CELL_MODELS = sorted(viewcheck.REPO.glob("cells/*/*.v"))
+
+
+@pytest.mark.parametrize("defines", [(), ("USE_POWER_PINS",)], ids=["signal", "power"])
+def test_verilog_compiles_with_cell_models(defines, tmp_path):
+    problems = viewcheck.compile_problems(NAME, [DIR / f"{NAME}.v", *CELL_MODELS], tmp_path, defines)
+    assert not problems, problems
+
+
+@pytest.mark.parametrize("how", ["port", "cell"])
+def test_damaged_verilog_fails_to_compile(how, tmp_path):
+    bad = tmp_path / f"{NAME}.v"
+    bad.write_text(viewcheck.damaged_verilog((DIR / f"{NAME}.v").read_text(), how))
+    problems = viewcheck.compile_problems(NAME, [bad, *CELL_MODELS], tmp_path, ("USE_POWER_PINS",))
+    assert problems, f"a netlist with a wrong {how} compiled"
