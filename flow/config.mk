@@ -37,6 +37,8 @@ export CDL_FILE = $(PLATFORM_DIR)/cdl/sg13g2_stdcell.cdl $(ERAS_MACRO_CDL)
 
 # ---- corners and their RC sets (spec/signoff.yaml `corners` -> `rc`) -------------------------
 # Flow corners carry the spec's corner names; read_liberty.tcl reads <CORNER>_LIB_FILES.
+# Keep these recursive (=): ORFS sets PLATFORM_DIR only after including this file, so a := list
+# would name /lib/... (tests/test_62_signoff_spec.py evaluates this file with make and checks it).
 export CORNERS = tt_1p20V_25C ss_1p08V_125C
 export TT_1P20V_25C_LIB_FILES  = $(PLATFORM_DIR)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(ADDITIONAL_TYP_LIBS)
 export SS_1P08V_125C_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib $(ADDITIONAL_SLOW_LIBS)

@@ -1,5 +1,6 @@
 # eras_block constraints.  Every value equals spec/signoff.yaml (keys sdc, derates, limits);
-# tests/test_62_signoff_spec.py compares them.
+# tests/test_62_signoff_spec.py compares them as OpenSTA reads them on the linked block; any
+# constraint the spec does not list (exceptions, uncertainty, latency, another clock ...) fails.
 current_design eras_block
 
 set clk_period 10.0

@@ -44,9 +44,42 @@ def test_flow_wrote_final_views(blk):
     assert len(re.findall(r"\bsg13g2_dfrbp\w*_1\b", v)) == 4, "expected 4 sg13g2 flops around the macro"
 
 
-def test_flow_applied_spec_constraints(blk, spec):
-    """The SDC that the flow wrote after routing still carries the spec's values."""
-    assert block.check_sdc((blk.flow.results / "6_final.sdc").read_text(), spec) == []
+def test_flow_applied_spec_constraints(blk, spec, tmp_path):
+    """The SDC that the flow wrote after routing still carries the spec's values (OpenSTA reads it
+    on the routed netlist; after CTS the flow adds only the propagated clock)."""
+    res = blk.flow.results
+    assert block.check_sdc(res / "6_final.sdc", spec, tmp_path, res / "6_final.v", post_cts=True) == []
+
+
+def test_flow_read_each_corner_liberty(blk, spec):
+    """Every stage of the run read, at each flow corner, exactly the kit's Liberty of that corner
+    and the macro's of that corner; synthesis those of the report corner (the run's logs)."""
+    assert block.check_flow_liberty_reads(blk.flow.logs, spec, blk.views.libs) == []
+
+
+LOG_DAMAGE = {
+    "final STA reads the macro's slow Liberty at the typ corner":
+        ("6_report.log", r"^(read_liberty -corner {typ} )\S+__{typ}\.lib$", r"\g<1>{slow_macro}"),
+    "CTS skips the kit Liberty at the slow corner":
+        ("4_1_cts.log", r"^read_liberty -corner {slow} \S+sg13g2_stdcell_\w+\.lib\n", ""),
+    "synthesis maps on the slow kit Liberty":
+        ("1_1_yosys_canonicalize.log", r"sg13g2_stdcell_typ_1p20V_25C\.lib$", "sg13g2_stdcell_slow_1p08V_125C.lib"),
+}
+
+
+@pytest.mark.parametrize("what", list(LOG_DAMAGE))
+def test_damaged_liberty_reads_fail(blk, spec, tmp_path, what):
+    """Copies of the run's logs, one stage reading another corner's Liberty (or none): must fail."""
+    log, pat, repl = LOG_DAMAGE[what]
+    typ, slow = spec["flow"]["report_corner"], [c for c in spec["flow"]["corners"] if c != spec["flow"]["report_corner"]][0]
+    logs = tmp_path / "logs"
+    shutil.copytree(blk.flow.logs, logs)
+    pat = pat.replace("{typ}", re.escape(typ)).replace("{slow}", re.escape(slow))
+    text, n = re.subn(pat, repl.replace("{slow_macro}", str(blk.views.libs[slow])), (logs / log).read_text(),
+                      count=1, flags=re.M)
+    assert n == 1, f"{log}: {pat!r} not found"
+    (logs / log).write_text(text)
+    assert block.check_flow_liberty_reads(logs, spec, blk.views.libs), f"logs with {what} passed"
 
 
 def test_floorplan_matches_spec(blk, spec):

@@ -23,5 +23,8 @@ a `$FLOW_HOME` file.
 | `sta.tcl` | after the final report: OpenRCX extraction scaled per corner, setup/hold/recovery/removal and limit checks per corner into `reports/.../eras_sta.rpt` |
 
 `tests/test_62_signoff_spec.py` compares `constraint.sdc` and `config.mk` with
-`spec/signoff.yaml` (`sdc`, `derates`, `limits`, `corners`, `rc`, `flow`);
-`tests/test_60_block.py` runs the whole block and its sign-off.
+`spec/signoff.yaml` (`sdc`, `derates`, `limits`, `corners`, `rc`, `flow`) as values: OpenSTA
+reads the SDC on the yosys-synthesised block and writes back what it holds (any constraint the
+spec does not list fails), and make evaluates `config.mk` through `$FLOW_HOME/Makefile` with the
+environment `eras block` gives it (`eras.block.flow_env`). `tests/test_60_block.py` runs the
+whole block and its sign-off, and checks from the stage logs which Liberty each corner read.
