@@ -4,7 +4,7 @@ Nothing here retypes a kit value.  Rule values are read from the kit's own
 table (``sg13g2_tech_default.json``) by the kit's rule names (``M1.b``), layer
 numbers from the kit's KLayout layer properties (``Activ.drawing`` -> 1/0).
 The kit name is set by the project (``ihp-sg13g2``); ``$PDK`` is never read,
-because on these machines it is inherited as ``sky130A``.
+because on these machines it is inherited naming another kit.
 """
 from __future__ import annotations
 

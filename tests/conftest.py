@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 REPO = Path(__file__).resolve().parents[1]
-os.environ["PDK"] = "ihp-sg13g2"  # never the inherited value (sky130A on these machines)
+os.environ["PDK"] = "ihp-sg13g2"  # never the inherited value (another kit's, on these machines)
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ.setdefault("OMP_WAIT_POLICY", "passive")
 

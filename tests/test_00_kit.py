@@ -24,8 +24,9 @@ def test_unknown_rule_is_an_error():
 
 
 def test_unknown_kit_is_nokit():
-    with pytest.raises(kit.KitError, match=r"nokit.*sky130A"):
-        kit.get_kit("sky130A")
+    """A kit ERAS does not know, by a made-up name (no other real kit is named in this project)."""
+    with pytest.raises(kit.KitError, match=r"nokit: unknown kit 'nokit'"):
+        kit.get_kit("nokit")
 
 
 def test_missing_kit_names_the_path(tmp_path):

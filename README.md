@@ -18,17 +18,25 @@ Both start with `make setup`, which makes `.venv` with the pinned packages of `r
 installs the `eras` command in `.venv/bin`. `.ci/run` is what CI runs: it checks the tools, sets an
 empty `HOME`, runs `make test`, prints each stage's wall time and, last, the list of unmet figures.
 
-The Makefile sets `PDK=ihp-sg13g2` itself: on these machines the inherited `$PDK` is `sky130A`.
+The Makefile sets `PDK=ihp-sg13g2` itself: on these machines the inherited `$PDK` names another kit.
 
 ## The `eras` command
 
     eras build NAME... --out DIR     # DIR/NAME.gds for a cell, an abutment array or a macro ('all' = every cell)
-    eras drc NAME... --run-dir DIR   # the kit's run_drc.py, full deck, --no_density; clean = no marker
+    eras drc NAME... --run-dir DIR   # the kit's run_drc.py, full deck, --no_density; clean = no marker;
+                                     # then every contact column and via landing holds the cuts its primitive promised
     eras lvs NAME... --run-dir DIR   # the kit's run_lvs.py, deep; pass = match line AND device count
-    eras pex NAME... --run-dir DIR   # Magic extraction with parasitic capacitance
+    eras pex NAME... --run-dir DIR   # Magic extraction with parasitic capacitance, checked against the CDL
     eras char NAME... --run-dir DIR  # ngspice characterisation -> lib/eras_<corner>.lib
     eras views NAME...               # LEF and Verilog (specify delays from the Liberty) into cells/<name>/
     eras block --run-dir DIR         # the OpenROAD block around the macro, merged DRC and LVS
+
+Each verb has `--help`. `drc`, `lvs` and `pex` build NAME from source into `DIR/NAME/` and run the
+tool in `DIR/NAME/run/`, which they empty first: a verdict reads only what its own run wrote.
+With one NAME, `--gds FILE` (and `--cdl FILE` for `lvs` and `pex`) checks those files instead
+of the ones built from source. An extraction is accepted only when its netlist carries every port
+of the CDL and its number of transistors (gate fingers: `m` x `ng`), so a layout with a missing
+well or a short is an error, not a netlist.
 
 Each verb has `--help`.
 
@@ -85,16 +93,44 @@ two corners the kit has standard-cell Liberty for (tt 1.2 V, ss 1.08 V), each wi
   kit (`nokit`) is a clear error;
 - every cell, the abutment array and the macro are clean in the kit DRC and match in the kit LVS
   (match line and device count); the routed block's merged GDS too;
+- a verdict reads only its own run: DRC, LVS and extraction empty their run folder, and each verb
+  rerun into a used folder after its input was damaged (a spacing cut, a schematic with pins
+  swapped, deleted or empty, a layout without NWell) fails; a tool that writes nothing fails;
+- extraction checks itself: a layout without NWell, an output shorted to VSS or a gate removed is
+  an error; an isolated island is not;
+- every contact column, poly contact, tie row and Via1/Via2 landing holds exactly the cuts its
+  primitive drew (`eras.signoff.conformance`, which the kit's DRC and LVS cannot see): one cut
+  removed, added or moved out of its column fails, one moved a grid step inside it passes;
 - damaged copies are caught: a Metal1 space 5 nm below M1.b (the exact rule passes), the output's
   only via removed, the NMOS drain cut from the PMOS drain, two schematic pins swapped, a LEF pin
   moved off its shape, a Liberty delay halved, a wire shorting two nets of the merged block;
 - ngspice on the Magic-extracted netlists matches the Verilog model at tt, ss and 0.4 V;
 - committed LEF, Liberty, Verilog and datasheets equal what the source regenerates (Liberty within
   1 % or 0.5 ps, with a just-past and a just-inside case for each side and entry kind);
+- LEF against the fresh GDS, by code that is not the writer's (`tests/lefcheck.py`): pins plus OBS
+  cover every Metal1-3 shape; SIZE, ORIGIN and FOREIGN match the prBoundary and the top cell;
+  CLASS, SITE, DIRECTION and USE match the site, the CDL and the Liberty; one damaged copy of each
+  fails;
+- one pin set across views (`tests/viewcheck.py`): CDL, LEF, Liberty and Verilog of every cell and
+  the macro carry the same pins, directions and power/ground roles; an extra pin in any one view
+  fails;
 - an independent bench (`bench/`, no shared code) re-simulates every Liberty entry type within 5 %
-  or 2 ps; OpenSTA reads every Liberty without a warning;
+  or 2 ps: every point of every table of the cells and of the macro's arcs at tt 1.2 V in CI, and
+  at every corner under `make` (`make resim`); a point doubled where the old sample never looked is
+  caught; OpenSTA reads every Liberty without a warning;
+- the bench also reads each Liberty back with its own parser: units, thresholds, operating
+  conditions, voltage map, every table's axes and the limits equal `spec/signoff.yaml`; each
+  `function` equals ngspice's DC levels of the extracted cell at every input state; each arc's
+  `timing_sense`, `when` and `sdf_cond` follow from the function (proved on a hand-written
+  Liberty with conditional arcs, `tests/cases/when_arcs.lib`); the characteriser's reading of a
+  function agrees with the bench's (XOR binds before AND, as the Liberty manual and OpenSTA read it);
 - no cell's Activ, GatPoly and Metal1 equal any kit cell (KLayout XOR; the kit cells themselves are
   the negative control);
-- the flow's SDC and settings equal the signoff spec.
+- the flow's constraints and settings equal the signoff spec as values: OpenSTA reads the SDC on
+  the synthesised block (a clock, I/O delays on every port and edge, transitions, loads, derates,
+  limits, and nothing else: an added exception fails), and make evaluates `flow/config.mk` through
+  the flow's own Makefile (each corner reads the kit's and the macro's Liberty of that corner, the
+  SDC and scripts are the repository's, each corner has its RC set); the routed run's logs show
+  each stage read those Liberty files.
 
 Figures not met yet are listed in `unmet.yaml`; a skipped test must name one of its rows.
