@@ -175,108 +175,40 @@ def lef_pins(text: str, name: str, label: str = "LEF") -> dict[str, Role]:
 
 # --- Liberty -----------------------------------------------------------------------------------
 
-@dataclass
-class Group:
-    kind: str
-    args: list[str]
-    attrs: dict[str, str]
-    groups: list["Group"]
-    line: int
-
-
-_LIB_TOKEN = re.compile(r'"(?:\\.|[^"\\])*"|[(){};:,]|[^\s(){};:,"]+')
-
-
-def _lib_tokens(text: str) -> list[tuple[str, int]]:
-    """(token, line) with comments and line continuations removed; strings keep their quotes."""
-    text = re.sub(r"/\*.*?\*/", lambda m: "\n" * m.group(0).count("\n"), text, flags=re.S)
-    text = text.replace("\\\n", " \n")  # keep the line count; a continuation is a blank
-    out = []
-    for lineno, line in enumerate(text.split("\n"), 1):
-        out += [(m.group(0), lineno) for m in _LIB_TOKEN.finditer(line)]
-    return out
-
-
-def parse_liberty(text: str, label: str = "Liberty") -> Group:
-    """The group tree of a Liberty file: simple attributes (``a : v ;``) by name, complex
-    attributes (``a (...) ;``) dropped, groups (``g (args) { ... }``) in order."""
-    toks = _lib_tokens(text)
-    pos = 0
-
-    def err(msg: str) -> ValueError:
-        line = toks[min(pos, len(toks) - 1)][1] if toks else 0
-        return ValueError(f"{label}: line {line}: {msg}")
-
-    def body(g: Group) -> Group:
-        nonlocal pos
-        while pos < len(toks) and toks[pos][0] != "}":
-            key, line = toks[pos]
-            if key in "(){};:,":
-                raise err(f"unexpected '{key}'")
-            pos += 1
-            if pos < len(toks) and toks[pos][0] == ":":
-                pos += 1
-                vals = []
-                while pos < len(toks) and toks[pos][0] not in (";", "}") and toks[pos][1] == line:
-                    vals.append(toks[pos][0])
-                    pos += 1
-                if pos < len(toks) and toks[pos][0] == ";":
-                    pos += 1
-                g.attrs[key] = " ".join(vals).strip('"')
-            elif pos < len(toks) and toks[pos][0] == "(":
-                pos += 1
-                args = []
-                while pos < len(toks) and toks[pos][0] != ")":
-                    if toks[pos][0] != ",":
-                        args.append(toks[pos][0].strip('"'))
-                    pos += 1
-                if pos >= len(toks):
-                    raise err(f"'{key} (' not closed")
-                pos += 1
-                if pos < len(toks) and toks[pos][0] == "{":
-                    pos += 1
-                    g.groups.append(body(Group(key, args, {}, [], line)))
-                    if pos >= len(toks):
-                        raise err(f"group {key} ({', '.join(args)}) not closed")
-                    pos += 1  # the '}'
-                elif pos < len(toks) and toks[pos][0] == ";":
-                    pos += 1
-            else:
-                raise err(f"'{key}' is neither an attribute nor a group")
-        return g
-
-    root = body(Group("", [], {}, [], 0))
-    if pos != len(toks):
-        raise err("unbalanced '}'")
-    libs = [g for g in root.groups if g.kind == "library"]
-    if len(libs) != 1:
-        raise ValueError(f"{label}: {len(libs)} library groups, expected 1")
-    return libs[0]
+def parse_liberty(text: str, label: str = "Liberty") -> dict:
+    """The library group of a Liberty text, read by the independent bench's parser (bench/resim.py,
+    which imports no eras code): nested dicts {'type', 'args', 'attrs' {name: [values]}, 'groups'}."""
+    import char_checks
+    try:
+        return char_checks.resim_module().parse_liberty(text)
+    except (AssertionError, IndexError, ValueError) as e:
+        raise ValueError(f"{label}: not a readable Liberty ({e or type(e).__name__})") from None
 
 
 def liberty_pins(text: str, name: str, label: str = "Liberty") -> dict[str, Role]:
     """``pin`` groups (direction, role signal) and ``pg_pin`` groups (pg_type) of cell ``name``."""
-    cell = [g for g in parse_liberty(text, label).groups if g.kind == "cell" and g.args == [name]]
+    cell = [g for g in parse_liberty(text, label)["groups"] if g["type"] == "cell" and g["args"] == [name]]
     if len(cell) != 1:
         raise ValueError(f"{label}: {len(cell)} cell ({name}) groups, expected 1")
     out: dict[str, Role] = {}
-    for g in cell[0].groups:
-        if g.kind in ("bus", "bundle"):
-            raise ValueError(f"{label}: {name}: {g.kind} ({', '.join(g.args)}) is not read by this check")
-        if g.kind not in ("pin", "pg_pin"):
+    for g in cell[0]["groups"]:
+        kind, attrs = g["type"], g["attrs"]
+        if kind in ("bus", "bundle"):
+            raise ValueError(f"{label}: {name}: {kind} ({', '.join(g['args'])}) is not read by this check")
+        if kind not in ("pin", "pg_pin"):
             continue
-        for pin in g.args:
+        for pin in g["args"]:
             if pin in out:
                 raise ValueError(f"{label}: {name}: pin {pin} defined twice")
-            d = g.attrs.get("direction")
+            d = attrs.get("direction", [None])[-1]
             if d is not None and d not in DIRECTIONS:
                 raise ValueError(f"{label}: {name} pin {pin}: direction '{d}' is not input|output|inout")
-            if g.kind == "pin":
+            if kind == "pin":
                 if d is None:
                     raise ValueError(f"{label}: {name} pin {pin}: no direction")
                 out[pin] = Role(d, "signal")
             else:
-                t = g.attrs.get("pg_type")
+                t = attrs.get("pg_type", [None])[-1]
                 if t not in PG_TYPES:
                     raise ValueError(f"{label}: {name} pg_pin {pin}: pg_type '{t}' is not "
                                      f"{' or '.join(PG_TYPES)}")

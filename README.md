@@ -48,14 +48,14 @@ Each verb has `--help`.
 | `eras/devices.py`, `eras/template.py` | device primitives; the slice canvas (rails, ties, wells, tracks) — see `docs/template.md` |
 | `eras/cells/` | one object per cell: its schematic (the committed CDL) and its layout as named steps |
 | `eras/arrays.py`, `eras/macro.py`, `eras/route/` | abutment arrays, the macro, our networkx channel router |
-| `eras/signoff/` | the kit's DRC and LVS, Magic extraction, the kit XOR check |
+| `eras/signoff/` | the kit's DRC and LVS, Magic extraction (checked against the CDL), one emptied folder per run (`rundir`), cut counts against the primitives' promises (`conformance`), the kit XOR check |
 | `eras/char/`, `eras/views/` | characterisation and Liberty; LEF, Verilog and datasheets |
 | `cells/<name>/` | the hand-written CDL and the committed views of one cell |
 | `lib/` | per-corner Liberty and the library LEF |
-| `macros/<name>/` | committed views of a macro |
+| `macros/<name>/` | committed views of a macro: CDL, LEF, structural Verilog, Liberty per corner |
 | `flow/` | the OpenROAD-flow-scripts block |
 | `spec/signoff.yaml` | the one signoff spec: corners, corner-RC pairs, SDC values, derates, limits, gate tolerances |
-| `bench/` | independent SPICE benches that share no code with the characteriser |
+| `bench/` | independent SPICE benches and Liberty reader that share no code with the characteriser (`python bench/resim.py --help`) |
 | `tests/` | ordered by hierarchy; `tests/cases/` are inputs we wrote, `tests/fixtures/` files from elsewhere |
 | `unmet.yaml` | the one list of figures not yet met; every skipped test names a row of it |
 
