@@ -616,6 +616,14 @@ def _sides(flags: set[str], a: str, b: str) -> tuple[str, ...]:
     return got or (a, b)
 
 
+def _per_edge(table: dict, ports: list[str], flags: set[str], entry: tuple) -> None:
+    """Record ``entry`` for each port and each (rise|fall, min|max) edge the command's flags name."""
+    for port in ports:
+        for rf in _sides(flags, "rise", "fall"):
+            for mm in _sides(flags, "min", "max"):
+                table.setdefault(port, {}).setdefault((rf, mm), []).append(entry)
+
+
 def sdc_constraints(canonical: str, post_cts: bool = False) -> dict:
     """The constraints of OpenSTA's ``write_sdc`` output (ns, pF), per port and edge.
 
@@ -671,11 +679,8 @@ def sdc_constraints(canonical: str, post_cts: bool = False) -> dict:
             if len(nums) != 1 or len(objs) != 1 or not objs[0] or objs[0][0] != "get_ports":
                 extra(line, f"{cmd} on something other than ports")
                 continue
-            table = got["input_delay" if cmd == "set_input_delay" else "output_delay"]
-            for port in objs[0][1]:
-                for rf in _sides(flags, "rise", "fall"):
-                    for mm in _sides(flags, "min", "max"):
-                        table.setdefault(port, {}).setdefault((rf, mm), []).append((nums[0], clock, other))
+            _per_edge(got["input_delay" if cmd == "set_input_delay" else "output_delay"], objs[0][1], flags,
+                      (nums[0], clock, other))
         elif cmd in ("set_input_transition", "set_load"):
             other = tuple(sorted(flags - {"-rise", "-fall", "-min", "-max", "-pin_load"}) + sorted(opts))
             if cmd == "set_input_transition" and "-pin_load" in flags:
@@ -683,11 +688,8 @@ def sdc_constraints(canonical: str, post_cts: bool = False) -> dict:
             if len(nums) != 1 or len(objs) != 1 or not objs[0] or objs[0][0] != "get_ports":
                 extra(line, f"{cmd} on something other than ports")
                 continue
-            table = got["input_transition" if cmd == "set_input_transition" else "load"]
-            for port in objs[0][1]:
-                for rf in _sides(flags, "rise", "fall"):
-                    for mm in _sides(flags, "min", "max"):
-                        table.setdefault(port, {}).setdefault((rf, mm), []).append((nums[0], other))
+            _per_edge(got["input_transition" if cmd == "set_input_transition" else "load"], objs[0][1], flags,
+                      (nums[0], other))
         elif cmd == "set_timing_derate":
             known = {"-cell_delay", "-net_delay", "-early", "-late", "-clock", "-data", "-rise", "-fall"}
             els = [s for s in ("early", "late") if f"-{s}" in flags]

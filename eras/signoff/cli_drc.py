@@ -2,18 +2,14 @@
 (every contact column and via landing holds the cuts its primitive promised)."""
 from __future__ import annotations
 
-from pathlib import Path
 
 from . import conformance, targets
 from .drc import run_drc
 
 
 def add_arguments(p):
-    p.add_argument("names", nargs="+", metavar="NAME", help="cell, array or macro ('all' = every cell)")
-    p.add_argument("--run-dir", type=Path, default=Path("build/drc"),
-                   help="DIR/NAME/ holds the built GDS; DIR/NAME/run/ is emptied and holds the deck's run")
+    targets.add_arguments(p, "build/drc", cdl=False)
     p.add_argument("--mp", type=int, default=1, help="worker processes for run_drc.py")
-    targets.add_override_arguments(p, cdl=False)
 
 
 def run(args) -> int:

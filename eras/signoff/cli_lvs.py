@@ -1,17 +1,13 @@
 """``eras lvs NAME... --run-dir DIR``"""
 from __future__ import annotations
 
-from pathlib import Path
 
 from . import targets
 from .lvs import run_lvs
 
 
 def add_arguments(p):
-    p.add_argument("names", nargs="+", metavar="NAME", help="cell, array or macro ('all' = every cell)")
-    p.add_argument("--run-dir", type=Path, default=Path("build/lvs"),
-                   help="DIR/NAME/ holds the built GDS; DIR/NAME/run/ is emptied and holds the deck's run")
-    targets.add_override_arguments(p, cdl=True)
+    targets.add_arguments(p, "build/lvs", cdl=True)
 
 
 def run(args) -> int:

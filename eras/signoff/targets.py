@@ -16,6 +16,14 @@ class Target:
     devices: int
 
 
+def add_arguments(p, default_run: str, cdl: bool) -> None:
+    """The arguments every sign-off verb shares: names, ``--run-dir``, ``--gds`` (and ``--cdl``)."""
+    p.add_argument("names", nargs="+", metavar="NAME", help="cell, array or macro ('all' = every cell)")
+    p.add_argument("--run-dir", type=Path, default=Path(default_run),
+                   help="DIR/NAME/ holds the built GDS; DIR/NAME/run/ is emptied and holds the tool's run")
+    add_override_arguments(p, cdl)
+
+
 def add_override_arguments(p, cdl: bool) -> None:
     """``--gds`` (and ``--cdl``): check these files instead of the ones built from source."""
     p.add_argument("--gds", type=Path, default=None, metavar="FILE",
