@@ -8,6 +8,8 @@ BUILD ?= build
 export PDK := ihp-sg13g2
 export PDK_ROOT ?= /opt/pdk
 export OMP_WAIT_POLICY := passive
+# make test: the results its stages share (tests/session_cache.py)
+export ERAS_TEST_SHARED := $(abspath $(BUILD))/test-shared
 JOBS ?= $(shell nproc)
 
 .PHONY: all setup cells signoff views char resim energy block test test-central test-sequential test-more clean
@@ -27,8 +29,8 @@ cells: setup
 # `eras lvs all` is every cell with devices: the kit's LVS drops a circuit without one, so a fill
 # slice gets its stated DC test instead (tests/test_26_fill_dc.py).
 signoff: cells
-	$(ERAS) drc all eras_array_inv eras_array_rows eras_array_fa4 eras_blk --run-dir $(BUILD)/drc
-	$(ERAS) lvs all eras_array_inv eras_array_rows eras_array_fa4 eras_blk --run-dir $(BUILD)/lvs
+	$(ERAS) drc all eras_array_inv eras_array_rows eras_array_fa4 eras_blk --run-dir $(BUILD)/drc --jobs $(JOBS)
+	$(ERAS) lvs all eras_array_inv eras_array_rows eras_array_fa4 eras_blk --run-dir $(BUILD)/lvs --jobs $(JOBS)
 
 char: setup
 	$(ERAS) char all --jobs $(JOBS) --run-dir $(BUILD)/char
@@ -62,24 +64,22 @@ energy: setup
 block: setup
 	$(ERAS) block --run-dir $(BUILD)/block --jobs $(JOBS)
 
-# Tests in the order the spec asks: central cells and the routed block, then sequential
-# cells with their Liberty arcs, then further cells.
-# One pytest-xdist worker a core: a test that uses a fixture of its own file's module or session scope
-# runs on one worker with the others of that file; results read by several files are computed once
-# a run and shared; the tests that start the long computations go first (tests/conftest.py,
-# tests/session_cache.py).
-PYTEST := $(VENV)/bin/pytest -q -rs --durations=10 -n $(JOBS) --dist loadgroup --no-loadscope-reorder
-# A stage with no tests yet says so instead of running an empty pytest.
-define stage
-	@s=$$(date +%s); \
-	if $(VENV)/bin/pytest -q --collect-only -m "$(2)" 2>/dev/null | grep -q '::'; then \
-	  $(PYTEST) -m "$(2)"; rc=$$?; else echo "$(1): no tests yet"; rc=0; fi; \
-	echo "$(1): $$(( $$(date +%s) - s )) s"; [ $$rc -eq 0 ]
-endef
+# Tests in the order the spec asks (spec/items.yaml gives each cell its stage): central cells and
+# the routed blocks, then sequential cells with their Liberty arcs, then the rest; a stage runs
+# only after the ones before it passed.  One pytest-xdist worker a core: a test that uses a fixture
+# of its own file's module or session scope runs on one worker with the others of that file;
+# results read by several files are computed once a `make test` (across its stages) and shared; the
+# tests that start the long computations go first (tests/conftest.py, tests/session_cache.py); the
+# workers' pools together start no more ngspice processes than there are cores.
+PYTEST_ARGS := -q -rs --durations=15 -n $(JOBS) --dist loadgroup --no-loadscope-reorder
+# A stage whose collection fails, fails; a stage with no test passes only while every cell item of
+# that stage waits on a row of unmet.yaml (tests/stage.py).
+STAGE := $(VENV)/bin/python tests/stage.py
 test: setup
-	$(call stage,stage 1 (central cells and the routed block),central)
-	$(call stage,stage 2 (sequential cells with their Liberty arcs),sequential)
-	$(call stage,stage 3 (further cells),not central and not sequential)
+	@rm -rf $(BUILD)/test-shared; mkdir -p $(BUILD)/test-shared
+	$(STAGE) "stage 1 (central cells and the routed blocks)" central -- $(PYTEST_ARGS)
+	$(STAGE) "stage 2 (sequential cells with their Liberty arcs)" sequential -- $(PYTEST_ARGS)
+	$(STAGE) "stage 3 (further cells)" further -- $(PYTEST_ARGS)
 
 clean:
 	rm -rf $(BUILD)

@@ -61,6 +61,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from slots import slot
+
 HERE = Path(__file__).resolve().parent
 
 # Hand-written description of what each cell's bench is: the deck, and the wrapper's ports by name
@@ -445,8 +447,9 @@ def run_ngspice(deck: str, point: str, run: Path, kit: Path) -> dict:
     shutil.copy(kit / "libs.tech/ngspice/.spiceinit", run / ".spiceinit")
     (run / "point.inc").write_text(point)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent), HOME=str(run), OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", deck], cwd=run, env=env, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
+    with slot():
+        p = subprocess.run(["ngspice", "-b", deck], cwd=run, env=env, capture_output=True, text=True,
+                           stdin=subprocess.DEVNULL)
     (run / "ngspice.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         raise RuntimeError(f"ngspice failed in {run}")
@@ -700,17 +703,28 @@ def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: P
     ed = [(cname, cell, view, pt) for cname in corners for cell in netlists for view in _cell_arcs(cell)
           for pt in (every_point(conv[cname][1], conv[cname][2]) if cname in full else points)]
 
-    def edge(a):
+    def edge(a, start=0):
         cname, cell, view, (si, li) = a
         thr, slews, loads = conv[cname]
         # a view's run folder: "A->S when !B&CI" -> edge_A_S_nBCI_s<si>_l<li>
         tag = "" if view == cell else "_" + re.sub(r"->| when ", "_", view.split(":", 1)[1]).replace(
             "&", "").replace("!", "n")
         return _edge(kit, corners[cname], netlists[cell], view, thr, slews[si], loads[li],
-                     run_dir / cname / cell / f"edge{tag}_s{si}_l{li}", static(cname, cell, view), (slews, loads))
+                     run_dir / cname / cell / f"edge{tag}_s{si}_l{li}", static(cname, cell, view), (slews, loads),
+                     start)
 
+    # two rounds: each view's CAP_POINT run (or its first point) searches from the first window; the
+    # view's other points start from the window it ended at (_edge: the same first settled window, in
+    # fewer runs: the adder's views at 0.4 V settle in the fourth or fifth)
+    first = {}
+    for a in ed:
+        if a[:3] not in first or a[3] == CAP_POINT:
+            first[a[:3]] = a
     with ThreadPoolExecutor(jobs) as ex:
-        outs = list(ex.map(edge, ed))
+        done = dict(zip(first.values(), ex.map(edge, first.values())))
+        rest = [a for a in ed if a not in done]
+        done.update(zip(rest, ex.map(lambda a: edge(a, done[first[a[:3]]]["window"]), rest)))
+    outs = [done[a] for a in ed]
     caps = {}
     for (cname, cell, view, (si, li)), o in zip(ed, outs):
         arc = (_arc_key(view),) if view != cell else ()
@@ -829,12 +843,15 @@ def _screen_entries(ent: dict, runs: dict) -> None:
 
 
 def simulate_macro(name: str, netlist: Path, corners: dict, lib_dir: Path, kit: Path, run_dir: Path,
-                   jobs: int = 3, points: dict | None = None, full=()) -> dict:
+                   jobs: int = 3, points: dict | None = None, full=(), screen_at=None, leak_at=None) -> dict:
     """Re-simulate hard macro ``name`` (MACROS) from its extracted netlist at every corner.
 
-    At every corner: the leakage view at every input state, every screening view at CAP_POINT, and each
-    table view that serves the corner ("corners") at ``points`` ({table view: ((slew index, load
-    index), ...)}, default POINTS for every view), at every table point at the corners in ``full``.
+    At every corner in ``leak_at`` (default: every corner) the leakage view at every input state,
+    elsewhere only the states whose DC currents the edges need; at every corner in ``screen_at``
+    (default: every corner) every screening view at CAP_POINT (pin capacitances and timing senses);
+    at every corner each table view that serves the corner ("corners") at ``points`` ({table view:
+    ((slew index, load index), ...)}, default POINTS for every view), at every table point at the
+    corners in ``full``.
     The runs of all corners go into pools of ``jobs`` workers: the leakage states first (their DC
     currents are the edges' static currents), then the edges in three rounds (below), each (input,
     output, held state, point) run once.  Returns {corner: {view: {entry: (kind, value)}}}, the shape
@@ -849,7 +866,15 @@ def simulate_macro(name: str, netlist: Path, corners: dict, lib_dir: Path, kit: 
     states = input_states(ins)
     conv = {c: _conventions(Path(lib_dir) / m["lib"].format(corner=c)) for c in corners}
     pts = {v: POINTS for v in m["views"]} if points is None else {v: tuple(p) for v, p in points.items()}
-    lk = [(c, st) for c in corners for st in states]
+    screen_at = tuple(corners) if screen_at is None else tuple(screen_at)
+    leak_at = tuple(corners) if leak_at is None else tuple(leak_at)
+    plan = {c: [(v, CAP_POINT) for v in m["screens"] if c in screen_at] +
+            [(v, p) for v in m["views"] if c in VIEWS[v]["corners"]
+             for p in (every_point(conv[c][1], conv[c][2]) if c in full else pts.get(v, ()))] for c in corners}
+    # the input states an edge's static currents come from: its view's held state, the input at 0 and 1
+    edge_states = {c: {tuple((p, {**VIEWS[v]["held"], VIEWS[v]["input"]: x}[p]) for p in ins)
+                       for v, _ in todo for x in (0, 1)} for c, todo in plan.items()}
+    lk = [(c, st) for c in corners for st in states if c in leak_at or tuple(st.items()) in edge_states[c]]
     with ThreadPoolExecutor(jobs) as ex:
         leaks = list(ex.map(lambda a: _leak(kit, corners[a[0]], netlist, lview, a[1],
                                             run_dir / a[0] / name / ("leak_" + "".join(map(str, a[1].values())))),
@@ -857,6 +882,8 @@ def simulate_macro(name: str, netlist: Path, corners: dict, lib_dir: Path, kit: 
     leak = {(c, tuple(st.items())): r for (c, st), r in zip(lk, leaks)}
     res = {c: {} for c in corners}
     for c, corner in corners.items():
+        if c not in leak_at:
+            continue
         pw = [leak[(c, tuple(st.items()))][1] for st in states]
         ent = {"nom_voltage": ("other", corner["vdd"])}
         for st, p in zip(states, pw):
@@ -873,9 +900,6 @@ def simulate_macro(name: str, netlist: Path, corners: dict, lib_dir: Path, kit: 
             out[x] = {"vdd": cur["vdd"], "vss": cur["vss"], "vin": cur[v["input"]]}
         return out
 
-    plan = {c: [(v, CAP_POINT) for v in m["screens"]] +
-            [(v, p) for v in m["views"] if c in VIEWS[v]["corners"]
-             for p in (every_point(conv[c][1], conv[c][2]) if c in full else pts.get(v, ()))] for c in corners}
     runs = {}   # (corner, _bench_key, point) -> (corner, view, point): each distinct run once
     for c, todo in plan.items():
         for v, p in todo:
@@ -904,11 +928,15 @@ def simulate_macro(name: str, netlist: Path, corners: dict, lib_dir: Path, kit: 
             outs.update(zip(keys, ex.map(edge, [(runs[k], start(k)) for k in keys])))
 
     probe = max(m["screens"], key=lambda v: sum(_bench_key(w)[:2] == _bench_key(v)[:2] for w in m["screens"]))
+    for c in corners:   # the probe runs at every corner (the first window of the others' searches)
+        runs.setdefault((c, _bench_key(probe), CAP_POINT), (c, probe, CAP_POINT))
     run_round([(c, _bench_key(probe), CAP_POINT) for c in corners], lambda k: 0)
-    run_round([(c, _bench_key(v), CAP_POINT) for c in corners for v in m["screens"]],
-              lambda k: outs[(k[0], _bench_key(probe), CAP_POINT)]["window"])
-    run_round(list(runs), lambda k: outs[(k[0], k[1], CAP_POINT)]["window"])
+    run_round([k for k in runs if k[2] == CAP_POINT], lambda k: outs[(k[0], _bench_key(probe), CAP_POINT)]["window"])
+    run_round(list(runs), lambda k: outs[(k[0], k[1], CAP_POINT)]["window"] if (k[0], k[1], CAP_POINT) in outs
+              else outs[(k[0], _bench_key(probe), CAP_POINT)]["window"])
     for c, todo in plan.items():
+        if c not in screen_at:
+            continue
         _screen_entries(res[c].setdefault(m["screen_view"], {}),
                         {v: outs[(c, _bench_key(v), tuple(p))] for v, p in todo if v in m["screens"]})
         for v, (si, li) in todo:

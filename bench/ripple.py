@@ -46,6 +46,8 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from slots import slot
+
 from resim import subckt_ports  # the bench's own netlist reader (this folder; no eras code)
 
 HERE = Path(__file__).resolve().parent
@@ -104,8 +106,9 @@ def run_ngspice(deck: str, files: dict, run: Path, kit: Path) -> tuple[dict, dic
     for name, text in files.items():
         (run / name).write_text(text)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent), HOME=str(run), OMP_NUM_THREADS="1")
-    p = subprocess.run(["ngspice", "-b", deck], cwd=run, env=env, capture_output=True, text=True,
-                       stdin=subprocess.DEVNULL)
+    with slot():
+        p = subprocess.run(["ngspice", "-b", deck], cwd=run, env=env, capture_output=True, text=True,
+                           stdin=subprocess.DEVNULL)
     (run / "ngspice.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0 or not (run / "waves.txt").exists():
         raise RuntimeError(f"ngspice failed in {run}")

@@ -29,7 +29,7 @@ def spec() -> dict:
 
 
 def jobs() -> int:
-    return int(os.environ.get("ERAS_JOBS", os.cpu_count() or 1))
+    return int(os.environ.get("ERAS_JOBS", len(os.sched_getaffinity(0)) or 1))
 
 
 def regenerated(work: Path) -> Path:
@@ -366,22 +366,33 @@ def kit_root() -> Path:
 
 
 def resim_sim(work: Path) -> dict:
-    """The bench's simulated entries for every cell and spec corner (cached): every table point at
-    the spec's first corner, the bench's POINTS sample at the others."""
+    """The bench's simulated entries for every cell and spec corner (cached): the bench's POINTS
+    sample of every arc at every corner (`make resim` runs every point at every corner; in CI the
+    writer check holds every other written point to the characteriser's own numbers)."""
     rs = resim_module()
 
     def sim(run: Path) -> dict:
         from eras import cells
         nets = {n: extracted(n, work) for n in cells.CELLS}  # every cell; bench.CELLS must know each
-        return rs.simulate(nets, bench_corners(), LIB, kit_root(), run, jobs(), full=(full_corner(),))
+        return rs.simulate(nets, bench_corners(), LIB, kit_root(), run, jobs())
     return session_cache.once("resim", sim)
 
 
 def resim_unsimulated(work: Path, corner: str | None = None) -> list[str]:
     """Entries of the committed cell Liberty the bench did not re-simulate at ``corner`` (default the
-    full corner): every table point, pin capacitance and leakage state of every cell must be covered."""
+    spec's first corner): table points, pin capacitances and leakage states of every cell."""
     corner = corner or full_corner()
     return resim_module().unsimulated(resim_sim(work)[corner], lib_texts()[corner])
+
+
+def sampled_unsimulated(work: Path, corner: str, sim: dict | None = None) -> list[str]:
+    """``resim_unsimulated`` less the table points outside the bench's POINTS sample: what remains
+    (an arc, a table, a pin capacitance, a leakage state or a sampled point left out) is a gap."""
+    rs = resim_module()
+    sample = {f"({a},{b})" for a, b in rs.POINTS}
+    msgs = rs.unsimulated((sim or resim_sim(work))[corner], lib_texts()[corner])
+    return [m for m in msgs if not (re.search(r" \(\d+,\d+\) not re-simulated$", m)
+                                    and m.rsplit(" ", 3)[-3] not in sample)]
 
 
 def lib_texts() -> dict[str, str]:
@@ -483,8 +494,8 @@ def mutate(text: str, how: str) -> str:
 
 MUTATIONS = ("delay_halved", "power_doubled", "cap_halved", "leakage_doubled", "edge_swapped_delay",
              "edge_swapped_transition", "edge_swapped_power", "sense_swapped", "leakage_states_swapped",
-             "min_for_max_leakage", "min_for_max_delay", "point_doubled")
-DOUBLED_POINT = (2, 1)   # not in bench POINTS: only a full-table re-simulation sees it
+             "min_for_max_leakage", "min_for_max_delay")
+DOUBLED_POINT = (2, 1)   # not in bench POINTS: the writer check and the regeneration gate catch it
 
 
 def resim_mutated(how: str, work: Path, corner: str = "tt_1p20V_25C") -> list[str]:
@@ -905,15 +916,18 @@ def resim_kit_peer(peer: str, work: Path) -> Path:
 
 
 def datasheet_bench(work: Path) -> dict:
-    """The independent bench at the datasheets' point, table index (1,1), at every corner, on every
-    cell of KIT_PEER and every kit peer (its own layout, extracted); one pool, once per session."""
+    """The independent bench at the datasheets' point, table index (1,1), at every corner: every kit
+    peer (its own layout, extracted) in a run of its own, once per session; every cell of KIT_PEER from
+    the cells' re-simulation (``resim_sim``, whose POINTS hold (1,1)), not simulated twice."""
     rs = resim_module()
+    assert (1, 1) in rs.POINTS
 
     def sim(run: Path) -> dict:
-        nets = {n: extracted(n, work) for n in KIT_PEER}
-        nets |= {p: resim_kit_peer(p, work) for p in dict.fromkeys(KIT_PEER.values())}
+        nets = {p: resim_kit_peer(p, work) for p in dict.fromkeys(KIT_PEER.values())}
         return rs.simulate(nets, bench_corners(), LIB, kit_root(), run, jobs(), points=((1, 1),))
-    return session_cache.once("ds_bench", sim)
+    peers = session_cache.once("ds_bench", sim)
+    cells = resim_sim(work)
+    return {c: {**{n: cells[c][n] for n in KIT_PEER}, **peers[c]} for c in peers}
 
 
 def datasheet_vs_bench(name: str, work: Path, path: Path | None = None) -> list[str]:
@@ -955,3 +969,87 @@ def datasheet_vs_bench(name: str, work: Path, path: Path | None = None) -> list[
                 if abs(fig - val) > lim:
                     bad.append(f"{corner} {who} {q}: datasheet {fig}, re-simulated {val:.4g} (limit {lim:.3g})")
     return bad
+
+
+# --- (c3) the writer: every written number against the characteriser's own ----------------------
+
+WRITER_REL = 1e-5   # the writer prints 6 significant digits (eras.char.liberty.FMT)
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+def _close(got: float, want: float) -> bool:
+    return abs(got - want) <= WRITER_REL * max(abs(want), 1e-30)
+
+
+def writer_problems(text: str, raw: dict, name: str = "Liberty") -> list[str]:
+    """Every number of every table, pin capacitance and leakage state that the characteriser computed
+    (``raw``: eras.char.engine.raw of one corner, written beside the run) against what the Liberty
+    ``text`` holds, read back with the independent bench's parser (bench/resim.py): a value written
+    to the wrong point, table, edge, arc or state, or not written, is caught without a second
+    simulation.  Checked the other way too: the Liberty holds no table the characteriser did not
+    compute."""
+    rs = resim_module()
+    lib = rs.parse_liberty(text)
+    bad = []
+    for cell, r in raw.items():
+        cg = rs.groups(lib, "cell", cell)
+        if len(cg) != 1:
+            bad.append(f"{name}: {len(cg)} cell groups {cell}")
+            continue
+        cg = cg[0]
+        seen = 0
+        for a in r["arcs"]:
+            arc = f"{cell} {a['related']}->{a['output']}" + (f" when {a['when']}" if a["when"] else "")
+            pg = rs.groups(cg, "pin", a["output"])
+            if len(pg) != 1:
+                bad.append(f"{name}: {arc}: no pin {a['output']}")
+                continue
+            for gtype, tables in (("timing", TIMING_TABLES), ("internal_power", POWER_TABLES)):
+                gs = [g for g in rs.groups(pg[0], gtype)
+                      if rs.attr(g, "related_pin") == a["related"] and rs.attr(g, "when") == a["when"]]
+                if len(gs) != 1:
+                    bad.append(f"{name}: {arc}: {len(gs)} {gtype} groups")
+                    continue
+                seen += 1
+                for t in tables:
+                    tg = rs.groups(gs[0], t)
+                    if len(tg) != 1:
+                        bad.append(f"{name}: {arc}: {len(tg)} {t} tables")
+                        continue
+                    vals = rs.table(tg[0])[2]
+                    want = a["tables"][t]
+                    if [len(x) for x in vals] != [len(x) for x in want]:
+                        bad.append(f"{name}: {arc} {t}: shape {[len(x) for x in vals]} != {[len(x) for x in want]}")
+                        continue
+                    for si, row in enumerate(want):
+                        for li, w in enumerate(row):
+                            if not _close(vals[si][li], w):
+                                bad.append(f"{name}: {arc} {t} ({si},{li}): written {vals[si][li]}, computed {w:.6g}")
+        written = sum(len(rs.groups(p, k)) for p in rs.groups(cg, "pin") for k in ("timing", "internal_power"))
+        if written != seen:
+            bad.append(f"{name}: {cell}: {written} timing/internal_power groups written, {seen} computed")
+        for pin, c in r["caps"].items():
+            pg = rs.groups(cg, "pin", pin)
+            got = {k: rs.attr(pg[0], k) if pg else None for k in ("rise_capacitance", "fall_capacitance", "capacitance")}
+            want = {"rise_capacitance": c["rise"], "fall_capacitance": c["fall"], "capacitance": (c["rise"] + c["fall"]) / 2}
+            for k, w in want.items():
+                if got[k] is None or not _close(float(got[k]), w):
+                    bad.append(f"{name}: {cell} pin {pin} {k}: written {got[k]}, computed {w:.6g}")
+        for when, w in r["leakage"]:
+            if when is None:
+                continue
+            gs = [g for g in rs.groups(cg, "leakage_power") if rs.attr(g, "when") == when]
+            if len(gs) != 1 or not _close(float(rs.attr(gs[0], "value")), w):
+                bad.append(f"{name}: {cell} leakage when {when}: written "
+                           f"{[rs.attr(g, 'value') for g in gs]}, computed {w:.6g}")
+        got = rs.attr(cg, "cell_leakage_power")
+        if got is None or not _close(float(got), r["cell_leakage_power"]):
+            bad.append(f"{name}: {cell} cell_leakage_power: written {got}, computed {r['cell_leakage_power']:.6g}")
+    return bad
+
+
+def regenerated_raw(work: Path, lib_name: str) -> dict:
+    """The characteriser's raw numbers of one regenerated library (``eras char`` writes them beside its run)."""
+    import json
+    return json.loads((regenerated(work) / "run" / "raw" / f"{lib_name}.json").read_text())

@@ -13,8 +13,21 @@ os.environ.setdefault("OMP_WAIT_POLICY", "passive")
 
 
 def pytest_configure(config):
-    config.addinivalue_line("markers", "central: central cells (inverter, tap) and the routed block: CI stage 1")
+    config.addinivalue_line("markers", "central: central cells and the routed blocks: CI stage 1")
     config.addinivalue_line("markers", "sequential: sequential cells with their Liberty arcs: CI stage 2")
+    config.addinivalue_line("markers", "further: every other cell: CI stage 3")
+
+
+def _stage(item) -> str:
+    """The CI stage of a test: that of the cell it is parametrised on (spec/items.yaml), else its
+    file's ``STAGE`` (default central: the library-wide checks, the arrays, the macro and the blocks)."""
+    from eras import cells, unmet
+    params = getattr(getattr(item, "callspec", None), "params", {})
+    for key in ("name", "cell"):
+        v = params.get(key)
+        if isinstance(v, str) and v in cells.CELLS:
+            return unmet.stage_of(v)
+    return getattr(item.module, "STAGE", "central")
 
 
 # Under pytest-xdist the first test that starts each long computation goes first, longest first, so
@@ -44,6 +57,7 @@ def pytest_collection_modifyitems(config, items):
                 first.append(hit)
         items[:] = first + [it for it in items if it not in first]
     for item in items:
+        item.add_marker(getattr(pytest.mark, _stage(item)))
         info = getattr(item, "_fixtureinfo", None)
         if info is None:
             continue
@@ -71,3 +85,21 @@ def spec() -> dict:
     """spec/signoff.yaml as the flows read it (eras.block.load_spec)."""
     from eras import block
     return block.load_spec()
+
+
+def pytest_terminal_summary(terminalreporter):
+    """The run's heavy computations with their CPU-seconds (tests/session_cache.py records them in the
+    folder `make test` shares between its stages)."""
+    import json
+    folder = os.environ.get("ERAS_TEST_SHARED")
+    path = Path(folder) / "costs.jsonl" if folder else None
+    if path is None or not path.is_file():
+        return
+    rows = [json.loads(ln) for ln in path.read_text().splitlines() if ln.strip()]
+    terminalreporter.write_sep("-", "computations of this make test (CPU-s, wall s)")
+    for r in rows:
+        terminalreporter.write_line(f"{r['key']:24s} {r['cpu_s']:9.1f} {r['wall_s']:9.1f}")
+    cost = Path(folder) / "char" / "run" / "cost.txt"
+    if cost.is_file():
+        terminalreporter.write_sep("-", "characterisation from source: ngspice cost (eras char)")
+        terminalreporter.write_line(cost.read_text().rstrip())

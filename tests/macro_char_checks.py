@@ -108,23 +108,48 @@ def pair_of(view: str) -> str:
     return view.split()[0]
 
 
+SAMPLE_PAIR = f"{MACRO}:in0->out0"   # the pair re-simulated at the bench's four POINTS in CI
+
+
 def points(views) -> dict:
-    """Table view -> table points re-simulated at the corners other than the spec's first: in0 -> out0
-    at the cell bench's four points (None), every other view at the pin-capacitance point only (one
-    point keeps the run short; the bench's screening runs it anyway).  At the spec's first corner
-    every point of every table view that serves it."""
-    return {v: (None if pair_of(v) == f"{MACRO}:in0->out0" else ((1, 1),)) for v in views}
+    """Table view -> table points re-simulated in CI at every corner the view serves: in0 -> out0 at
+    the cell bench's four points (None), every other view at the pin-capacitance point (1,1).  Every
+    point of every view at every corner is `make resim`'s (bench/resim.py --points all); in CI the
+    writer check (tests/test_31b_writer.py) holds every other written point to the characteriser's
+    own numbers, and the regeneration gate the committed ones to the regenerated."""
+    return {v: (None if pair_of(v) == SAMPLE_PAIR else ((1, 1),)) for v in views}
 
 
 def resim_sim(work: Path) -> dict:
-    """The bench's entries for the macro at every spec corner (cached)."""
+    """The bench's entries for the macro (cached): the table views at ``points`` at every corner; the
+    screening (pin capacitances and timing senses over every side state) and all 128 leakage states
+    at the spec's first corner, where `make resim` runs them at every corner."""
     rs = cc.resim_module()
 
     def sim(run: Path) -> dict:
         pts = {v: (p if p is not None else rs.POINTS) for v, p in points(rs.MACROS[MACRO]["views"]).items()}
+        first = (cc.full_corner(),)
         return rs.simulate_macro(MACRO, extracted(work), cc.bench_corners(), MDIR, cc.kit_root(),
-                                 run, cc.jobs(), pts, full=(cc.full_corner(),))
+                                 run, cc.jobs(), pts, full=(), screen_at=first, leak_at=first)
     return session_cache.once("mresim", sim)
+
+
+def sampled_unsimulated(work: Path, corner: str) -> list[str]:
+    """What the bench left out at ``corner`` beyond CI's sample: every table point other than (1,1)
+    (and the four POINTS of in0 -> out0) may be missing, and away from the first corner the screening
+    entries (pin capacitance, timing_sense) and the leakage; anything else missing is listed."""
+    rs = cc.resim_module()
+    sample = {f"({a},{b})" for a, b in rs.POINTS}
+    first = corner == cc.full_corner()
+
+    def allowed(m: str) -> bool:
+        pt = re.search(r" \((\d+),(\d+)\) not re-simulated$", m)
+        if pt:
+            here = f"({pt.group(1)},{pt.group(2)})"
+            return here != "(1,1)" and not (" in0->out0 " in m and here in sample)
+        return not first and (re.search(r"(capacitance|timing_sense) not re-simulated$", m) is not None
+                              or "leakage" in m)
+    return [m for m in rs.unsimulated(resim_sim(work)[corner], lib_texts()[corner]) if not allowed(m)]
 
 
 def resim_unsimulated(work: Path, corner: str | None = None) -> list[str]:
@@ -176,9 +201,10 @@ def worst_deviation(rows: list[dict]) -> dict:
 
 
 def mutate(text: str, how: str) -> str:
-    """Planted faults in a macro Liberty, each on an entry the bench re-simulates: the first cell_rise
-    table of the file (its (1,1) point) halved, rise and fall tables swapped everywhere, one point of
-    out1's cell_fall doubled."""
+    """Planted faults in a macro Liberty: the first cell_rise table of the file (its (1,1) point)
+    halved, rise and fall tables swapped everywhere (both caught by the bench), one point of out1's
+    cell_fall outside the bench's CI sample doubled (caught by the writer check on a regenerated
+    Liberty and by the regeneration gate on a committed one, tests/test_31b_writer.py)."""
     if how == "delay_halved":
         _, old = cc.set_entry(text, MACRO, "cell_rise", None, (1, 1))
         return cc.set_entry(text, MACRO, "cell_rise", old / 2, (1, 1))[0]
@@ -202,7 +228,7 @@ def _scale_pin_point(text: str, pin: str, what: str, index: tuple[int, int], fac
     return text[:start] + body + text[end:]
 
 
-MUTATIONS = ("delay_halved", "rise_fall_swapped_delay", "rise_fall_swapped_transition", "point_doubled_in1")
+MUTATIONS = ("delay_halved", "rise_fall_swapped_delay", "rise_fall_swapped_transition")
 
 
 def resim_mutated(how: str, work: Path, corner: str = "tt_1p20V_25C") -> list[str]:

@@ -8,7 +8,6 @@ import pytest
 
 from eras import kit
 
-pytestmark = pytest.mark.central
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
 

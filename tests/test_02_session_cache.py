@@ -10,7 +10,6 @@ import pytest
 
 import session_cache
 
-pytestmark = pytest.mark.central
 
 
 def _ask(root: Path, key: str, log: Path, fail: bool = False):
@@ -42,3 +41,67 @@ def test_failed_compute_leaves_no_result(tmp_path):
             pool.submit(_ask, tmp_path, "k", log, True).result()
         assert pool.submit(_ask, tmp_path, "k", log).result()["value"] == 42
     assert log.read_text().splitlines() == ["k", "k"]
+
+
+# --- one ngspice process a core across every worker (eras.char.bench.ngspice_slot, bench/slots.py) --
+
+def _hold(folder: str, log: str, which: str):
+    """Take a slot (as an ngspice run does), note the start and end, hold it a moment."""
+    import os
+    import sys
+    os.environ["ERAS_NGSPICE_SLOTS"] = folder
+    if which == "eras":
+        from eras.char.bench import ngspice_slot as slot
+    else:
+        sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+        from slots import slot
+    with slot():
+        with open(log, "a") as f:
+            f.write(f"start {time.time()}\n")
+        time.sleep(0.3)
+        with open(log, "a") as f:
+            f.write(f"end {time.time()}\n")
+
+
+def _most_at_once(log: Path) -> int:
+    ev = sorted((float(t), 1 if k == "start" else -1) for k, t in (ln.split() for ln in log.read_text().splitlines()))
+    most = now = 0
+    for _, d in sorted(ev, key=lambda e: (e[0], e[1])):
+        now += d
+        most = max(most, now)
+    return most
+
+
+@pytest.mark.parametrize("which", ["eras", "bench"])
+def test_no_more_ngspice_at_once_than_cores(which, tmp_path):
+    """Twelve holders from pools of six (two workers' pools together) on one slot folder: never more
+    at once than this process may use cores."""
+    import os
+    cores = len(os.sched_getaffinity(0))
+    log = tmp_path / "log.txt"
+    with ProcessPoolExecutor(6) as a, ProcessPoolExecutor(6) as b:
+        futs = [p.submit(_hold, str(tmp_path / "slots"), str(log), which) for p in (a, b) for _ in range(6)]
+        for f in futs:
+            f.result()
+    assert len(log.read_text().splitlines()) == 24
+    assert _most_at_once(log) <= cores
+
+
+def test_without_slots_nothing_is_held(tmp_path, monkeypatch):
+    """Negative control: with no slot folder the twelve run as the pools allow (more than one at once)."""
+    monkeypatch.delenv("ERAS_NGSPICE_SLOTS", raising=False)
+    from eras.char.bench import ngspice_slot
+    log = tmp_path / "log.txt"
+    with ProcessPoolExecutor(6) as pool:
+        list(pool.map(_free, [str(log)] * 6))
+    assert _most_at_once(log) > 1
+
+
+def _free(log: str):
+    from eras.char.bench import ngspice_slot
+    with ngspice_slot():
+        with open(log, "a") as f:
+            f.write(f"start {time.time()}\n")
+        time.sleep(0.3)
+        with open(log, "a") as f:
+            f.write(f"end {time.time()}\n")

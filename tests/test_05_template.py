@@ -6,7 +6,6 @@ import pytest
 
 from eras.template import Canvas
 
-pytestmark = pytest.mark.central
 DOC = (Path(__file__).parents[1] / "docs" / "template.md").read_text()
 
 

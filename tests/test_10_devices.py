@@ -5,7 +5,6 @@ from eras import devices
 from eras.kit import drc
 from eras.layout import Layout
 
-pytestmark = pytest.mark.central
 
 
 @pytest.mark.parametrize("nf", [1, 2, 3])

@@ -10,7 +10,6 @@ import damage
 from eras import arrays, cells
 from eras.signoff import targets
 
-pytestmark = pytest.mark.central
 ARRAYS = list(arrays.ARRAYS)
 ROWS = "eras_array_rows"
 

@@ -6,7 +6,6 @@ import pytest
 from eras.signoff import lvs as lvs_mod
 from eras.signoff.lvs import LvsResult, count_devices
 
-pytestmark = pytest.mark.central
 
 
 @pytest.mark.parametrize("match,devices,ok", [

@@ -3,7 +3,6 @@ import pytest
 
 from eras.signoff import drc as drc_mod
 
-pytestmark = pytest.mark.central
 DB = """<?xml version="1.0" encoding="utf-8"?>
 <report-database><items>{items}</items></report-database>"""
 ITEM = "<item><category>'M1.b'</category><cell>x</cell></item>"

@@ -11,7 +11,6 @@ from eras import cells
 from eras.kit import drc, rules
 from eras.signoff import targets
 
-pytestmark = pytest.mark.central
 INV = "eras_inv_1"
 
 

@@ -8,7 +8,6 @@ from eras import cells
 from eras.kit import drc, rules
 from eras.signoff import targets
 
-pytestmark = pytest.mark.central
 FA = "eras_fa28_1"
 
 

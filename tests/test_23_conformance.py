@@ -9,7 +9,6 @@ from eras import arrays, cells, macro
 from eras.kit import drc, rules
 from eras.signoff import conformance
 
-pytestmark = pytest.mark.central
 NAMES = [*cells.CELLS, *arrays.ARRAYS, *macro.MACROS]
 
 

@@ -5,7 +5,6 @@ import pytest
 from eras import cells
 from eras.signoff.kit_xor import equal_kit_cells, kit_gds
 
-pytestmark = pytest.mark.central
 
 
 @pytest.mark.parametrize("name", sorted(cells.CELLS))

@@ -15,7 +15,6 @@ from eras.signoff import lvs as lvs_mod
 from eras.signoff import pex as pex_mod
 from eras.signoff import rundir, targets
 
-pytestmark = pytest.mark.central
 INV = "eras_inv_1"
 REPORT = '<?xml version="1.0"?><report-database><items></items></report-database>'
 

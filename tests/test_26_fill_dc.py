@@ -11,7 +11,6 @@ from eras import cells
 from eras.kit import drc
 from eras.signoff import targets
 
-pytestmark = pytest.mark.central
 FILLS = [n for n in cells.CELLS if not cells.get(n).devices]
 
 

@@ -7,7 +7,6 @@ import pytest
 import char_checks as cc
 from eras import cells
 
-pytestmark = pytest.mark.central
 CORNERS = ["tt_1p20V_25C", "ss_1p08V_125C", "tt_0p40V_25C"]
 LOGIC = [n for n in cells.CELLS if cells.get(n).functions]
 NO_LOGIC = [n for n in cells.CELLS if not cells.get(n).functions]

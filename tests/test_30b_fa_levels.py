@@ -5,7 +5,6 @@ import pytest
 
 import checks
 
-pytestmark = pytest.mark.central
 CORNERS = ["tt_1p20V_25C", "ss_1p08V_125C", "tt_0p40V_25C"]
 
 

@@ -9,7 +9,6 @@ import pytest
 
 import char_checks as cc
 
-pytestmark = pytest.mark.central
 FA, PEER, TT = "eras_fa28_1", "kit_fa_composite", "tt_1p20V_25C"
 DOUBLED = "B->CO when A&!CI fall_transition (ps)"
 
@@ -77,7 +76,8 @@ def test_bench_views_are_the_liberty_groups():
 
 def test_fa_resimulated_at_every_corner(work):
     assert fa_failures(work, cc.lib_texts()) == []
-    assert [m for m in cc.resim_unsimulated(work) if f"cell {FA} " in m] == []
+    for corner in cc.bench_corners():
+        assert [m for m in cc.sampled_unsimulated(work, corner) if f"cell {FA} " in m] == []
 
 
 def test_fa_missing_view_reported(work):  # negative control: one arc view's entries left out
@@ -86,8 +86,8 @@ def test_fa_missing_view_reported(work):  # negative control: one arc view's ent
     sim = dict(cc.resim_sim(work)[TT])
     sim[FA] = {k: v for k, v in sim[FA].items() if not (isinstance(k, tuple) and k[3:] == (arc,))}
     bad = rs.unsimulated(sim, cc.lib_texts()[TT])
-    assert any("A->S when B&CI cell_rise (2,1) not re-simulated" in m for m in bad)
-    assert not any("A->S when !B&!CI" in m for m in bad)
+    assert any("A->S when B&CI cell_rise (1,1) not re-simulated" in m for m in bad)
+    assert not any("A->S when !B&!CI" in m and "(1,1)" in m for m in bad)
 
 
 def test_fa_when_overlap_caught(work):

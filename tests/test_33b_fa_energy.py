@@ -22,7 +22,6 @@ import pytest
 import char_checks as cc
 import session_cache
 
-pytestmark = pytest.mark.central
 REPORT = cc.REPO / "cells" / "eras_fa28_1" / "energy.json"
 FIGURE = cc.REPO / "cells" / "eras_fa28_1" / "energy.svg"
 REGEN_REL = 0.01

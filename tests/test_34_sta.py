@@ -4,7 +4,6 @@ import pytest
 
 import char_checks as cc
 
-pytestmark = pytest.mark.central
 CORNERS = ["tt_1p20V_25C", "ss_1p08V_125C", "tt_0p40V_25C"]
 
 

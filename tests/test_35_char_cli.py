@@ -3,7 +3,6 @@ import pytest
 
 import char_checks as cc
 
-pytestmark = pytest.mark.central
 
 
 @pytest.mark.parametrize("tool", ["ngspice", "magic"])

@@ -4,7 +4,6 @@ import pytest
 
 import char_checks as cc
 
-pytestmark = pytest.mark.central
 
 
 def test_every_cell_has_a_kit_peer():

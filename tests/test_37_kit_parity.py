@@ -5,7 +5,6 @@ import pytest
 import char_checks as cc
 from eras import cells
 
-pytestmark = pytest.mark.central
 
 
 def over_parity(rows: dict, limit: float) -> list[str]:

@@ -11,7 +11,6 @@ from eras.cells.base import CELLS_DIR, REPO
 from eras.kit import rules
 from eras.views.lef import write_cell_lef, write_library_lef
 
-pytestmark = pytest.mark.central
 NAMES = sorted(cells.CELLS)
 
 

@@ -10,7 +10,6 @@ import pytest
 import char_checks as cc
 from eras import cells
 
-pytestmark = pytest.mark.central
 CORNERS = ["tt_1p20V_25C", "ss_1p08V_125C", "tt_0p40V_25C"]
 
 

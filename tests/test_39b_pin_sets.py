@@ -8,7 +8,6 @@ import pytest
 import viewcheck
 from eras import cells, macro
 
-pytestmark = pytest.mark.central
 NAMES = sorted(cells.CELLS) + sorted(macro.MACROS)
 VIEWS = [(n, label, kind) for n in NAMES for label, (kind, _) in viewcheck.view_paths(n).items()]
 

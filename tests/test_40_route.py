@@ -8,7 +8,6 @@ from eras.layout import Layout, Rect
 from eras.route import Grid, RouteError, Router, Shape
 from eras.template import Canvas
 
-pytestmark = pytest.mark.central
 C = Canvas()
 NCOLS = 8
 

@@ -12,7 +12,6 @@ import viewcheck
 from eras import macro
 from eras.kit import rules
 
-pytestmark = pytest.mark.central
 NAME = "eras_blk"
 DIR = macro.MACROS_DIR / NAME
 

@@ -13,7 +13,6 @@ import pytest
 import char_checks as cc
 import macro_char_checks as mc
 
-pytestmark = pytest.mark.central
 CORNERS = ["tt_1p20V_25C", "ss_1p08V_125C", "tt_0p40V_25C"]
 
 
@@ -61,8 +60,21 @@ def test_planted_macro_liberty_fault_caught(how, work):
     assert mc.resim_mutated(how, work) != []
 
 
-def test_every_macro_table_point_resimulated_at_first_corner(work):
-    assert mc.resim_unsimulated(work) == []
+@pytest.mark.parametrize("corner", CORNERS)
+def test_every_macro_pair_resimulated_at_every_corner(corner, work):
+    """Every pair's tables at (1,1) (in0 -> out0 at the four POINTS) at every corner it serves; the
+    screening and every leakage state at the first corner (`make resim`: every point everywhere)."""
+    assert mc.sampled_unsimulated(work, corner) == []
+
+
+def test_sampled_coverage_sees_a_missing_pair(work):
+    """Negative control: without one pair's (1,1) run the coverage check names that pair."""
+    sim = dict(mc.resim_sim(work)[CORNERS[0]])
+    (view,) = [v for v in sim if mc.pair_of(v) == f"{mc.MACRO}:b1->co"]
+    del sim[view]
+    rs = cc.resim_module()
+    bad = [m for m in rs.unsimulated(sim, mc.lib_texts()[CORNERS[0]]) if "(1,1) not re-simulated" in m]
+    assert bad and all("b1->co" in m for m in bad)
 
 
 def test_macro_coverage_check_sees_a_sampled_corner(work):  # negative control: row 1 sampled at (1,1) only
@@ -77,9 +89,9 @@ def test_macro_one_edge_view_covers_its_edge_alone(work):
     (fall,) = [v for v in sim if mc.pair_of(v) == f"{mc.MACRO}:a0->s1" and " fall " in v]
     del sim[fall]
     bad = rs.unsimulated(sim, mc.lib_texts()[CORNERS[0]])
-    assert any("a0->s1 cell_fall (2,1) not re-simulated" in m for m in bad)
-    assert any("a0->s1 fall_power (0,0) not re-simulated" in m for m in bad)
-    assert not any("a0->s1 cell_rise" in m or "a0->s1 rise_" in m for m in bad)
+    assert any("a0->s1 cell_fall (1,1) not re-simulated" in m for m in bad)
+    assert any("a0->s1 fall_power (1,1) not re-simulated" in m for m in bad)
+    assert not any(("a0->s1 cell_rise" in m or "a0->s1 rise_" in m) and "(1,1)" in m for m in bad)
 
 
 def test_macro_timing_sense_over_every_state_caught(work):

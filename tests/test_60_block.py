@@ -15,9 +15,10 @@ from pathlib import Path
 
 import pytest
 
+import session_cache
+
 from eras import block
 
-pytestmark = pytest.mark.central
 
 REPO = Path(__file__).resolve().parents[1]
 
@@ -25,9 +26,9 @@ REPO = Path(__file__).resolve().parents[1]
 @pytest.fixture(scope="session")
 def blk(tmp_path_factory):
     """The whole `eras block` run: macro GDS from source, ORFS, STA, merged DRC and LVS."""
-    jobs = int(os.environ.get("ERAS_JOBS", min(8, os.cpu_count() or 2)))
+    jobs = int(os.environ.get("ERAS_JOBS", min(8, len(os.sched_getaffinity(0)) or 2)))
     run = tmp_path_factory.mktemp("block")
-    return block.run_block(run, jobs=jobs)
+    return session_cache.measured("block eras_block", lambda: block.run_block(run, jobs=jobs))
 
 
 def test_flow_wrote_final_views(blk):

@@ -18,9 +18,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
+import session_cache
+
 from eras import block, cells
 
-pytestmark = pytest.mark.central
 
 REPO = Path(__file__).resolve().parents[1]
 
@@ -28,8 +29,9 @@ REPO = Path(__file__).resolve().parents[1]
 @pytest.fixture(scope="session")
 def rows(tmp_path_factory):
     """The whole `eras block --design eras_rows` run: cells' GDS, ORFS, STA, merged DRC and LVS."""
-    jobs = int(os.environ.get("ERAS_JOBS", min(8, os.cpu_count() or 2)))
-    return block.run_rows(tmp_path_factory.mktemp("rows"), jobs=jobs)
+    jobs = int(os.environ.get("ERAS_JOBS", min(8, len(os.sched_getaffinity(0)) or 2)))
+    run = tmp_path_factory.mktemp("rows")
+    return session_cache.measured("block eras_rows", lambda: block.run_rows(run, jobs=jobs))
 
 
 @pytest.fixture(scope="session")

@@ -23,7 +23,6 @@ import pytest
 
 from eras import block
 
-pytestmark = pytest.mark.central
 
 REPO = Path(__file__).resolve().parents[1]
 SDC = REPO / "flow" / "constraint.sdc"

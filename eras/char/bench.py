@@ -8,10 +8,12 @@ length is a slew/delay scale); a window that is too short is doubled a bounded n
 """
 from __future__ import annotations
 
+import fcntl
 import os
 import re
 import shutil
 import subprocess
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -27,7 +29,8 @@ from .spec import Corner, LibertyConv
 STEPS_PER_WINDOW = 500
 RAMP_STEPS = 20
 MAX_STEPS_PER_WINDOW = 2000
-SETTLE_TRIES = 7              # a window is doubled at most this many times
+SETTLE_TRIES = 7              # a window is doubled at most SETTLE_TRIES - 1 times
+FIRST_DOUBLINGS = 2           # the doublings a point simulates when no neighbouring point says more
 SETTLED_FRAC = 0.005          # output within 0.5 % of VDD of its rail at the end of a window
 FIRST_SETTLE_SLEWS = 20       # first settle time guess: this many times the corner's smallest slew
 
@@ -36,6 +39,38 @@ _MEAS = re.compile(r"^\s*([a-z_][a-z0-9_#]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[
 
 class SimError(RuntimeError):
     pass
+
+
+@contextmanager
+def ngspice_slot():
+    """Hold one of the run's ngspice slots while ngspice runs: ``ERAS_NGSPICE_SLOTS`` names a folder
+    every process of a run sees (the tests set it, so several pytest workers' pools together start no
+    more ngspice processes than this process may use cores); unset, the pool size is the only limit."""
+    folder = os.environ.get("ERAS_NGSPICE_SLOTS")
+    if not folder:
+        yield
+        return
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    n = len(os.sched_getaffinity(0)) or 1
+    files = [open(Path(folder) / f"slot{i}", "a") for i in range(n)]
+    held = None
+    try:
+        for f in files:   # a free slot if there is one, else wait for one
+            try:
+                fcntl.flock(f, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                held = f
+                break
+            except BlockingIOError:
+                continue
+        if held is None:
+            held = files[os.getpid() % n]
+            fcntl.flock(held, fcntl.LOCK_EX)
+        yield
+    finally:
+        if held is not None:
+            fcntl.flock(held, fcntl.LOCK_UN)
+        for f in files:
+            f.close()
 
 
 def ngspice() -> str:
@@ -113,8 +148,9 @@ def run_deck(deck: str, run: Path, name: str = "deck.sp") -> dict[str, float]:
     (run / name).write_text(deck)
     env = dict(os.environ, HOME=str(run), OMP_NUM_THREADS="1", PDK="ihp-sg13g2",
                PDK_ROOT=str(get_kit().root.parent))
-    proc = subprocess.run([ngspice(), "-b", name], cwd=run, env=env, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
+    with ngspice_slot():
+        proc = subprocess.run([ngspice(), "-b", name], cwd=run, env=env, capture_output=True, text=True,
+                              stdin=subprocess.DEVNULL)
     log = proc.stdout + proc.stderr
     (run / (Path(name).stem + ".log")).write_text(log)
     if proc.returncode != 0:
@@ -139,14 +175,19 @@ class EdgeResult:
 
 
 def edge_deck(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output: str, side: dict[str, int],
-              sense: str, slew_ns: float, load_pf: float, settle: float) -> tuple[str, dict]:
+              sense: str, slew_ns: float, load_pf: float, settles: list[float]) -> tuple[str, dict]:
+    """The deck of one table point simulated with the longest of the candidate windows ``settles``
+    (settle times, s; the window is one input ramp plus a settle time): the input rises at t1 and falls
+    at t2 = t1 + that window; every quantity of an edge is measured over each candidate window from its
+    edge (``...{edge}_{j}``: [t1, t1 + w_j] and [t2, t2 + w_j]), so one run answers for each of them."""
     v = corner.vdd
     ramp = slew_ns * 1e-9 / ((conv.slew_upper_pct - conv.slew_lower_pct) / 100.0)
+    ws = [ramp + s for s in settles]
+    w = ws[-1]
     t1 = ramp
-    w = ramp + settle
     t2 = t1 + w
     tstop = t2 + w
-    tstep = min(w / STEPS_PER_WINDOW, max(ramp / RAMP_STEPS, w / MAX_STEPS_PER_WINDOW))
+    tstep = w / STEPS_PER_WINDOW if RAMP_STEPS is None else min(w / STEPS_PER_WINDOW, max(ramp / RAMP_STEPS, w / MAX_STEPS_PER_WINDOW))
     lines = [header(corner, dut, f"edge {dut.subckt} {related}->{output} slew {slew_ns} ns load {load_pf} pF")]
     for p in dut.ports:
         n = dut.node(p)
@@ -168,33 +209,40 @@ def edge_deck(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output:
         body.append(f"meas dc i{src}lo find i({src}) at=0")
         body.append(f"meas dc i{src}hi find i({src}) at={v:g}")
     body.append(f"tran {_t(tstep)} {_t(tstop)} 0 {_t(tstep)}")
-    for k, (idir, odir, ta, tb) in enumerate((("rise", o1, t1, t2), ("fall", o2, t2, tstop)), 1):
+    for k, (idir, odir, ta) in enumerate((("rise", o1, t1), ("fall", o2, t2)), 1):
         body.append(f"meas tran d{k} trig {vin} val={vm:g} {idir}=1 targ {vout} val={vm:g} {odir}=1")
         body.append(f"meas tran tc{k} when {vout}={vm:g} {odir}=1")
         a, b = (vlo, vhi) if odir == "rise" else (vhi, vlo)
         body.append(f"meas tran s{k} trig {vout} val={a:g} {odir}=1 targ {vout} val={b:g} {odir}=1")
-        for src in ("vvdd", "vvss", "vin"):
-            body.append(f"meas tran q{src}{k} integ i({src}) from={_t(ta)} to={_t(tb)}")
         body.append(f"meas tran vbeg{k} find {vout} at={_t(ta)}")
-        body.append(f"meas tran vend{k} find {vout} at={_t(tb)}")
-        for o in others:
-            body.append(f"meas tran vend{k}_{o.lower()} find v({dut.node(o)}) at={_t(tb)}")
-    info = dict(t1=t1, t2=t2, tstop=tstop, w=w, o1=o1, o2=o2, others=others)
+        for j, wj in enumerate(ws):
+            tb = ta + wj
+            for src in ("vvdd", "vvss", "vin"):
+                body.append(f"meas tran q{src}{k}_{j} integ i({src}) from={_t(ta)} to={_t(tb)}")
+            body.append(f"meas tran vend{k}_{j} find {vout} at={_t(tb)}")
+            for o in others:
+                body.append(f"meas tran vend{k}_{j}_{o.lower()} find v({dut.node(o)}) at={_t(tb)}")
+    info = dict(t1=t1, t2=t2, tstop=tstop, ws=ws, o1=o1, o2=o2, others=others)
     return "".join(lines) + control("\n".join(body)), info
 
 
 def simulate_edge(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output: str, side: dict[str, int],
-                  sense: str, slew_ns: float, load_pf: float, run: Path, start: int = 0) -> EdgeResult:
+                  sense: str, slew_ns: float, load_pf: float, run: Path, start: int | None = None) -> EdgeResult:
     """One table point: the related input rises then falls; delays, transitions, internal energies and
-    input charge of both edges.  The edge window is the first settle guess doubled the fewest times
-    (at most SETTLE_TRIES - 1) for the output, and every other output of the cell (``Dut.outputs``),
-    to settle in both edges.  ``start``: the number of
-    doublings to try first (a neighbouring point's): from there the search steps down while the
-    output still settles and up while it does not, so it lands on the same window as a search from
-    zero, in fewer runs.  The window matters beyond the delay: a slow internal node (the adder's m3,
-    charged through a device at a threshold drop) keeps drawing charge after the output has settled,
-    so an internal energy moves with the window by up to a few percent; every search rule here lands
-    on the one window.
+    input charge of both edges.
+
+    The edge window: one input ramp plus the first settle guess doubled the fewest times j (at most
+    SETTLE_TRIES - 1) for the output, and every other output of the cell (``Dut.outputs``), to be
+    within SETTLED_FRAC of its rail at the window's end after both edges.  One run answers for every
+    j up to the K it simulates (``edge_deck``: the falling edge starts K's window after the rising
+    one, and each edge is measured over each candidate window from its own start), so a point costs
+    one run when K is right: at least j, at most j + 1 (the time step is a fraction of K's window, so
+    K stays within one doubling of j and the step within a factor two of j's).  ``start``: the K to
+    simulate first (a neighbouring point's j + 1; default FIRST_DOUBLINGS); a K that leaves every
+    window unsettled is raised by two, a K more than one above the j it found is run again at j + 1.
+    The window matters beyond the delay: a slow internal node (the adder's m3, charged through a
+    device at a threshold drop) keeps drawing charge after the output has settled, so an internal
+    energy moves with the window by up to a few percent; the window is always the fewest doublings.
 
     Internal energy of an edge window [ta, tb]: VDD * (Q_VDD + Q_VSS) / 2 - 0.5 * VDD * C_load * |dV_out|
     (the switching energy, 0.5 C VDD^2 once settled; using the measured swing keeps a residual tail out)
@@ -204,44 +252,53 @@ def simulate_edge(dut: Dut, corner: Corner, conv: LibertyConv, related: str, out
     v = corner.vdd
     # the first guess grows with the load: fewer doublings at the large loads
     first_settle = FIRST_SETTLE_SLEWS * min(corner.slews) * 1e-9 * (load_pf / min(corner.loads)) ** 0.5
-    need = [f"{m}{k}" for m in ("d", "s", "tc", "vbeg", "vend", "qvvdd", "qvvss", "qvin") for k in (1, 2)]
+    need = [f"{m}{k}" for m in ("d", "s", "tc", "vbeg") for k in (1, 2)]
     need += [f"i{s}{x}" for s in ("vvdd", "vvss", "vin") for x in ("lo", "hi")]
     runs = 0
+    top = SETTLE_TRIES - 1
 
-    def attempt(k: int):
-        """(settled, measurements, deck info) with the window doubled ``k`` times."""
+    def at_rail(x: float) -> bool:
+        return min(abs(x), abs(x - v)) <= SETTLED_FRAC * v
+
+    def attempt(K: int):
+        """(fewest settled doublings j <= K or None, measurements, deck info) of a run simulating K."""
         nonlocal runs
         runs += 1
         deck, info = edge_deck(dut, corner, conv, related, output, side, sense, slew_ns, load_pf,
-                               first_settle * 2 ** k)
-        r = run_deck(deck, run / f"w{k}")
-        ok = all(m in r for m in need)
-        if ok:
-            end1 = 0.0 if info["o1"] == "fall" else v
-            end2 = 0.0 if info["o2"] == "fall" else v
-            ok = abs(r["vend1"] - end1) <= SETTLED_FRAC * v and abs(r["vend2"] - end2) <= SETTLED_FRAC * v
-        # every other output at a rail too: an edge that ripples on (the adder's sum after its carry,
-        # the macro's s1 after s0) draws its energy until then, and that is the edge's energy
-        ok = ok and all(f"vend{k}_{o.lower()}" in r and min(abs(r[f"vend{k}_{o.lower()}"]), abs(r[f"vend{k}_{o.lower()}"] - v))
-                        <= SETTLED_FRAC * v for o in info["others"] for k in (1, 2))
-        return ok, r, info
+                               [first_settle * 2 ** j for j in range(K + 1)])
+        r = run_deck(deck, run / f"w{K}")
+        if not all(m in r for m in need):
+            return None, r, info
+        end1 = 0.0 if info["o1"] == "fall" else v
+        end2 = 0.0 if info["o2"] == "fall" else v
+        for j in range(K + 1):
+            keys = [f"{m}{k}_{j}" for m in ("vend", "qvvdd", "qvvss", "qvin") for k in (1, 2)]
+            if not all(m in r for m in keys):
+                continue
+            ok = abs(r[f"vend1_{j}"] - end1) <= SETTLED_FRAC * v and abs(r[f"vend2_{j}"] - end2) <= SETTLED_FRAC * v
+            # every other output at a rail too: an edge that ripples on (the adder's sum after its carry,
+            # the macro's s1 after s0) draws its energy until then, and that is the edge's energy
+            ok = ok and all(f"vend{k}_{j}_{o.lower()}" in r and at_rail(r[f"vend{k}_{j}_{o.lower()}"])
+                            for o in info["others"] for k in (1, 2))
+            if ok:
+                return j, r, info
+        return None, r, info
 
-    k = min(max(start, 0), SETTLE_TRIES - 1)
-    ok, r, info = attempt(k)
-    if ok:
-        while k > 0:   # the fewest doublings that still settle
-            ok_below, r_below, info_below = attempt(k - 1)
-            if not ok_below:
-                break
-            k, r, info = k - 1, r_below, info_below
-    else:
-        while not ok:
-            if k + 1 >= SETTLE_TRIES:
+    K = min(max(FIRST_DOUBLINGS if start is None else start, 0), top)
+    tried = set()
+    while True:
+        tried.add(K)
+        j, r, info = attempt(K)
+        if j is None:
+            if K >= top:
                 raise SimError(f"{dut.subckt} {related}->{output} at slew {slew_ns} ns, load {load_pf} pF did not "
-                               f"settle within {SETTLE_TRIES - 1} window doublings (run {run})")
-            k += 1
-            ok, r, info = attempt(k)
-    res = EdgeResult(window=info["w"], tries=runs, doublings=k)
+                               f"settle within {top} window doublings (run {run})")
+            K = min(K + 2, top)
+        elif K - j > 1 and j + 1 not in tried:
+            K = j + 1
+        else:
+            break
+    res = EdgeResult(window=info["ws"][j], tries=runs, doublings=j)
     cl = load_pf * 1e-12
 
     def static(src: str, state: str) -> float:
@@ -249,17 +306,18 @@ def simulate_edge(dut: Dut, corner: Corner, conv: LibertyConv, related: str, out
         i = r[f"i{src}{state}"]
         return i if src == "vvss" else -i
 
-    for k, odir, idir, ta, tb, before, after in ((1, info["o1"], "rise", info["t1"], info["t2"], "lo", "hi"),
-                                                 (2, info["o2"], "fall", info["t2"], info["tstop"], "hi", "lo")):
+    for k, odir, idir, ta, before, after in ((1, info["o1"], "rise", info["t1"], "lo", "hi"),
+                                             (2, info["o2"], "fall", info["t2"], "hi", "lo")):
+        tb = ta + info["ws"][j]
         res.delay[odir] = r[f"d{k}"] * 1e9
         res.transition[odir] = r[f"s{k}"] * 1e9
         tc = r[f"tc{k}"]
 
         def charge(src: str) -> float:
-            q = r[f"q{src}{k}"] if src == "vvss" else -r[f"q{src}{k}"]
+            q = r[f"q{src}{k}_{j}"] if src == "vvss" else -r[f"q{src}{k}_{j}"]
             return q - static(src, before) * (tc - ta) - static(src, after) * (tb - tc)
 
-        swing = abs(r[f"vend{k}"] - r[f"vbeg{k}"])
+        swing = abs(r[f"vend{k}_{j}"] - r[f"vbeg{k}"])
         e = v * (charge("vvdd") + charge("vvss")) / 2 - 0.5 * v * cl * swing
         res.energy[odir] = e * 1e12
         qin = charge("vin")

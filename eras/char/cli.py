@@ -29,7 +29,7 @@ def add_arguments(p: argparse.ArgumentParser) -> None:
     p.add_argument("--corner", action="append", metavar="C", default=None,
                    help="characterise only this spec corner (repeatable; default: every corner)")
     p.add_argument("--jobs", type=int, default=engine.default_jobs(), metavar="N",
-                   help="parallel ngspice runs, one thread each (default: nproc)")
+                   help="parallel ngspice runs, one thread each (default: the cores this process may use)")
     p.add_argument("--run-dir", type=Path, required=True, metavar="DIR",
                    help="scratch folder for GDS, extraction and one folder per ngspice run")
     p.add_argument("--out", type=Path, default=REPO / "lib", metavar="DIR",
@@ -40,6 +40,14 @@ def add_arguments(p: argparse.ArgumentParser) -> None:
                    help="folder of <macro>/<macro>_<corner>.lib for macros (default: macros/)")
     p.add_argument("--no-datasheet", action="store_true",
                    help="write Liberty only (datasheets need every corner and the kit reference runs)")
+
+
+def report_cost(run_dir: Path) -> None:
+    """Print the characterisation's cost per cell and corner, and keep it as <run_dir>/cost.txt."""
+    text = engine.cost_report()
+    print(text)
+    Path(run_dir).mkdir(parents=True, exist_ok=True)
+    (Path(run_dir) / "cost.txt").write_text(text + "\n")
 
 
 def run(args) -> int:
@@ -56,6 +64,7 @@ def run(args) -> int:
                                      Path(args.run_dir) / "macros", args.macro_out):
             print(p)
     if not names:
+        report_cost(args.run_dir)
         return 0
     corners = args.corner or list(spec.corners())
     want_ds = not args.no_datasheet and set(corners) == set(spec.corners())
@@ -67,6 +76,7 @@ def run(args) -> int:
     res, extra_res = engine.characterise(names, corners, args.jobs, args.run_dir, extra)
     for c in corners:
         print(liberty.write(args.out, c, res[c]))
+        engine.write_raw(args.run_dir, liberty.lib_name(c), res[c])
     from ..views.verilog import verilog_corner, write_verilog
     if verilog_corner() in corners:  # specify delays come from this Liberty: keep them in step
         for n in names:
@@ -78,6 +88,7 @@ def run(args) -> int:
                                             Path(args.cells_dir) / n / "datasheet.md"))
     elif not args.no_datasheet:
         print("datasheets skipped: they need every corner (run without --corner)")
+    report_cost(args.run_dir)
     print(f"characterised {len(names)} cell(s) at {len(corners)} corner(s) in {time.time() - t0:.1f} s "
           f"with {args.jobs} job(s)")
     return 0

@@ -3,6 +3,7 @@ leakage state in a process pool, and assemble per-corner results for the Liberty
 from __future__ import annotations
 
 import os
+import resource
 import shutil
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
@@ -147,7 +148,7 @@ def kit_extracted_dut(cell: str, run_dir: Path) -> Dut:
 
 # --- jobs (top-level functions so the pool can pickle them) -----------------------------------
 
-def _job(job: tuple):
+def _run(job: tuple):
     kind, args = job[0], job[1:]
     if kind == "edge":
         dut, corner, conv, arc, slew, load, run, *first = args
@@ -159,12 +160,67 @@ def _job(job: tuple):
     raise ValueError(kind)
 
 
+def _job(job: tuple) -> tuple:
+    """(result, ngspice runs, CPU-seconds of those runs): a pool worker runs one job at a time, so
+    the CPU its finished children used over the job is the job's."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = _run(job)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return result, getattr(result, "tries", 1), cpu
+
+
+@dataclass
+class Cost:
+    """ngspice runs and their CPU-seconds, summed over jobs (``eras char`` prints them)."""
+    jobs: int = 0
+    runs: int = 0
+    cpu: float = 0.0
+
+    def add(self, runs: int, cpu: float) -> None:
+        self.jobs += 1
+        self.runs += runs
+        self.cpu += cpu
+
+
+COSTS: dict[tuple[str, str, str], Cost] = {}   # (cell, corner, kind) -> Cost, over this process's run_jobs
+
+
+def _key(job: tuple) -> tuple[str, str, str]:
+    """(cell, corner, 'edge'|'leak') of a job, for the cost table."""
+    return job[1].subckt, job[2].name, job[0]
+
+
 def run_jobs(jobs: list[tuple], workers: int) -> list:
+    """Run ``jobs`` in a pool of ``workers`` processes (one ngspice run at a time each); results in
+    order.  Each job's ngspice runs and CPU-seconds are added to COSTS."""
     bench.ngspice()  # a clear error before any worker starts
     if workers <= 1 or len(jobs) <= 1:
-        return [_job(j) for j in jobs]
-    with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
-        return list(pool.map(_job, jobs, chunksize=1))
+        out = [_job(j) for j in jobs]
+    else:
+        with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
+            out = list(pool.map(_job, jobs, chunksize=1))
+    for job, (_, runs, cpu) in zip(jobs, out):
+        COSTS.setdefault(_key(job), Cost()).add(runs, cpu)
+    return [r for r, _, _ in out]
+
+
+def cost_report(costs: dict[tuple[str, str, str], Cost] | None = None) -> str:
+    """The characterisation's cost: per cell and corner, table points (edge jobs), ngspice runs,
+    CPU-seconds in all and per table point; leakage states apart; then the totals."""
+    costs = COSTS if costs is None else costs
+    rows = ["cost: cell corner | points runs CPU-s CPU-s/point | leakage states CPU-s"]
+    tot_e, tot_l = Cost(), Cost()
+    for cell, corner in dict.fromkeys((c, k) for c, k, _ in costs):
+        e = costs.get((cell, corner, "edge"), Cost())
+        lk = costs.get((cell, corner, "leak"), Cost())
+        per = f"{e.cpu / e.jobs:.2f}" if e.jobs else "-"
+        rows.append(f"cost: {cell} {corner} | {e.jobs} {e.runs} {e.cpu:.1f} {per} | {lk.jobs} {lk.cpu:.1f}")
+        for t, x in ((tot_e, e), (tot_l, lk)):
+            t.jobs, t.runs, t.cpu = t.jobs + x.jobs, t.runs + x.runs, t.cpu + x.cpu
+    per = f"{tot_e.cpu / tot_e.jobs:.2f}" if tot_e.jobs else "-"
+    rows.append(f"cost: total | {tot_e.jobs} {tot_e.runs} {tot_e.cpu:.1f} {per} | {tot_l.jobs} {tot_l.cpu:.1f}")
+    return "\n".join(rows)
 
 
 def _tag(state: dict[str, int]) -> str:
@@ -218,6 +274,26 @@ def assemble(cell: Slice, corner: spec.Corner, jobs: list[tuple], results: list)
     return cc
 
 
+def raw(cells: dict[str, CellChar]) -> dict:
+    """The characterisation's own numbers before the Liberty writer formats them, by cell: each arc's
+    (related, output, when) and tables, the pin capacitances, the leakage states.  ``write_raw`` puts
+    them beside a run so a test can compare every written number with them."""
+    return {n: {"arcs": [{"related": a.arc.related, "output": a.arc.output, "when": a.arc.when,
+                          "sense": a.arc.sense, "tables": a.tables} for a in cc.arcs],
+                "caps": cc.caps, "leakage": [[w, v] for w, v in cc.leakage],
+                "cell_leakage_power": cc.cell_leakage}
+            for n, cc in cells.items()}
+
+
+def write_raw(run_dir: Path, lib_name: str, cells: dict[str, CellChar]) -> Path:
+    """<run_dir>/raw/<lib_name>.json: ``raw`` of one corner's cells (JSON, full precision)."""
+    import json
+    path = Path(run_dir) / "raw" / f"{lib_name}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(raw(cells), indent=1))
+    return path
+
+
 def require_tools() -> None:
     """Magic (extraction) and ngspice (simulation) on PATH, else one error naming the missing one."""
     if shutil.which("magic") is None:
@@ -258,22 +334,22 @@ def characterise(names: list, corner_names: list[str] | None, workers: int, run_
 def run_in_two_passes(jobs: list[tuple], extra: list[tuple], workers: int) -> list:
     """Run ``plan`` jobs and ``extra`` jobs; returns their results in that order.
 
-    First pass: each arc's point at the smallest slew and load, every leakage state and the extra
-    jobs.  Second pass: the arc's other points, each starting its window search at the number of
-    doublings its first point needed (``bench.simulate_edge``'s ``start``): a slow cell at a low
-    voltage then needs two runs a point instead of four or five, and every point still lands on the
-    window a search from zero finds, so the figures are those of one pass."""
-    first = [k for k, (j, key) in enumerate(jobs) if j[0] != "edge" or key[1:] == (0, 0)]
+    First pass: each arc's point at the reference index (``spec.REF``, the middle of the tables),
+    every leakage state and the extra jobs.  Second pass: the arc's other points, each simulating
+    the window of one doubling more than its first point needed (``bench.simulate_edge``'s
+    ``start``): one ngspice run answers for that window and every shorter one, so most points take
+    one run (a slow cell at a low voltage took two to five before)."""
+    first = [k for k, (j, key) in enumerate(jobs) if j[0] != "edge" or key[1:] == spec.REF]
     results: list = [None] * len(jobs)
     done = run_jobs([jobs[k][0] for k in first] + extra, workers)
     for k, r in zip(first, done):
         results[k] = r
-    start = {}   # (netlist, corner, arc) -> doublings of the arc's first point
+    start = {}   # (netlist, corner, arc) -> doublings of the arc's first point, plus one
     for k in first:
         job = jobs[k][0]
         if job[0] == "edge":
             _, dut, corner, _conv, arc = job[:5]
-            start[(dut.netlist, corner.name, arc)] = results[k].doublings
+            start[(dut.netlist, corner.name, arc)] = results[k].doublings + 1
     second = [k for k in range(len(jobs)) if results[k] is None]
     more = []
     for k in second:
@@ -286,4 +362,5 @@ def run_in_two_passes(jobs: list[tuple], extra: list[tuple], workers: int) -> li
 
 
 def default_jobs() -> int:
-    return os.cpu_count() or 1
+    """The cores this process may use (taskset and cgroups included), not the machine's count."""
+    return len(os.sched_getaffinity(0)) or 1

@@ -129,8 +129,8 @@ def choose(screen: list[tuple[logic.Arc, object]], gates: dict, prefer: Choice |
 # --- the runs --------------------------------------------------------------------------------------
 
 def _edge_job(dut, corner: spec.Corner, conv, arc: logic.Arc, si: int, li: int, run: Path, start: int = 0) -> tuple:
-    """An engine edge job; ``start``: the window doublings to try first (``bench.simulate_edge``: the
-    search still lands on the window a search from zero finds, in fewer runs)."""
+    """An engine edge job; ``start``: the window doublings to simulate first (``bench.simulate_edge``:
+    a neighbouring run's doublings plus one, so one run answers for the point)."""
     return ("edge", dut, corner, conv, arc, corner.slews[si], corner.loads[li],
             run / corner.name / f"{arc.related}_{arc.output}_{engine._tag(arc.side_dict)}_s{si}_l{li}", start)
 
@@ -146,11 +146,11 @@ def characterise(cell: MacroCell, corner_names: list[str], workers: int, run_dir
     plan = pairs(cell.inputs, cell.functions)
     si, li = spec.REF
     # round 0: one screening run a corner (an arc of the pair with the most side states), whose window
-    # doublings start every other screening search there (they still land on the windows a search from
-    # zero finds: bench.simulate_edge)
+    # doublings plus one every other screening run there simulates (bench.simulate_edge: one run
+    # answers for that window and every shorter one)
     probe_arc = max(plan.values(), key=len)[0]
     probes = engine.run_jobs([_edge_job(dut, c, conv, probe_arc, si, li, run_dir / "probe") for c in use], workers)
-    start = {c.name: r.doublings for c, r in zip(use, probes)}
+    start = {c.name: r.doublings + 1 for c, r in zip(use, probes)}
     # round 1: screening at the reference point and leakage, every corner, one pool
     jobs = [_edge_job(dut, c, conv, a, si, li, run_dir / "screen", start[c.name])
             for c in use for p in plan.values() for a in p]
@@ -166,8 +166,8 @@ def characterise(cell: MacroCell, corner_names: list[str], workers: int, run_dir
     for c in use:
         chosen[c.name] = {k: choose(screen[c.name][k], gates, first[k] if first else None) for k in plan}
         first = first or chosen[c.name]
-    # round 2: every other table point at the chosen states, each window search starting where the
-    # state's screening run ended
+    # round 2: every other table point at the chosen states, each simulating one doubling more than
+    # the state's screening run needed
     table_jobs, keys = [], []
     for c in use:
         for k in plan:
@@ -177,7 +177,7 @@ def characterise(cell: MacroCell, corner_names: list[str], workers: int, run_dir
                     for j in range(len(c.loads)):
                         if (i, j) != (si, li):
                             table_jobs.append(_edge_job(dut, c, conv, a, i, j, run_dir / "tables",
-                                                        ref[a.side].doublings))
+                                                        ref[a.side].doublings + 1))
                             keys.append((c.name, k, a.side, i, j))
     tables = dict(zip(keys, engine.run_jobs(table_jobs, workers)))
     out = {}
@@ -242,5 +242,6 @@ def write_macro_liberty(names: list[str], corners: list[str], jobs: int, run_dir
                 print(f"{n} {c}: {rel} -> {y}: {'; '.join(at)}")
             d = Path(out) / o.name if out else lib_dir(o.name)
             lib = liberty.write(d, c, {o.name: res[c]}, prefix=o.name, order=[o.name], functions=False)
+            engine.write_raw(Path(run_dir) / n, liberty.lib_name(c, o.name), {o.name: res[c]})
             paths.append(related_power(lib, supplies))
     return paths

@@ -19,11 +19,20 @@ Both start with `make setup`, which makes `.venv` with the pinned packages of `r
 installs the `eras` command in `.venv/bin`. `.ci/run` is what CI runs: it checks the tools, sets an
 empty `HOME`, runs `make test`, prints each stage's wall time and, last, the list of unmet figures.
 
-`make test` runs each stage on one pytest-xdist worker a core (`JOBS`, default `nproc`). Tests
-that share a fixture of their own file run together on one worker; the heavy results that tests of
-several files read (the characterisation from source, the independent bench's runs, the energy
-sweep's points) are computed once a run by whichever worker asks first and shared with the others
-(`tests/session_cache.py`).
+`make test` runs three stages in the spec's order, each only after the one before passed: the
+central cells and the routed blocks, the sequential cells with their Liberty arcs, the other cells
+(`spec/items.yaml` gives every cell its stage; a test parametrised on a cell runs in that cell's
+stage). A stage whose tests do not collect fails; a stage with no test passes only while every cell
+of that stage is a row of `unmet.yaml` (`tests/stage.py`). Each stage runs on one pytest-xdist
+worker a core (`JOBS`, default `nproc`, which counts the cores `taskset` allows). Tests that share a
+fixture of their own file run together on one worker; the heavy results that tests of several files
+read (the characterisation from source, the independent bench's runs, the energy sweep's points)
+are computed once a `make test` by whichever worker asks first and shared with the others and with
+the later stages (`tests/session_cache.py`); every ngspice run of every worker holds one of as many
+slots as there are cores, so the workers' pools together never start more ngspice processes than
+that. The pytest summary lists each of those computations with its CPU-seconds, and `eras char`'s
+cost per cell and corner (table points, ngspice runs, CPU-seconds a point); `docs/ci-profile.md`
+holds the profile of a whole CI run.
 
 The Makefile sets `PDK=ihp-sg13g2` itself: on these machines the inherited `$PDK` names another kit.
 
@@ -166,9 +175,15 @@ two corners the kit has standard-cell Liberty for (tt 1.2 V, ss 1.08 V), each wi
   the macro carry the same pins, directions and power/ground roles; an extra pin in any one view
   fails;
 - an independent bench (`bench/`, no shared code) re-simulates every Liberty entry type within 5 %
-  or 2 ps: every point of every table of the cells and of the macro's arcs at tt 1.2 V in CI, and
-  at every corner under `make` (`make resim`); a point doubled where the old sample never looked is
-  caught; OpenSTA reads every Liberty without a warning;
+  or 2 ps: in CI every arc of every cell at four table points ((1,1), (0,0), (0,3), (3,0)) at every
+  corner, every pair of the macro at (1,1) at every corner (in0 -> out0 at the four points), the
+  macro's screening over every side state and its 128 leakage states at tt 1.2 V; every point of
+  every table at every corner under `make` (`make resim`);
+- every number of every regenerated Liberty (cells and macro, every corner) equals the
+  characteriser's own number of the same run, read back with the bench's parser (`eras char` keeps
+  them beside its run); with the regeneration gate this holds the table points the bench's CI sample
+  leaves out: a point doubled outside the sample, in a regenerated or a committed Liberty, is caught;
+  OpenSTA reads every Liberty without a warning;
 - the bench also reads each Liberty back with its own parser: units, thresholds, operating
   conditions, voltage map, every table's axes and the limits equal `spec/signoff.yaml`; each
   `function` equals ngspice's DC levels of the extracted cell at every input state; each arc's

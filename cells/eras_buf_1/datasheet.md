@@ -47,13 +47,13 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | quantity | eras_buf_1 | sg13g2_buf_1 | ratio |
 |---|---|---|---|
 | A rise_capacitance (fF) | 3.011 | 3.042 | 0.990 |
-| A fall_capacitance (fF) | 3.01 | 3.039 | 0.991 |
+| A fall_capacitance (fF) | 3.01 | 3.041 | 0.990 |
 | A->X cell_rise (ps) | 1.764e+04 | 1.81e+04 | 0.975 |
 | A->X cell_fall (ps) | 1.45e+04 | 1.486e+04 | 0.976 |
 | A->X rise_transition (ps) | 5454 | 5656 | 0.964 |
 | A->X fall_transition (ps) | 7764 | 7907 | 0.982 |
-| A->X internal energy, output rise (fJ) | 0.7699 | 0.7962 | 0.967 |
-| A->X internal energy, output fall (fJ) | 0.7445 | 0.7853 | 0.948 |
+| A->X internal energy, output rise (fJ) | 0.7699 | 0.7961 | 0.967 |
+| A->X internal energy, output fall (fJ) | 0.743 | 0.785 | 0.946 |
 | leakage when !A (pW) | 10.76 | 10.76 | 1.000 |
 | leakage when A (pW) | 10.04 | 10.04 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 10.4 | 10.4 | 1.000 |

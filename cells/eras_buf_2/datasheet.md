@@ -46,14 +46,14 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_buf_2 | sg13g2_buf_2 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 3.432 | 3.513 | 0.977 |
-| A fall_capacitance (fF) | 3.428 | 3.509 | 0.977 |
-| A->X cell_rise (ps) | 1.987e+04 | 2.122e+04 | 0.936 |
-| A->X cell_fall (ps) | 1.432e+04 | 1.514e+04 | 0.946 |
-| A->X rise_transition (ps) | 5371 | 5862 | 0.916 |
+| A rise_capacitance (fF) | 3.431 | 3.513 | 0.977 |
+| A fall_capacitance (fF) | 3.431 | 3.512 | 0.977 |
+| A->X cell_rise (ps) | 1.986e+04 | 2.121e+04 | 0.936 |
+| A->X cell_fall (ps) | 1.431e+04 | 1.513e+04 | 0.946 |
+| A->X rise_transition (ps) | 5373 | 5862 | 0.917 |
 | A->X fall_transition (ps) | 5454 | 5699 | 0.957 |
 | A->X internal energy, output rise (fJ) | 1.239 | 1.346 | 0.920 |
-| A->X internal energy, output fall (fJ) | 1.195 | 1.277 | 0.935 |
+| A->X internal energy, output fall (fJ) | 1.194 | 1.277 | 0.935 |
 | leakage when !A (pW) | 19.76 | 19.76 | 1.000 |
 | leakage when A (pW) | 14.17 | 14.17 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 16.96 | 16.96 | 1.000 |

@@ -50,13 +50,13 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | quantity | eras_gbuf_1 | sg13g2_buf_1 | ratio |
 |---|---|---|---|
 | A rise_capacitance (fF) | 3.018 | 3.042 | 0.992 |
-| A fall_capacitance (fF) | 3.017 | 3.039 | 0.993 |
+| A fall_capacitance (fF) | 3.017 | 3.041 | 0.992 |
 | A->X cell_rise (ps) | 1.768e+04 | 1.81e+04 | 0.977 |
-| A->X cell_fall (ps) | 1.452e+04 | 1.486e+04 | 0.977 |
+| A->X cell_fall (ps) | 1.452e+04 | 1.486e+04 | 0.978 |
 | A->X rise_transition (ps) | 5460 | 5656 | 0.965 |
 | A->X fall_transition (ps) | 7773 | 7907 | 0.983 |
-| A->X internal energy, output rise (fJ) | 0.7714 | 0.7962 | 0.969 |
-| A->X internal energy, output fall (fJ) | 0.7465 | 0.7853 | 0.951 |
+| A->X internal energy, output rise (fJ) | 0.7715 | 0.7961 | 0.969 |
+| A->X internal energy, output fall (fJ) | 0.745 | 0.785 | 0.949 |
 | leakage when !A (pW) | 10.76 | 10.76 | 1.000 |
 | leakage when A (pW) | 10.04 | 10.04 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 10.4 | 10.4 | 1.000 |

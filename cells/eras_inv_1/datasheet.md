@@ -46,14 +46,14 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_inv_1 | sg13g2_inv_1 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 3.872 | 3.635 | 1.065 |
-| A fall_capacitance (fF) | 3.871 | 3.634 | 1.065 |
-| A->Y cell_rise (ps) | 6012 | 5922 | 1.015 |
-| A->Y cell_fall (ps) | 8368 | 8224 | 1.018 |
+| A rise_capacitance (fF) | 3.871 | 3.634 | 1.065 |
+| A fall_capacitance (fF) | 3.867 | 3.63 | 1.065 |
+| A->Y cell_rise (ps) | 6011 | 5921 | 1.015 |
+| A->Y cell_fall (ps) | 8367 | 8223 | 1.018 |
 | A->Y rise_transition (ps) | 3633 | 3571 | 1.017 |
 | A->Y fall_transition (ps) | 6964 | 6844 | 1.017 |
-| A->Y internal energy, output rise (fJ) | 0.2661 | 0.2502 | 1.064 |
-| A->Y internal energy, output fall (fJ) | 0.2497 | 0.2356 | 1.060 |
+| A->Y internal energy, output rise (fJ) | 0.266 | 0.2501 | 1.064 |
+| A->Y internal energy, output fall (fJ) | 0.2496 | 0.2355 | 1.060 |
 | leakage when !A (pW) | 3.16 | 3.16 | 1.000 |
 | leakage when A (pW) | 8.55 | 8.55 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 5.855 | 5.855 | 1.000 |

@@ -15,7 +15,7 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | quantity | eras_inv_2 | sg13g2_inv_2 | ratio |
 |---|---|---|---|
 | A rise_capacitance (fF) | 8.401 | 8.15 | 1.031 |
-| A fall_capacitance (fF) | 8.404 | 8.152 | 1.031 |
+| A fall_capacitance (fF) | 8.403 | 8.152 | 1.031 |
 | A->Y cell_rise (ps) | 50.44 | 50.33 | 1.002 |
 | A->Y cell_fall (ps) | 48.64 | 48.55 | 1.002 |
 | A->Y rise_transition (ps) | 34.9 | 34.95 | 0.999 |
@@ -31,12 +31,12 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | quantity | eras_inv_2 | sg13g2_inv_2 | ratio |
 |---|---|---|---|
 | A rise_capacitance (fF) | 8.018 | 7.766 | 1.032 |
-| A fall_capacitance (fF) | 8.018 | 7.767 | 1.032 |
+| A fall_capacitance (fF) | 8.018 | 7.766 | 1.032 |
 | A->Y cell_rise (ps) | 67.64 | 67.47 | 1.003 |
 | A->Y cell_fall (ps) | 64.87 | 64.72 | 1.002 |
 | A->Y rise_transition (ps) | 39.74 | 39.84 | 0.997 |
 | A->Y fall_transition (ps) | 34.33 | 34.4 | 0.998 |
-| A->Y internal energy, output rise (fJ) | 2.602 | 2.594 | 1.003 |
+| A->Y internal energy, output rise (fJ) | 2.602 | 2.593 | 1.003 |
 | A->Y internal energy, output fall (fJ) | 2.401 | 2.401 | 1.000 |
 | leakage when !A (pW) | 265.7 | 265.7 | 1.000 |
 | leakage when A (pW) | 950.7 | 950.7 | 1.000 |
@@ -46,14 +46,14 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_inv_2 | sg13g2_inv_2 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 7.307 | 7.055 | 1.036 |
-| A fall_capacitance (fF) | 7.306 | 7.055 | 1.036 |
-| A->Y cell_rise (ps) | 4837 | 4820 | 1.003 |
-| A->Y cell_fall (ps) | 6310 | 6288 | 1.003 |
+| A rise_capacitance (fF) | 7.306 | 7.055 | 1.036 |
+| A fall_capacitance (fF) | 7.298 | 7.047 | 1.036 |
+| A->Y cell_rise (ps) | 4836 | 4820 | 1.003 |
+| A->Y cell_fall (ps) | 6309 | 6287 | 1.004 |
 | A->Y rise_transition (ps) | 2126 | 2127 | 0.999 |
 | A->Y fall_transition (ps) | 4067 | 4070 | 0.999 |
-| A->Y internal energy, output rise (fJ) | 0.4307 | 0.4266 | 1.010 |
-| A->Y internal energy, output fall (fJ) | 0.3881 | 0.3861 | 1.005 |
+| A->Y internal energy, output rise (fJ) | 0.4305 | 0.4264 | 1.010 |
+| A->Y internal energy, output fall (fJ) | 0.3879 | 0.3858 | 1.005 |
 | leakage when !A (pW) | 6.32 | 6.32 | 1.000 |
 | leakage when A (pW) | 17.1 | 17.1 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 11.71 | 11.71 | 1.000 |

@@ -14,7 +14,7 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_inv_4 | sg13g2_inv_4 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 16.42 | 16.57 | 0.991 |
+| A rise_capacitance (fF) | 16.43 | 16.57 | 0.991 |
 | A fall_capacitance (fF) | 16.42 | 16.57 | 0.991 |
 | A->Y cell_rise (ps) | 42.24 | 42.94 | 0.984 |
 | A->Y cell_fall (ps) | 41.38 | 41.99 | 0.986 |
@@ -47,13 +47,13 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | quantity | eras_inv_4 | sg13g2_inv_4 | ratio |
 |---|---|---|---|
 | A rise_capacitance (fF) | 14.23 | 14.37 | 0.990 |
-| A fall_capacitance (fF) | 14.23 | 14.37 | 0.990 |
-| A->Y cell_rise (ps) | 4313 | 4367 | 0.988 |
-| A->Y cell_fall (ps) | 5392 | 5477 | 0.985 |
-| A->Y rise_transition (ps) | 1472 | 1508 | 0.977 |
+| A fall_capacitance (fF) | 14.22 | 14.36 | 0.990 |
+| A->Y cell_rise (ps) | 4312 | 4367 | 0.988 |
+| A->Y cell_fall (ps) | 5392 | 5476 | 0.985 |
+| A->Y rise_transition (ps) | 1473 | 1508 | 0.977 |
 | A->Y fall_transition (ps) | 2812 | 2880 | 0.977 |
-| A->Y internal energy, output rise (fJ) | 0.814 | 0.853 | 0.954 |
-| A->Y internal energy, output fall (fJ) | 0.7193 | 0.7488 | 0.961 |
+| A->Y internal energy, output rise (fJ) | 0.8136 | 0.8526 | 0.954 |
+| A->Y internal energy, output fall (fJ) | 0.719 | 0.7484 | 0.961 |
 | leakage when !A (pW) | 12.64 | 12.64 | 1.000 |
 | leakage when A (pW) | 34.2 | 34.2 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 23.42 | 23.42 | 1.000 |
