@@ -935,10 +935,9 @@ def simulate_macro(name: str, netlist: Path, corners: dict, lib_dir: Path, kit: 
     run_round(list(runs), lambda k: outs[(k[0], k[1], CAP_POINT)]["window"] if (k[0], k[1], CAP_POINT) in outs
               else outs[(k[0], _bench_key(probe), CAP_POINT)]["window"])
     for c, todo in plan.items():
-        if c not in screen_at:
-            continue
-        _screen_entries(res[c].setdefault(m["screen_view"], {}),
-                        {v: outs[(c, _bench_key(v), tuple(p))] for v, p in todo if v in m["screens"]})
+        if c in screen_at:
+            _screen_entries(res[c].setdefault(m["screen_view"], {}),
+                            {v: outs[(c, _bench_key(v), tuple(p))] for v, p in todo if v in m["screens"]})
         for v, (si, li) in todo:
             if v in m["views"]:
                 _view_entries(res[c].setdefault(v, {}), si, li, outs[(c, _bench_key(v), (si, li))],
@@ -1451,7 +1450,8 @@ def main(argv=None) -> int:
     p.add_argument("--lib", type=Path, required=True)
     p.add_argument("--spec", type=Path, required=True)
     p.add_argument("--run-dir", type=Path, required=True)
-    p.add_argument("--jobs", type=int, default=3)
+    p.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1,
+                   help="ngspice runs at once (default: the cores this process may use)")
     p.add_argument("--corner", action="append", default=[], metavar="CORNER",
                    help="a spec corner to check (repeatable; default every corner of the spec)")
     p.add_argument("--points", choices=("sample", "all"), default="sample",

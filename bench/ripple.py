@@ -354,7 +354,8 @@ def main(argv=None) -> int:
     p.add_argument("--spec", type=Path, required=True)
     p.add_argument("--netlist", action="append", default=[], metavar="CELL=PATH", required=True)
     p.add_argument("--run-dir", type=Path, required=True)
-    p.add_argument("--jobs", type=int, default=3)
+    p.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1,
+                   help="ngspice runs at once (default: the cores this process may use)")
     p.add_argument("--supply", action="append", default=[], metavar="ADDER=V")
     p.add_argument("--floor", action="append", default=[], metavar="ADDER[:CORNER]")
     a = p.parse_args(argv)

@@ -1541,7 +1541,8 @@ def add_arguments(p):
                    help="run folder (created; each design runs in DIR/<design>)")
     p.add_argument("--design", choices=[*DESIGNS, "all"], default="all",
                    help="the block to run (default: all of them, one after the other)")
-    p.add_argument("--jobs", type=int, default=3, help="NUM_CORES for the flow and --mp for the DRC (default 3)")
+    p.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1,
+                   help="NUM_CORES for the flow and --mp for the DRC (default: the cores this process may use)")
     p.add_argument("--flow-home", default=None, help="OpenROAD-flow-scripts flow folder (default $FLOW_HOME)")
     p.add_argument("--no-signoff", action="store_true", help="stop after the flow and its STA")
 

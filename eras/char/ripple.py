@@ -712,7 +712,8 @@ def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="python -m eras.char.ripple", description=__doc__.splitlines()[0],
                                 epilog="writes cells/eras_fa28_1/energy.json and energy.svg (see --out)")
     p.add_argument("--run-dir", type=Path, required=True, help="scratch folder (extraction, one folder per run)")
-    p.add_argument("--jobs", type=int, default=3, help="parallel ngspice processes (default 3)")
+    p.add_argument("--jobs", type=int, default=engine.default_jobs(),
+                   help="parallel ngspice processes (default: the cores this process may use)")
     p.add_argument("--out", type=Path, default=REPORT.parent, help="folder of energy.json and energy.svg")
     p.add_argument("--netlists", action="store_true",
                    help="only extract the adders' cells and the driver into --run-dir and print them as the "

@@ -49,6 +49,18 @@ The Makefile sets `PDK=ihp-sg13g2` itself: on these machines the inherited `$PDK
 
 Each verb has `--help`. `drc`, `lvs` and `pex` build NAME from source into `DIR/NAME/` and run the
 tool in `DIR/NAME/run/`, which they empty first: a verdict reads only what its own run wrote.
+`drc` and `lvs` check `--jobs N` names at once (default: the cores this process may use).
+`char` ends with its cost: per cell and corner the table points, ngspice runs and CPU-seconds (in
+all and a point), the leakage states and their CPU-seconds (also in `DIR/cost.txt`).
+
+How `char` simulates a table point: the related input rises, then falls; the edge window is one
+input ramp plus a first settle guess doubled the fewest times for every output to sit within 0.5 %
+of its rail at the end of both edges. One ngspice run simulates the window of K doublings and
+measures every quantity over each shorter candidate window from its own edge, so it answers for
+all of them; K is one more than the arc's reference point (index (1,1)) needed, so most points
+take one run, and a run whose K is more than one above the window it finds is repeated at that
+window plus one (the time step is a fraction of the simulated window: it stays within a factor
+two of the chosen window's).
 With one NAME, `--gds FILE` (and `--cdl FILE` for `lvs` and `pex`) checks those files instead
 of the ones built from source. An extraction is accepted only when its netlist carries every port
 of the CDL and its number of transistors (gate fingers: `m` x `ng`), so a layout with a missing
