@@ -4,7 +4,7 @@
 * ".subckt dut in out vdd vss" connecting the extracted cell by port name, and the parameters below)
 * and copies the kit's .spiceinit (OSDI models, PDK=ihp-sg13g2) next to it.
 *   vdd   supply (V)              tr   0-100 % input ramp (s)      cl   output load (F)
-*   tw    window per edge (s)     vmid, vlo, vhi   delay and slew thresholds (V) of the Liberty under test
+*   tw    window per edge (s)       twp  the window before tw (s; tw itself for the first)     vmid, vlo, vhi   delay and slew thresholds (V) of the Liberty under test
 .include point.inc
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -22,6 +22,10 @@ Cl out 0 {cl}
 .meas tran vout0 find v(out) at={tr}
 .meas tran vout1 find v(out) at={tr+tw}
 .meas tran vout2 find v(out) at={tr+2*tw}
+* twp, the window before tw in resim.py's sequence: where the output (and each watched output) stands
+* twp after the first edge.  Up to then this run is a run of window twp, so an output not at its rail
+* there means no shorter window settles, and resim.py needs no run to prove it.
+.meas tran voutp1 find v(out) at={tr+twp}
 .meas tran qdd1 integ i(vdd) from={tr} to={tr+tw}
 .meas tran qss1 integ i(vss) from={tr} to={tr+tw}
 .meas tran qin1 integ i(vin) from={tr} to={tr+tw}

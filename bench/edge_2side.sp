@@ -12,7 +12,7 @@
 * edge, whose charge then falls partly into the next window (tt 0.4 V, (3,0), A->CO: 38 % of the
 * rise energy, and 3 % of the next edge's delay).  vother* let resim.py wait for both.
 *   vdd   supply (V)              tr   0-100 % input ramp (s)      cl   output load (F)
-*   tw    window per edge (s)     vmid, vlo, vhi   delay and slew thresholds (V) of the Liberty under test
+*   tw    window per edge (s)       twp  the window before tw (s; tw itself for the first)     vmid, vlo, vhi   delay and slew thresholds (V) of the Liberty under test
 *   vs0, vs1   side-input levels (V)
 * Time step tw/500, the window being one ramp plus the output's settle time (resim.py _windows): at tt
 * (3,0), (0,3) and (1,1) delays moved by under 0.05 %, transitions and supply charges by under 0.3 % from
@@ -40,6 +40,11 @@ Cl out 0 {cl}
 .meas tran vout2 find v(out) at={tr+2*tw}
 .meas tran vother1 find v(other) at={tr+tw}
 .meas tran vother2 find v(other) at={tr+2*tw}
+* twp, the window before tw in resim.py's sequence: where the output (and each watched output) stands
+* twp after the first edge.  Up to then this run is a run of window twp, so an output not at its rail
+* there means no shorter window settles, and resim.py needs no run to prove it.
+.meas tran voutp1 find v(out) at={tr+twp}
+.meas tran votherp1 find v(other) at={tr+twp}
 .meas tran qdd1 integ i(vdd) from={tr} to={tr+tw}
 .meas tran qss1 integ i(vss) from={tr} to={tr+tw}
 .meas tran qin1 integ i(vin) from={tr} to={tr+tw}

@@ -9,7 +9,7 @@
 * edge of the ripple can switch several outputs one after another (s0, then the carry into bit 1, then
 * s1 and co), so each window lasts until every output has settled (resim.py _windows).
 *   vdd   supply (V)              tr   0-100 % input ramp (s)      cl   output load (F)
-*   tw    window per edge (s)     vmid, vlo, vhi   delay and slew thresholds (V) of the Liberty under test
+*   tw    window per edge (s)       twp  the window before tw (s; tw itself for the first)     vmid, vlo, vhi   delay and slew thresholds (V) of the Liberty under test
 *   vs0 .. vs5   side-input levels (V)
 * vo<j><k>: the level of other output o<j> at the end of window k.  Time step tw/500 as in edge_2side.sp.
 .include point.inc
@@ -44,6 +44,14 @@ Cl out 0 {cl}
 .meas tran vo22 find v(o2) at={tr+2*tw}
 .meas tran vo31 find v(o3) at={tr+tw}
 .meas tran vo32 find v(o3) at={tr+2*tw}
+* twp, the window before tw in resim.py's sequence: where the output (and each watched output) stands
+* twp after the first edge.  Up to then this run is a run of window twp, so an output not at its rail
+* there means no shorter window settles, and resim.py needs no run to prove it.
+.meas tran voutp1 find v(out) at={tr+twp}
+.meas tran vo0p1 find v(o0) at={tr+twp}
+.meas tran vo1p1 find v(o1) at={tr+twp}
+.meas tran vo2p1 find v(o2) at={tr+twp}
+.meas tran vo3p1 find v(o3) at={tr+twp}
 .meas tran qdd1 integ i(vdd) from={tr} to={tr+tw}
 .meas tran qss1 integ i(vss) from={tr} to={tr+tw}
 .meas tran qin1 integ i(vin) from={tr} to={tr+tw}

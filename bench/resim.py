@@ -549,14 +549,21 @@ def _edge(kit, corner, netlist, cell, thr, slew, load, run, static, axes=None, s
     ``axes``: the corner's (slews, loads), for the windows of a several-arc view (_windows).
     ``start``: the window to try first (a neighbouring run's): from there the search steps down while
     the outputs still settle and up while they do not, so it lands on the first settled window (a
-    window longer than a settled one settles too) in fewer runs than a search from the first."""
+    window longer than a settled one settles too) in fewer runs than a search from the first.  A
+    settled run whose first edge had not settled at the end of the window before (the decks measure
+    it: up to then the run is a run of that window) is the first settled one without a run to prove it."""
     vdd = corner["vdd"]
     tr = slew * 1e-9 / ((thr["hi"] - thr["lo"]) / 100.0)   # Liberty time unit: ns (checked)
     windows, settled = _windows(cell, tr, load, vdd, axes)
     c = _desc(cell)
 
-    def attempt(tw):  # the run's measurements if the outputs settled in window tw, else None
-        params = {"vdd": vdd, "tr": tr, "cl": load * 1e-12, "tw": tw, "vmid": vdd * thr["mid"] / 100,
+    def attempt(n):
+        """The run's measurements if the outputs settled in window ``n``, else None; "shorter_fails":
+        the first edge had not settled at the end of window n - 1 (up to then the run is a run of that
+        window), so no shorter window settles."""
+        tw = windows[n]
+        twp = windows[n - 1] if n > 0 else tw
+        params = {"vdd": vdd, "tr": tr, "cl": load * 1e-12, "tw": tw, "twp": twp, "vmid": vdd * thr["mid"] / 100,
                   "vlo": vdd * thr["lo"] / 100, "vhi": vdd * thr["hi"] / 100}
         params.update({f"v{s}": vdd * c["held"][c["pins"][s]] for s in _sides(c)})
         try:
@@ -577,18 +584,24 @@ def _edge(kit, corner, netlist, cell, thr, slew, load, run, static, axes=None, s
         rest = [r[k] for k in watched]
         ok = (abs(r["vout1"] - rail1) <= settled * vdd and abs(r["vout2"] - rail0) <= settled * vdd
               and all(min(abs(v), abs(vdd - v)) <= settled * vdd for v in rest))
-        return r if ok else None
+        if not ok:
+            return None
+        early = ("voutp1", *(f"v{w}p1" for w in _watched(c)))
+        r["shorter_fails"] = n > 0 and all(k in r for k in early) and (
+            abs(r["voutp1"] - rail1) > settled * vdd
+            or any(min(abs(r[k]), abs(vdd - r[k])) > settled * vdd for k in early[1:]))
+        return r
 
     n = min(max(start, 0), len(windows) - 1)
-    r = attempt(windows[n])
+    r = attempt(n)
     if r is not None:
-        while n > 0 and (below := attempt(windows[n - 1])) is not None:
+        while n > 0 and not r["shorter_fails"] and (below := attempt(n - 1)) is not None:
             n, r = n - 1, below
     while r is None:
         n += 1
         if n == len(windows):
             raise RuntimeError(f"{cell} slew {slew} load {load}: output did not settle ({run})")
-        r = attempt(windows[n])
+        r = attempt(n)
     tw = windows[n]
     out = {"sense": "negative_unate" if r["vout1"] < r["vout0"] else "positive_unate", "window": n}
     for k, t0, t1, st0, st1 in ((1, tr, tr + tw, 0, 1), (2, tr + tw, tr + 2 * tw, 1, 0)):
