@@ -45,11 +45,15 @@ def test_failed_compute_leaves_no_result(tmp_path):
 
 # --- one ngspice process a core across every worker (eras.char.bench.ngspice_slot, bench/slots.py) --
 
-def _hold(folder: str, log: str, which: str):
-    """Take a slot (as an ngspice run does), note the start and end, hold it a moment."""
+def _hold(folder: str | None, log: str, which: str):
+    """Take a slot (as an ngspice run does), note the start and end, hold it a moment; ``folder``
+    None: no slot folder at all."""
     import os
     import sys
-    os.environ["ERAS_NGSPICE_SLOTS"] = folder
+    if folder is None:
+        os.environ.pop("ERAS_NGSPICE_SLOTS", None)
+    else:
+        os.environ["ERAS_NGSPICE_SLOTS"] = folder
     if which == "eras":
         from eras.char.bench import ngspice_slot as slot
     else:
@@ -87,21 +91,9 @@ def test_no_more_ngspice_at_once_than_cores(which, tmp_path):
     assert _most_at_once(log) <= cores
 
 
-def test_without_slots_nothing_is_held(tmp_path, monkeypatch):
-    """Negative control: with no slot folder the twelve run as the pools allow (more than one at once)."""
-    monkeypatch.delenv("ERAS_NGSPICE_SLOTS", raising=False)
-    from eras.char.bench import ngspice_slot
+def test_without_slots_nothing_is_held(tmp_path):
+    """Negative control: with no slot folder the six run as the pool allows (more than one at once)."""
     log = tmp_path / "log.txt"
     with ProcessPoolExecutor(6) as pool:
-        list(pool.map(_free, [str(log)] * 6))
+        list(pool.map(_hold, [None] * 6, [str(log)] * 6, ["eras"] * 6))
     assert _most_at_once(log) > 1
-
-
-def _free(log: str):
-    from eras.char.bench import ngspice_slot
-    with ngspice_slot():
-        with open(log, "a") as f:
-            f.write(f"start {time.time()}\n")
-        time.sleep(0.3)
-        with open(log, "a") as f:
-            f.write(f"end {time.time()}\n")

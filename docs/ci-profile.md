@@ -1,7 +1,7 @@
 # Where CI's time goes
 
-CI is `.ci/run` on a clean clone with an empty HOME; it must end within 45 minutes on a 2-core
-machine (`taskset -c 0,1`). This page holds two profiles of it: the tree before the rework of
+CI is `.ci/run` on a clean clone with an empty HOME. The specification gives it 60 minutes; the
+project's own rule is 45 minutes on a 2-core machine (`taskset -c 0,1`). This page holds two profiles of it: the tree before the rework of
 issue 14 (main at 3ce9a8a) and after it. Each figure names the run that made it.
 
 ## How the figures were made
@@ -34,8 +34,8 @@ counted and, for ngspice, the part that was CI's.
 | magic | 145 | 64 | 0.44 |
 | everything | 43,107 | 15,346 | |
 
-The issue that asked for this page measured 321 CPU-minutes on 8 cores in 2711 s (ngspice 84 %,
-7,802 runs at 2.07 CPU-s; KLayout 13 %, 370 runs at 7 s).
+Another run of the same tree, not made for this page, counted 321 CPU-minutes on 8 cores in 2711 s
+(ngspice 84 %, 7,802 runs at 2.07 CPU-s; KLayout 13 %, 370 runs at 7 s).
 
 ngspice runs by computation in that run (counted from the run folders the run left; a bench run
 folder is reused by the retries of its window search, so bench counts are table points, not runs):
@@ -57,6 +57,64 @@ Every table point took at least two runs (the window that settles, then one doub
 prove it the fewest), and an adder point at 0.4 V four or five. So the macro's characterisation
 alone was about half of CI's ngspice time, and its bench about a quarter.
 
-## After
+## After (main at 099a01e)
 
-(filled from the final runs; see the closing note of issue 14)
+`../shared/tools/cpu-by-command bash .ci/run` on a clean clone, empty HOME, 8 cores, nothing else
+running: CI passed in 1268 s (stage 1: 1184 s; stage 2: 7 s, no test, its two cells are rows of
+`unmet.yaml`; stage 3: 55 s).
+
+| program | calls | CPU-s | CPU-s a call |
+|---|---|---|---|
+| ngspice | 4,618 | 7,071 | 1.53 |
+| klayout.bin | 384 | 1,193 | 3.11 |
+| python | 140 | 357 | 2.55 |
+| openroad.bin | 100 | 125 | 1.25 |
+| magic | 132 | 65 | 0.49 |
+| everything | 32,443 | 8,901 | |
+
+By computation (pytest's summary of the same run: CPU-seconds of the computation's process and of
+every child it waited for):
+
+| computation | CPU-s | wall s (8 cores) |
+|---|---|---|
+| characterisation from source (`eras char all`: the macro, the cells, the kit peers' datasheet points) | 4,988 | 1,111 |
+| independent bench, cells (every arc at four points at every corner) | 757 | 355 |
+| independent bench, macro (every pair at (1,1) at every corner, in0 -> out0 at four points, screening and leakage at tt 1.2 V) | 755 | 392 |
+| independent bench, the kit peers of the datasheets at (1,1) at every corner | 238 | 98 |
+| energy sweep: the characteriser at 3 points | 127 | 466 |
+| energy sweep: the bench at 4 points and 4 floor tests | 304 | 454 |
+| block `eras_block` (flow, STA, merged DRC and LVS) | 397 | 270 |
+| block `eras_rows` | 326 | 267 |
+| the rest (cell DRC and LVS, damaged copies, extraction, function tests, views) | about 1,000 | |
+
+`eras char` in that run, ngspice per cell and corner (table points, runs, CPU-s, CPU-s a point):
+
+| cell | tt 1.2 V | ss 1.08 V | tt 0.4 V |
+|---|---|---|---|
+| eras_blk (macro; 128 leakage states apart, 57 CPU-s a corner) | 369, 400, 1060, 2.87 | 369, 392, 1128, 3.06 | 324, 408, 1551, 4.79 |
+| eras_fa28_1 | 288, 306, 261, 0.91 | 288, 319, 259, 0.90 | 288, 322, 305, 1.06 |
+| eras_inv_1 | 16, 17, 4.2, 0.27 | 16, 17, 3.6, 0.22 | 16, 17, 2.9, 0.18 |
+| eras_buf_2 | 16, 17, 6.4, 0.40 | 16, 17, 5.6, 0.35 | 16, 26, 6.4, 0.40 |
+| every cell, the macro and the kit peers | 2,337 points, 2,650 runs, 4,753 CPU-s, 2.03 a point; leakage 546 states, 199 CPU-s | | |
+
+A table point now takes 1.13 ngspice runs on average (2,650 for 2,337 points), where it took two
+to five. The macro is 73 % of the characterisation's ngspice time: 42 devices and 405 coupling
+capacitors, about 1,000 time steps a run, 0.5 ms a Newton iteration (ngspice's `rusage all` on one
+of its decks: 3,000 iterations, 1.5 s of 1.9 s in device evaluation).
+
+### On 2 cores
+
+`taskset -c 0,1 ../shared/tools/cpu-by-command bash .ci/run` on a clean clone of the same main,
+empty HOME, nothing else running: CI passed in 3577 s (stage 1: 3430 s; stage 2: 8 s; stage 3:
+116 s), 6,926 CPU-s (ngspice 4,618 runs, 5,477 CPU-s; klayout.bin 1,006; python 218; openroad 86;
+magic 51). A run costs about a fifth less CPU here than with eight at once. By computation: the
+characterisation from source 3,887 CPU-s (3,042 s of wall time), the cells' bench 641, the macro's
+bench 567, the kit peers' bench 137, the energy sweep 76 and 262, the blocks 256 and 251.
+
+## What is left
+
+CI on 2 cores took 3577 s, over the 45 minutes (unmet.yaml, `ci-two-cores`). The characterisation
+from source is 56 % of its CPU and the macro about three quarters of that: 1,061 table points at
+three corners, each run about 1,000 time steps of 42 devices, device evaluation 80 % of a run
+(reading the models is not the cost: three points in one ngspice process with `alter` took as
+long as three runs). The next cut is in the macro's runs.
