@@ -1,5 +1,5 @@
 * ERAS independent re-simulation bench: a one-input, one-output cell; the input rises, then falls.
-* Hand-written; shares no code with eras/char.  bench/resim.py writes point.inc beside this deck
+* Written apart from eras/char; shares no code with it.  bench/resim.py writes point.inc beside this deck
 * (.lib <kit>/cornerMOSlv.lib <section>, .temp, .include of the Magic-extracted netlist, a wrapper
 * ".subckt dut in out vdd vss" connecting the extracted cell by port name, and the parameters below)
 * and copies the kit's .spiceinit (OSDI models, PDK=ihp-sg13g2) next to it.

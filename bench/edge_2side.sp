@@ -1,7 +1,7 @@
 * ERAS independent re-simulation bench: one arc of a three-input, two-output cell (the full adder).
 * The related input rises, then falls, while the two side inputs are held by their own DC sources (the
 * arc's `when` state); the other output carries no load and is only watched.
-* Hand-written; shares no code with eras/char.  bench/resim.py writes point.inc beside this deck (as for
+* Written apart from eras/char; shares no code with it.  bench/resim.py writes point.inc beside this deck (as for
 * edge.sp, with a wrapper ".subckt dut in out s0 s1 other vdd vss") and copies the kit's .spiceinit.
 * Why the side inputs have their own sources: a side input's gate couples to the nodes the edge switches,
 * and the charge that flows through it belongs to whatever drives that input, not to the cell's VDD or

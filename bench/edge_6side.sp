@@ -2,7 +2,7 @@
 * outputs (the hard macro eras_blk).  The related input rises, then falls, while the six other inputs
 * are held by their own DC sources (the side state the pair's tables were characterised at); the four
 * other outputs carry no load and are only watched.
-* Hand-written; shares no code with eras/char.  bench/resim.py writes point.inc beside this deck (as for
+* Written apart from eras/char; shares no code with it.  bench/resim.py writes point.inc beside this deck (as for
 * edge.sp, with a wrapper ".subckt dut in out s0 s1 s2 s3 s4 s5 o0 o1 o2 o3 vdd vss") and copies the
 * kit's .spiceinit.  The side inputs have their own sources and the other outputs are watched for the
 * reasons edge_2side.sp gives: a side input's gate charge is not the block's VDD or VSS charge, and an

@@ -1,5 +1,5 @@
 * ERAS independent bench: one full adder, inputs from ideal PWL sources, loaded outputs (the floor test).
-* Hand-written; shares no code with eras/char.  bench/ripple.py writes beside this deck:
+* Written apart from eras/char; shares no code with it.  bench/ripple.py writes beside this deck:
 *   point.inc  model section, .temp, the Magic-extracted netlist(s), the wrapper ".subckt fa a b ci s co vdd vss"
 *              connecting the cell(s) by port name, and the parameters below;
 *   stim.inc   the sources "Va a 0 PWL(...)", "Vb b 0 PWL(...)", "Vci ci 0 PWL(...)";

@@ -1,5 +1,5 @@
 * ERAS independent re-simulation bench: DC supply current of a cell with supply pins only (tap).
-* Hand-written; shares no code with eras/char.  point.inc: model, .temp, netlist, wrapper
+* Written apart from eras/char; shares no code with it.  point.inc: model, .temp, netlist, wrapper
 * ".subckt dut vdd vss", parameter vdd.
 .include point.inc
 Vdd vdd 0 {vdd}

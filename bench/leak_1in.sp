@@ -1,5 +1,5 @@
 * ERAS independent re-simulation bench: DC supply and input currents of a one-input cell, input at {vin}.
-* Hand-written; shares no code with eras/char.  point.inc: model, .temp, netlist, wrapper
+* Written apart from eras/char; shares no code with it.  point.inc: model, .temp, netlist, wrapper
 * ".subckt dut in out vdd vss", parameters vdd and vin.
 .include point.inc
 Vdd vdd 0 {vdd}

@@ -1,6 +1,6 @@
 * ERAS independent re-simulation bench: DC supply and input currents of a three-input cell (the full
 * adder), inputs at {vin0}, {vin1} and {vin2}, outputs left open inside the wrapper.
-* Hand-written; shares no code with eras/char.  point.inc: model, .temp, netlist, wrapper
+* Written apart from eras/char; shares no code with it.  point.inc: model, .temp, netlist, wrapper
 * ".subckt dut in0 in1 in2 vdd vss", parameters vdd, vin0, vin1 and vin2.
 .include point.inc
 Vdd vdd 0 {vdd}

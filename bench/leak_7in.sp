@@ -1,6 +1,6 @@
 * ERAS independent re-simulation bench: DC supply and input currents of a seven-input block (the hard
 * macro eras_blk), inputs at {vin0} .. {vin6}, outputs left open inside the wrapper.
-* Hand-written; shares no code with eras/char.  point.inc: model, .temp, netlist, wrapper
+* Written apart from eras/char; shares no code with it.  point.inc: model, .temp, netlist, wrapper
 * ".subckt dut in0 in1 in2 in3 in4 in5 in6 vdd vss", parameters vdd and vin0 .. vin6.
 .include point.inc
 Vdd vdd 0 {vdd}

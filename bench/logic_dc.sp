@@ -1,5 +1,5 @@
 * ERAS independent bench: DC logic levels of a static cell, one input state per run.
-* Hand-written; shares no code with eras/char.  bench/resim.py writes point.inc beside this deck: model,
+* Written apart from eras/char; shares no code with it.  bench/resim.py writes point.inc beside this deck: model,
 * .temp, the Magic-extracted netlist and a wrapper ".subckt dut i0 .. i5 o0 .. o3 vdd vss" that connects
 * the cell's input pins to i0.. and its output pins to o0.. by name (wrapper outputs the cell lacks are
 * tied to vss inside the wrapper, so no node floats); parameters vdd and v0 .. v5 (input voltages).

@@ -2,7 +2,7 @@
 5 % or 2 ps of its table, whichever is larger"; every entry type compared with an independent
 simulation).
 
-Shares NO code with eras/char: the decks in this folder are hand-written; this runner only writes a
+Shares NO code with eras/char: the decks in this folder are written apart from it; this runner only writes a
 small point.inc per run, calls ngspice through subprocess, parses its ``name = value`` output and
 reads the Liberty with its own small parser.  It never imports eras.
 
@@ -34,7 +34,7 @@ Usage: python bench/resim.py --netlist eras_inv_1=X.spice --netlist eras_tap=Y.s
 The hard macro eras_blk (MACROS, _macro; two inverter rows and a 2-bit ripple of eras_fa28_1): its
 Liberty has one timing/internal_power group per input -> output pair, without a when, its tables
 characterised at the pair's dominant side state (or one state for the output-rise tables and another
-for the output-fall ones).  The bench re-simulates each pair's tables on hand-written table views
+for the output-fall ones).  The bench re-simulates each pair's tables on table views written out here
 (_BLK_TABLES: the state, the edges and the corners each view serves): the input driven, the six other
 inputs held by their own sources, the four other outputs open and watched until settled
 (edge_6side.sp).  Pin capacitance and timing_sense are the bench's own over every side state of every
@@ -65,7 +65,7 @@ from slots import slot
 
 HERE = Path(__file__).resolve().parent
 
-# Hand-written description of what each cell's bench is: the deck, and the wrapper's ports by name
+# What each cell's bench is, written out here apart from eras: the deck, and the wrapper's ports by name
 # (wrapper node -> cell port, or several ports on one node: a gated cell's VDDV, its primary power,
 # and VDD, its NWell bias, both on the bench supply, whose current is then that of both).  "tie":
 # cell port -> a node inside the wrapper (a tie cell's output is left open for its leakage).
@@ -98,7 +98,7 @@ VIEWS = {}
 
 # Cells with several arcs (the full adder): the Liberty has one timing and one internal_power group per
 # (related pin, output, side-input state in which the pin toggles the output), each with a `when`.
-# The bench has one arc view per such group, written out by hand below as "REL->OUT when STATE":
+# The bench has one arc view per such group, written out below as "REL->OUT when STATE":
 # edge_2side.sp drives REL and holds the two side inputs at STATE, each with its own source (tied to
 # the bench supply, their gate charge would enter the internal energy: see the deck); the other output
 # has no load and is watched: each window lasts until both outputs have settled (_windows).  The
@@ -166,7 +166,7 @@ CELLS["eras_fa28_1"] = _arc_cell("eras_fa28_1", ("A", "B", "CI"), ("S", "CO"), _
 CELLS["kit_fa_composite"] = _arc_cell("kit_fa_composite", ("A", "B", "CI"), ("S", "CO"), _FA_ARCS, "VDD")
 
 
-# --- hard macros: hand-written descriptions ------------------------------------------------------
+# --- hard macros: their descriptions, written out here ----------------------------------------
 # eras_blk (eras/macro.py; its views in macros/eras_blk/): two inverter rows (in0 -> out0, in1 -> out1,
 # two inverters each) and a 2-bit ripple of eras_fa28_1 (bit 0: a0 b0 ci -> s0 and the carry c1 into
 # bit 1; bit 1: a1 b1 c1 -> s1 co), the adders' PMOS sources on the macro's VDDV pin.  Its functions,
@@ -180,7 +180,7 @@ _BLK_FUNCTIONS = {"s0": "a0^b0^ci", "s1": f"a1^b1^{_C1}", "co": f"a1&b1|(a1|b1)&
 # dominates both edges, the output-rise tables at one state and the output-fall tables at another),
 # chosen by the characteriser's screening; `eras char` prints its choice per corner
 # ("eras_blk tt_1p20V_25C: a0 -> s1: rise at ...; fall at ...").  The bench re-simulates each pair's
-# tables on the views below, written out by hand from that printout as "IN->OUT [rise|fall] [at STATE]":
+# tables on the views below, written out from that printout as "IN->OUT [rise|fall] [at STATE]":
 # STATE names the inputs of OUT's function other than IN (inputs outside it, another row's, are held at
 # 0, as the characteriser holds them); "rise" or "fall": the view stands for that output edge's tables
 # alone (cell_, _transition, _power) and is compared on those alone; with the corners it serves.

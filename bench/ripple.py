@@ -2,7 +2,7 @@
 gives for a supply is re-simulated and compared within 5 %, and the functional floor is confirmed.
 
 Shares NO code with eras: the decks ripple4.sp (4-bit chain, inverter drivers) and fa1.sp (one adder,
-ideal sources) in this folder are hand-written; this runner only writes point.inc and stim.inc per
+ideal sources) in this folder are written apart from eras; this runner only writes point.inc and stim.inc per
 run, calls ngspice through subprocess, and reads the waveforms and measurements it prints.  It never
 imports eras.  What it takes from the report are the stated definitions and constants (seed, vector
 count, load, period factor, edge fraction, thresholds) and the figures under test.
@@ -22,7 +22,7 @@ Re-implemented here from the report's definition strings (not from its code):
   floor            the one-bit adder (fa1.sp) gets all 24 single-input transitions right at the floor
                    (at the period the report passed it at) and does not one grid step below (at four
                    times the longest period the report tried there).
-The adders are described here by hand (BENCH_ADDERS), the composite from Yosys's mapping as the
+The adders are described here (BENCH_ADDERS, written apart from eras), the composite from Yosys's mapping as the
 brief states it; the report's own description of the composite must equal it.
 
 Usage: python bench/ripple.py --report cells/eras_fa28_1/energy.json --spec spec/signoff.yaml \\
@@ -57,7 +57,7 @@ BITS = 4
 INPUTS = [f"A{i}" for i in range(BITS)] + [f"B{i}" for i in range(BITS)] + ["CI0"]
 OUTPUTS = [f"S{i}" for i in range(BITS)] + ["CO3"]
 _SUPPLY = {"VDD": "vdd", "VDDV": "vdd", "VSS": "vss"}
-# Each adder by hand: (kit or ERAS cell, {cell port: node of the wrapper "fa a b ci s co vdd vss"}).
+# Each adder, written out here: (kit or ERAS cell, {cell port: node of the wrapper "fa a b ci s co vdd vss"}).
 # eras_fa28_1: its primary power VDDV and its NWell VDD both on the supply.  The composite: what
 # Yosys 0.69 maps {co,s}=a+b+ci onto with the kit Liberty (and2, xor2, a21o, xor2).
 BENCH_ADDERS = {

@@ -1,5 +1,5 @@
 * ERAS independent bench: a 4-bit ripple-carry adder, every input through a driver inverter.
-* Hand-written; shares no code with eras/char.  bench/ripple.py writes beside this deck:
+* Written apart from eras/char; shares no code with it.  bench/ripple.py writes beside this deck:
 *   point.inc  model section, .temp, the Magic-extracted netlists, two wrappers connecting the cells by
 *              port name -- ".subckt fa a b ci s co vdd vss" (one full adder) and ".subckt drv in out vdd vss"
 *              (the driver inverter) -- and the parameters below;

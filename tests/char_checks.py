@@ -657,7 +657,7 @@ def bench_cli_header(how: str | None, work: Path, tmp: Path, corner: str = "tt_1
         damaged_header(how, lib, corner)
     return bench_cli({"eras_tap": extracted("eras_tap", work)}, lib, work, "--corner", corner)
 
-WHEN_CASE = CASES / "when_arcs.lib"   # hand-written: case_xor2 (Y = A^B), case_maj3 (CO = majority)
+WHEN_CASE = CASES / "when_arcs.lib"   # written for the test: case_xor2 (Y = A^B), case_maj3 (CO = majority)
 
 
 def _group_span(text: str, cell: str, kind: str, related: str, when: str) -> tuple[int, int]:

@@ -76,7 +76,7 @@ well or a short is an error, not a netlist.
 | `eras/arrays.py`, `eras/macro.py`, `eras/route/` | abutment arrays, the macro, our networkx channel router |
 | `eras/signoff/` | the kit's DRC and LVS, Magic extraction (checked against the CDL), one emptied folder per run (`rundir`), cut counts against the primitives' promises (`conformance`), the kit XOR check |
 | `eras/char/`, `eras/views/` | characterisation and Liberty (`ripple.py`: the adder's energy per addition against supply, and its functional floors); LEF, Verilog and datasheets |
-| `cells/<name>/` | the hand-written CDL and the committed views of one cell |
+| `cells/<name>/` | the CDL (a schematic written apart from the layout) and the committed views of one cell |
 | `lib/` | per-corner Liberty and the library LEF |
 | `macros/<name>/` | committed views of a macro: CDL, LEF, structural Verilog, Liberty per corner |
 | `flow/` | the OpenROAD-flow-scripts blocks: `eras_block` (kit flops around the macro) and `flow/rows/` (`eras_rows`, every slice in ERAS rows) |
@@ -199,7 +199,7 @@ two corners the kit has standard-cell Liberty for (tt 1.2 V, ss 1.08 V), each wi
 - the bench also reads each Liberty back with its own parser: units, thresholds, operating
   conditions, voltage map, every table's axes and the limits equal `spec/signoff.yaml`; each
   `function` equals ngspice's DC levels of the extracted cell at every input state; each arc's
-  `timing_sense`, `when` and `sdf_cond` follow from the function (proved on a hand-written
+  `timing_sense`, `when` and `sdf_cond` follow from the function (proved on a test-case
   Liberty with conditional arcs, `tests/cases/when_arcs.lib`); the characteriser's reading of a
   function agrees with the bench's (XOR binds before AND, as the Liberty manual and OpenSTA read it);
 - no cell's Activ, GatPoly and Metal1 equal any kit cell (KLayout XOR; the kit cells themselves are
