@@ -111,6 +111,15 @@ magic 51). A run costs about a fifth less CPU here than with eight at once. By c
 characterisation from source 3,887 CPU-s (3,042 s of wall time), the cells' bench 641, the macro's
 bench 567, the kit peers' bench 137, the energy sweep 76 and 262, the blocks 256 and 251.
 
+## `make`, the main job
+
+A fresh clone of main at 6420a85, empty HOME, 8 cores, `make` target by target: setup 15 s,
+cells 3 s, signoff 69 s (DRC and LVS of every cell, array and the macro, `--jobs 8`), char 503 s
+(3,655 ngspice CPU-s), views 3 s, resim 950 s (the bench at every point of every table at every
+corner: 8,634 of 8,634 cell entries and 4,818 of 4,818 macro entries agree), energy 420 s (29 of
+29 figures agree), block 238 s: 2201 s in all (an earlier run of the tree before took 4093 s).
+`make` on 2 cores was not timed.
+
 ## What is left
 
 CI on 2 cores took 3577 s, over the 45 minutes (unmet.yaml, `ci-two-cores`). The characterisation
