@@ -1,4 +1,4 @@
-* eras_buf_1: slice buffer, drive 1 (hand-written schematic).
+* eras_buf_1: slice buffer, drive 1 (schematic written apart from the layout).
 * Stage 1 (A -> n1) and stage 2 (n1 -> X), the kit buf_1 device sizes.
 .SUBCKT eras_buf_1 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B

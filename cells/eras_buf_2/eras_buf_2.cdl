@@ -1,4 +1,4 @@
-* eras_buf_2: slice buffer, drive 2 (hand-written schematic).
+* eras_buf_2: slice buffer, drive 2 (schematic written apart from the layout).
 * Stage 1 (A -> n1) one finger; stage 2 (n1 -> X) two fingers of the unit sizes (the kit buf_2 sizes).
 .SUBCKT eras_buf_2 A X VDD VSS
 *.PININFO A:I X:O VDD:B VSS:B

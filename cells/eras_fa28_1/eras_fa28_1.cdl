@@ -1,5 +1,5 @@
-* eras_fa28_1: 28-transistor static CMOS mirror full adder on the gated canvas (hand-written
-* schematic).  A carry stage gives con = !CO, a sum stage gives sn = !S from con, and two output
+* eras_fa28_1: 28-transistor static CMOS mirror full adder on the gated canvas (schematic
+* written apart from the layout).  A carry stage gives con = !CO, a sum stage gives sn = !S from con, and two output
 * inverters give CO and S.  Each PMOS network is the mirror of its NMOS network (the carry and sum
 * functions are self-dual), so N and P share one gate order and one poly column per gate.
 *

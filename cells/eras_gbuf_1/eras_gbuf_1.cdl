@@ -1,4 +1,4 @@
-* eras_gbuf_1: gated buffer, drive 1 (hand-written schematic).  Both stages' PMOS sources on the
+* eras_gbuf_1: gated buffer, drive 1 (schematic written apart from the layout).  Both stages' PMOS sources on the
 * virtual supply VDDV, their bulk on VDD (NWell and ntaps stay always on).
 .SUBCKT eras_gbuf_1 A X VDDV VDD VSS
 *.PININFO A:I X:O VDDV:B VDD:B VSS:B

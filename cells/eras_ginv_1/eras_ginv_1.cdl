@@ -1,4 +1,4 @@
-* eras_ginv_1: gated unit inverter (hand-written schematic).  PMOS source on the virtual supply VDDV
+* eras_ginv_1: gated unit inverter (schematic written apart from the layout).  PMOS source on the virtual supply VDDV
 * (the Metal3 strap a header switch feeds), PMOS bulk on VDD (NWell and ntaps stay always on).
 .SUBCKT eras_ginv_1 A Y VDDV VDD VSS
 *.PININFO A:I Y:O VDDV:B VDD:B VSS:B

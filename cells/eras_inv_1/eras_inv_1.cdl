@@ -1,4 +1,4 @@
-* eras_inv_1: slice inverter (hand-written schematic)
+* eras_inv_1: slice inverter (schematic written apart from the layout)
 .SUBCKT eras_inv_1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u

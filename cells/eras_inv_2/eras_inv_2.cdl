@@ -1,4 +1,4 @@
-* eras_inv_2: slice inverter, drive 2 (hand-written schematic).
+* eras_inv_2: slice inverter, drive 2 (schematic written apart from the layout).
 * Two gate fingers of the unit sizes: W is the total over the fingers, ng the finger count (kit convention).
 .SUBCKT eras_inv_2 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B

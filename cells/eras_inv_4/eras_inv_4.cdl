@@ -1,4 +1,4 @@
-* eras_inv_4: slice inverter, drive 4 (hand-written schematic).
+* eras_inv_4: slice inverter, drive 4 (schematic written apart from the layout).
 * Four gate fingers of the unit sizes: W is the total over the fingers, ng the finger count (kit convention).
 .SUBCKT eras_inv_4 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B

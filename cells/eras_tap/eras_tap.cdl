@@ -1,4 +1,4 @@
-* eras_tap: tap slice (hand-written schematic).
+* eras_tap: tap slice (schematic written apart from the layout).
 * Plain ties carry no device; the decoupling pair ties each gate to the other rail.
 .SUBCKT eras_tap VDD VSS
 *.PININFO VDD:B VSS:B

@@ -1,4 +1,4 @@
-* eras_tiehi: tie-high (hand-written schematic).  No gate on a rail: the diode-connected NMOS holds
+* eras_tiehi: tie-high (schematic written apart from the layout).  No gate on a rail: the diode-connected NMOS holds
 * n1 near VSS by its own leakage; the PMOS with its gate on n1 drives Y to VDD.
 .SUBCKT eras_tiehi Y VDD VSS
 *.PININFO Y:O VDD:B VSS:B

@@ -1,4 +1,4 @@
-* eras_tielo: tie-low (hand-written schematic).  No gate on a rail: the diode-connected PMOS holds
+* eras_tielo: tie-low (schematic written apart from the layout).  No gate on a rail: the diode-connected PMOS holds
 * n1 near VDD by its own leakage; the NMOS with its gate on n1 drives Y to VSS.
 .SUBCKT eras_tielo Y VDD VSS
 *.PININFO Y:O VDD:B VSS:B

@@ -49,7 +49,7 @@ class Slice:
 
     @property
     def cdl(self) -> Path:
-        """The hand-written schematic; never derived from the layout."""
+        """The schematic, written apart from the layout and never derived from it."""
         return CELLS_DIR / self.name / f"{self.name}.cdl"
 
     @property

@@ -1,7 +1,7 @@
 * eras_blk: composed by eras.macro from the cell CDLs (not extracted)
 
-* eras_fa28_1: 28-transistor static CMOS mirror full adder on the gated canvas (hand-written
-* schematic).  A carry stage gives con = !CO, a sum stage gives sn = !S from con, and two output
+* eras_fa28_1: 28-transistor static CMOS mirror full adder on the gated canvas (schematic
+* written apart from the layout).  A carry stage gives con = !CO, a sum stage gives sn = !S from con, and two output
 * inverters give CO and S.  Each PMOS network is the mirror of its NMOS network (the carry and sum
 * functions are self-dual), so N and P share one gate order and one poly column per gate.
 *
@@ -51,26 +51,26 @@ MP12 p1 B VDDV VDD sg13_lv_pmos w=0.30u l=0.13u
 MP13 CO con VDDV VDD sg13_lv_pmos w=0.30u l=0.13u
 .ENDS
 
-* eras_fill_1: fill slice, 1 site(s) (hand-written schematic).  No devices: rails, ties and wells only.
+* eras_fill_1: fill slice, 1 site(s) (schematic written apart from the layout).  No devices: rails, ties and wells only.
 * Checked by its stated DC test (VDD and VSS separate, no path between them) instead of LVS.
 .SUBCKT eras_fill_1 VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS
 
-* eras_fill_2: fill slice, 2 site(s) (hand-written schematic).  No devices: rails, ties and wells only.
+* eras_fill_2: fill slice, 2 site(s) (schematic written apart from the layout).  No devices: rails, ties and wells only.
 * Checked by its stated DC test (VDD and VSS separate, no path between them) instead of LVS.
 .SUBCKT eras_fill_2 VDD VSS
 *.PININFO VDD:B VSS:B
 .ENDS
 
-* eras_inv_1: slice inverter (hand-written schematic)
+* eras_inv_1: slice inverter (schematic written apart from the layout)
 .SUBCKT eras_inv_1 A Y VDD VSS
 *.PININFO A:I Y:O VDD:B VSS:B
 MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
 MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
 .ENDS
 
-* eras_tap: tap slice (hand-written schematic).
+* eras_tap: tap slice (schematic written apart from the layout).
 * Plain ties carry no device; the decoupling pair ties each gate to the other rail.
 .SUBCKT eras_tap VDD VSS
 *.PININFO VDD:B VSS:B
