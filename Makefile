@@ -12,7 +12,7 @@ export OMP_WAIT_POLICY := passive
 export ERAS_TEST_SHARED := $(abspath $(BUILD))/test-shared
 JOBS ?= $(shell nproc)
 
-.PHONY: all setup cells signoff views char resim energy block test test-central test-sequential test-more clean
+.PHONY: all setup cells signoff views char steps resim energy block test test-central test-sequential test-more clean
 
 all: setup cells signoff char views resim energy block
 
@@ -34,6 +34,11 @@ signoff: cells
 
 char: setup
 	$(ERAS) char all --jobs $(JOBS) --run-dir $(BUILD)/char
+
+# The characteriser's time-step rule against a fine-step reference on a set of table points at every
+# corner (eras/char/steps.py; fails when a figure is past the regeneration gate).  Not part of `all`.
+steps: setup
+	$(VENV)/bin/python -m eras.char.steps --run-dir $(BUILD)/steps --jobs $(JOBS)
 
 views: setup
 	$(ERAS) views all

@@ -58,6 +58,53 @@ def test_too_short_a_window_is_raised(tmp_path):
     assert short.tries >= 2 and short.doublings == good.doublings
 
 
+def _runs(run):
+    """The ngspice runs a table point took: one folder each (``w<K>``, ``w<K>_fine``)."""
+    return sorted(d.name for d in run.iterdir() if d.is_dir())
+
+
+def test_short_output_edge_is_run_again_at_a_finer_step(inv_dut, tmp_path):
+    """eras_inv_1 at tt 1.2 V, index (0,0): its output transition (about 10 ps) spans fewer than
+    MIN_TRANSITION_STEPS steps of its window, so the point is run again at the window it found with
+    the step a FINE_TRANSITION_STEPS-th of that transition; index (3,3), a slow edge, is not."""
+    import re
+    from eras.char import bench, spec
+    corner, conv = spec.corners()["tt_1p20V_25C"], spec.liberty()
+
+    def point(run, si, li):
+        return bench.simulate_edge(inv_dut, corner, conv, "A", "Y", {}, "negative_unate", corner.slews[si],
+                                   corner.loads[li], run)
+    fast = point(tmp_path / "fast", 0, 0)
+    runs = _runs(tmp_path / "fast")
+    fine = f"w{fast.doublings}_fine"
+    assert fine in runs and fast.tries == len(runs), runs
+    deck = (tmp_path / "fast" / fine / "deck.sp").read_text()
+    step = float(re.search(r"^tran (\S+) ", deck, re.M).group(1))
+    edge = min(fast.transition.values()) * 1e-9
+    assert step <= edge / bench.FINE_TRANSITION_STEPS * 1.05, (step, edge)
+    slow = point(tmp_path / "slow", 3, 3)
+    assert not [r for r in _runs(tmp_path / "slow") if r.endswith("_fine")] and slow.tries == len(_runs(tmp_path / "slow"))
+
+
+def test_input_ramp_is_written_as_segments(inv_dut):
+    """The related input's PWL: RAMP_VERTICES segments on each ramp, their vertices on the straight
+    line of the ramp (each a breakpoint of ngspice's time steps)."""
+    import re
+    from eras.char import bench, spec
+    corner, conv = spec.corners()["tt_1p20V_25C"], spec.liberty()
+    deck, info = bench.edge_deck(inv_dut, corner, conv, "A", "Y", {}, "negative_unate", 0.1, 0.005, [1e-9])
+    pwl = [float(x) for x in re.search(r"^VIN \S+ 0 PWL\(([^)]*)\)", deck, re.M).group(1).split()]
+    t, v = pwl[0::2], pwl[1::2]
+    n = bench.RAMP_VERTICES
+    assert len(t) == 1 + 2 * (n + 1)
+    ramp = info["t1"]
+    for k in range(n + 1):
+        assert t[1 + k] == pytest.approx(info["t1"] + ramp * k / n, rel=1e-5)
+        assert v[1 + k] == pytest.approx(corner.vdd * k / n)
+        assert t[2 + n + k] == pytest.approx(info["t2"] + ramp * k / n, rel=1e-5)
+        assert v[2 + n + k] == pytest.approx(corner.vdd * (n - k) / n)
+
+
 def test_cost_report_per_cell_and_corner():
     """The table eras char prints: per cell and corner points, runs, CPU-s and CPU-s a point; totals."""
     from eras.char import engine
@@ -75,5 +122,22 @@ def test_char_prints_its_cost(tmp_path):
     assert rc == 0, out
     line = next(ln for ln in out.splitlines() if ln.startswith("cost: eras_inv_1 tt_1p20V_25C |"))
     points, runs, cpu, per = line.split("|")[1].split()
-    assert int(points) == 16 and 16 <= int(runs) <= 20 and float(cpu) > 0
+    folders = [d for d in (tmp_path / "run" / "tt_1p20V_25C" / "eras_inv_1").glob("arc*/w*") if d.is_dir()]
+    search = [d for d in folders if not d.name.endswith("_fine")]   # the window search: about one run a point
+    assert int(points) == 16 and int(runs) == len(folders) and 16 <= len(search) <= 20 and float(cpu) > 0
     assert (tmp_path / "run" / "cost.txt").read_text().splitlines()[1] == line
+
+
+# --- the step study's verdict (python -m eras.char.steps) ------------------------------------------
+
+@pytest.mark.parametrize("quantity,ref,value,past", [
+    ("delay", 0.2, 0.2 * 1.0099, False), ("delay", 0.2, 0.2 * 1.0101, True),     # 1 % of a long delay
+    ("delay", 0.2, 0.2 * 0.9901, False), ("delay", 0.2, 0.2 * 0.9899, True),
+    ("transition", 0.01, 0.01 + 0.00049, False), ("transition", 0.01, 0.01 + 0.00051, True),   # 0.5 ps
+    ("transition", 0.01, 0.01 - 0.00049, False), ("transition", 0.01, 0.01 - 0.00051, True),
+    ("energy", 0.003, 0.003 * 1.0099, False), ("energy", 0.003, 0.003 * 1.0101, True),   # no time floor
+    ("energy", 1e-6, 1e-6 * 0.9899, True), ("in_cap", 0.004, 0.004 * 0.9901, False),
+    ("in_cap", 0.004, 0.004 * 1.0101, True)])
+def test_step_study_gate(quantity, ref, value, past):
+    from eras.char import spec, steps
+    assert (steps.past_gate(value, ref, quantity, spec.gates()) > 1) == past

@@ -14,7 +14,7 @@ module eras_buf_1 (
 );
   assign X = A;
   specify
-    (A => X) = (0.100034, 0.103261);  // positive_unate
+    (A => X) = (0.0999924, 0.103236);  // positive_unate
   endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module eras_buf_2 (
 );
   assign X = A;
   specify
-    (A => X) = (0.102359, 0.10805);  // positive_unate
+    (A => X) = (0.102321, 0.108035);  // positive_unate
   endspecify
 endmodule
 `endcelldefine

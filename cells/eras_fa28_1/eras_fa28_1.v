@@ -19,24 +19,24 @@ module eras_fa28_1 (
   assign S = ((A ^ B) ^ CI);
   assign CO = (((A & B) | (A & CI)) | (B & CI));
   specify
-    if ((~B & ~CI)) (A => S) = (0.232067, 0.377308);  // positive_unate
-    if ((~B & CI)) (A => S) = (0.489552, 0.394663);  // negative_unate
-    if ((B & ~CI)) (A => S) = (0.468727, 0.408565);  // negative_unate
-    if ((B & CI)) (A => S) = (0.276641, 0.274009);  // positive_unate
-    if ((~A & ~CI)) (B => S) = (0.239368, 0.395873);  // positive_unate
-    if ((~A & CI)) (B => S) = (0.48558, 0.385431);  // negative_unate
-    if ((A & ~CI)) (B => S) = (0.471385, 0.40269);  // negative_unate
-    if ((A & CI)) (B => S) = (0.28616, 0.288215);  // positive_unate
-    if ((~A & ~B)) (CI => S) = (0.243296, 0.391757);  // positive_unate
-    if ((~A & B)) (CI => S) = (0.46089, 0.382447);  // negative_unate
-    if ((A & ~B)) (CI => S) = (0.469742, 0.38822);  // negative_unate
-    if ((A & B)) (CI => S) = (0.287368, 0.300781);  // positive_unate
-    if ((~B & CI)) (A => CO) = (0.255057, 0.343719);  // positive_unate
-    if ((B & ~CI)) (A => CO) = (0.255351, 0.328372);  // positive_unate
-    if ((~A & CI)) (B => CO) = (0.254463, 0.339063);  // positive_unate
-    if ((A & ~CI)) (B => CO) = (0.250799, 0.332049);  // positive_unate
+    if ((~B & ~CI)) (A => S) = (0.232065, 0.377309);  // positive_unate
+    if ((~B & CI)) (A => S) = (0.489553, 0.394662);  // negative_unate
+    if ((B & ~CI)) (A => S) = (0.468724, 0.408564);  // negative_unate
+    if ((B & CI)) (A => S) = (0.27664, 0.274005);  // positive_unate
+    if ((~A & ~CI)) (B => S) = (0.239366, 0.395872);  // positive_unate
+    if ((~A & CI)) (B => S) = (0.485579, 0.38543);  // negative_unate
+    if ((A & ~CI)) (B => S) = (0.471383, 0.402689);  // negative_unate
+    if ((A & CI)) (B => S) = (0.286158, 0.288212);  // positive_unate
+    if ((~A & ~B)) (CI => S) = (0.243295, 0.391755);  // positive_unate
+    if ((~A & B)) (CI => S) = (0.460891, 0.382447);  // negative_unate
+    if ((A & ~B)) (CI => S) = (0.469743, 0.38822);  // negative_unate
+    if ((A & B)) (CI => S) = (0.287367, 0.300779);  // positive_unate
+    if ((~B & CI)) (A => CO) = (0.255057, 0.34372);  // positive_unate
+    if ((B & ~CI)) (A => CO) = (0.25535, 0.328369);  // positive_unate
+    if ((~A & CI)) (B => CO) = (0.254462, 0.339062);  // positive_unate
+    if ((A & ~CI)) (B => CO) = (0.250798, 0.332047);  // positive_unate
     if ((~A & B)) (CI => CO) = (0.247754, 0.320213);  // positive_unate
-    if ((A & ~B)) (CI => CO) = (0.249007, 0.329356);  // positive_unate
+    if ((A & ~B)) (CI => CO) = (0.249007, 0.329357);  // positive_unate
   endspecify
 endmodule
 `endcelldefine

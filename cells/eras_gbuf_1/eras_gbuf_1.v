@@ -15,7 +15,7 @@ module eras_gbuf_1 (
 );
   assign X = A;
   specify
-    (A => X) = (0.100147, 0.103384);  // positive_unate
+    (A => X) = (0.100107, 0.10336);  // positive_unate
   endspecify
 endmodule
 `endcelldefine

@@ -15,7 +15,7 @@ module eras_ginv_1 (
 );
   assign Y = ~A;
   specify
-    (A => Y) = (0.0648445, 0.0613241);  // negative_unate
+    (A => Y) = (0.064861, 0.0613573);  // negative_unate
   endspecify
 endmodule
 `endcelldefine

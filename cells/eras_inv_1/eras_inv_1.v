@@ -14,7 +14,7 @@ module eras_inv_1 (
 );
   assign Y = ~A;
   specify
-    (A => Y) = (0.0648068, 0.061291);  // negative_unate
+    (A => Y) = (0.0648231, 0.0613233);  // negative_unate
   endspecify
 endmodule
 `endcelldefine

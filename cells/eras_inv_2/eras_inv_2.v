@@ -14,7 +14,7 @@ module eras_inv_2 (
 );
   assign Y = ~A;
   specify
-    (A => Y) = (0.050443, 0.048638);  // negative_unate
+    (A => Y) = (0.0504679, 0.0486736);  // negative_unate
   endspecify
 endmodule
 `endcelldefine

@@ -14,7 +14,7 @@ module eras_inv_4 (
 );
   assign Y = ~A;
   specify
-    (A => Y) = (0.0422403, 0.0413818);  // negative_unate
+    (A => Y) = (0.0422772, 0.0414344);  // negative_unate
   endspecify
 endmodule
 `endcelldefine

@@ -20,15 +20,21 @@ from pathlib import Path
 from ..kit import get_kit
 from .spec import Corner, LibertyConv
 
-# The time step of an edge window (ngspice's largest step): window / STEPS_PER_WINDOW, but fine enough for
-# RAMP_STEPS steps over the input ramp, never finer than window / MAX_STEPS_PER_WINDOW.  Against a
-# plain window/2000 (measured on eras_inv_1, eras_inv_4, eras_buf_1 and eras_fa28_1 at the three corners,
-# six table points each): delays move by at most 0.13 % (0.05 ps), transitions 0.87 % (0.22 ps), internal
-# energies 0.49 %, pin capacitances 0.19 %; a plain window/500 would move an internal energy by 2 % where
-# a 0.02 ns ramp meets a 60 fF load (three steps over the ramp).  Most points take a quarter of the steps.
+# The time step of an edge window (ngspice's largest step): window / STEPS_PER_WINDOW.  The input ramp is
+# written as RAMP_VERTICES straight segments, each vertex a breakpoint where ngspice places a time point
+# and cuts its next step, so the ramp is resolved however short it is against the window.  An output
+# transition (20-80 %) that spans fewer than MIN_TRANSITION_STEPS largest steps is run again with its
+# step a FINE_TRANSITION_STEPS-th of that transition (a fast cell at a large load: a long window and a
+# short edge).  Against a fine-step reference (window / 2000, and at least 50 steps over the input ramp),
+# on 144 table points of eras_inv_1, eras_inv_4, eras_fa28_1 and the macro eras_blk at the three
+# corners (`python -m eras.char.steps`, docs/ci-profile.md): every delay, transition and internal
+# energy, and every pin capacitance at the point it is taken, within 1 % (or 0.5 ps); ngspice
+# CPU-seconds about a quarter below the rule before (window / 500, but at least 20 steps over the input
+# ramp, which held the whole window at up to window / 2000 where the ramp is short).
 STEPS_PER_WINDOW = 500
-RAMP_STEPS = 20
-MAX_STEPS_PER_WINDOW = 2000
+RAMP_VERTICES = 8
+MIN_TRANSITION_STEPS = 10
+FINE_TRANSITION_STEPS = 20
 SETTLE_TRIES = 7              # a window is doubled at most SETTLE_TRIES - 1 times
 FIRST_DOUBLINGS = 2           # the doublings a point simulates when no neighbouring point says more
 SETTLED_FRAC = 0.005          # output within 0.5 % of VDD of its rail at the end of a window
@@ -175,7 +181,8 @@ class EdgeResult:
 
 
 def edge_deck(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output: str, side: dict[str, int],
-              sense: str, slew_ns: float, load_pf: float, settles: list[float]) -> tuple[str, dict]:
+              sense: str, slew_ns: float, load_pf: float, settles: list[float],
+              max_step: float | None = None) -> tuple[str, dict]:
     """The deck of one table point simulated with the longest of the candidate windows ``settles``
     (settle times, s; the window is one input ramp plus a settle time): the input rises at t1 and falls
     at t2 = t1 + that window; every quantity of an edge is measured over each candidate window from its
@@ -186,15 +193,18 @@ def edge_deck(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output:
     w = ws[-1]
     t1 = ramp
     t2 = t1 + w
-    tstop = t2 + w
-    tstep = w / STEPS_PER_WINDOW if RAMP_STEPS is None else min(w / STEPS_PER_WINDOW, max(ramp / RAMP_STEPS, w / MAX_STEPS_PER_WINDOW))
+    tstop = t2 + 1.01 * w   # past the last measurement: a find at the run's very end can fall out of its interval
+    tstep = w / STEPS_PER_WINDOW if max_step is None else max_step
     lines = [header(corner, dut, f"edge {dut.subckt} {related}->{output} slew {slew_ns} ns load {load_pf} pF")]
     for p in dut.ports:
         n = dut.node(p)
         if n in ("vdd", "vss"):
             continue
-        if p == related:
-            lines.append(f"VIN {n} 0 PWL(0 0 {_t(t1)} 0 {_t(t1 + ramp)} {v:g} {_t(t2)} {v:g} {_t(t2 + ramp)} 0)\n")
+        if p == related:   # the ramps as RAMP_VERTICES collinear segments (breakpoints: module comment)
+            up = " ".join(f"{_t(t1 + ramp * k / RAMP_VERTICES)} {v * k / RAMP_VERTICES:g}" for k in range(RAMP_VERTICES + 1))
+            down = " ".join(f"{_t(t2 + ramp * k / RAMP_VERTICES)} {v * (RAMP_VERTICES - k) / RAMP_VERTICES:g}"
+                            for k in range(RAMP_VERTICES + 1))
+            lines.append(f"VIN {n} 0 PWL(0 0 {up} {down})\n")
         elif p in side:
             lines.append(f"VS_{p} {n} 0 {v * side[p]:g}\n")
     lines.append(f"CLOAD {dut.node(output)} 0 {load_pf * 1e-12:.6e}\n")
@@ -222,7 +232,7 @@ def edge_deck(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output:
             body.append(f"meas tran vend{k}_{j} find {vout} at={_t(tb)}")
             for o in others:
                 body.append(f"meas tran vend{k}_{j}_{o.lower()} find v({dut.node(o)}) at={_t(tb)}")
-    info = dict(t1=t1, t2=t2, tstop=tstop, ws=ws, o1=o1, o2=o2, others=others)
+    info = dict(t1=t1, t2=t2, tstop=tstop, ws=ws, o1=o1, o2=o2, others=others, tstep=tstep)
     return "".join(lines) + control("\n".join(body)), info
 
 
@@ -239,8 +249,9 @@ def simulate_edge(dut: Dut, corner: Corner, conv: LibertyConv, related: str, out
     one run when K is right: at least j, at most j + 1 (the time step is a fraction of K's window, so
     K stays within one doubling of j and the step within a factor two of j's).  ``start``: the K to
     simulate first (a neighbouring point's j + 1; default FIRST_DOUBLINGS); a K that leaves every
-    window unsettled is raised by two, a K more than one above the j it found is run again at j + 1.
-    The window matters beyond the delay: a slow internal node (the adder's m3, charged through a
+    window unsettled is raised by two, a K more than one above the j it found is run again at j + 1,
+    and a point whose output transition spans fewer than MIN_TRANSITION_STEPS steps is run again at
+    the j it found with a finer step (module comment).  The window matters beyond the delay: a slow internal node (the adder's m3, charged through a
     device at a threshold drop) keeps drawing charge after the output has settled, so an internal
     energy moves with the window by up to a few percent; the window is always the fewest doublings.
 
@@ -260,13 +271,13 @@ def simulate_edge(dut: Dut, corner: Corner, conv: LibertyConv, related: str, out
     def at_rail(x: float) -> bool:
         return min(abs(x), abs(x - v)) <= SETTLED_FRAC * v
 
-    def attempt(K: int):
+    def attempt(K: int, max_step: float | None = None):
         """(fewest settled doublings j <= K or None, measurements, deck info) of a run simulating K."""
         nonlocal runs
         runs += 1
         deck, info = edge_deck(dut, corner, conv, related, output, side, sense, slew_ns, load_pf,
-                               [first_settle * 2 ** j for j in range(K + 1)])
-        r = run_deck(deck, run / f"w{K}")
+                               [first_settle * 2 ** j for j in range(K + 1)], max_step)
+        r = run_deck(deck, run / (f"w{K}" if max_step is None else f"w{K}_fine"))
         if not all(m in r for m in need):
             return None, r, info
         end1 = 0.0 if info["o1"] == "fall" else v
@@ -298,6 +309,15 @@ def simulate_edge(dut: Dut, corner: Corner, conv: LibertyConv, related: str, out
             K = j + 1
         else:
             break
+    # an output edge spanning too few steps: the same window again at a step fine for that edge
+    edge = min(r["s1"], r["s2"])
+    if edge < MIN_TRANSITION_STEPS * info["tstep"]:
+        K = j
+        j, r, info = attempt(K, edge / FINE_TRANSITION_STEPS)
+        if j is None:
+            raise SimError(f"{dut.subckt} {related}->{output} at slew {slew_ns} ns, load {load_pf} pF: the run "
+                           f"at a step of a {FINE_TRANSITION_STEPS}th of its output transition did not settle "
+                           f"where the run before did (run {run})")
     res = EdgeResult(window=info["ws"][j], tries=runs, doublings=j)
     cl = load_pf * 1e-12
 

@@ -32,7 +32,9 @@ the later stages (`tests/session_cache.py`); every ngspice run of every worker h
 slots as there are cores, so the workers' pools together never start more ngspice processes than
 that. The pytest summary lists each of those computations with its CPU-seconds, and `eras char`'s
 cost per cell and corner (table points, ngspice runs, CPU-seconds a point); `docs/ci-profile.md`
-holds the profile of a whole CI run.
+holds the profile of a whole CI run. `make steps` (not part of `make`) runs the characteriser's
+time-step rule against a fine-step reference on a set of table points at every corner and fails when
+a figure is more than the regeneration gate (1 % or 0.5 ps) away from it.
 
 The Makefile sets `PDK=ihp-sg13g2` itself: on these machines the inherited `$PDK` names another kit.
 

@@ -120,6 +120,36 @@ corner: 8,634 of 8,634 cell entries and 4,818 of 4,818 macro entries agree), ene
 29 figures agree), block 238 s: 2201 s in all (an earlier run of the tree before took 4093 s).
 `make` on 2 cores was not timed.
 
+## The time-step rule (after 8d52d91)
+
+The characteriser's largest time step was window / 500, but at least 20 steps over the input ramp
+and never finer than window / 2000: where the ramp is short against the window (the smallest slews,
+the macro's long windows) the whole window ran at up to window / 2000. Now the step is window / 500
+throughout; the input ramp is written as 8 collinear segments, each vertex a breakpoint where ngspice
+places a time point and cuts its next step; a point whose output transition spans fewer than 10
+steps is run again at its window with the step a twentieth of that transition (`eras/char/bench.py`).
+
+Against a fine-step reference (window / 2000 and at most a fiftieth of the ramp, over the whole
+window, a plain two-point ramp), `python -m eras.char.steps --run-dir /tmp/steps2 --jobs 8`
+(`make steps`) on 204 table points at the three corners (every point of eras_inv_1 and eras_inv_4;
+six points of three arcs of eras_fa28_1 and of three arcs of the macro eras_blk): no figure past the
+regeneration gate (1 % or 0.5 ps); the largest deviation 0.64 of the gate (eras_blk in0 -> out0,
+tt 1.2 V, (0,3), output-rise internal energy 8.721 fJ against 8.778 fJ). ngspice CPU-seconds: 212
+for the rule, 1,383 for the reference.
+
+`eras char all --jobs 8 --run-dir /tmp/charnew/run` on 8 cores, nothing else running (`cost:` lines):
+table points 2,761 runs and 2,344 CPU-seconds where 099a01e took 2,650 and 4,753; the macro
+591 / 549 / 535 CPU-s at tt 1.2 V / ss 1.08 V / tt 0.4 V (was 1,060 / 1,128 / 1,551), eras_fa28_1
+162 / 177 / 171 (was 261 / 259 / 305); 335 s of wall time.
+
+What moved in the committed Liberty (every entry of lib/ and macros/eras_blk/, old against new):
+delays at most 0.25 %, transitions at most 1.9 % (0.13 ps), pin capacitances at most 0.2 %,
+internal energies at most 1.34 %, leakage unchanged. Three entries moved past the regeneration
+gate, all at tt 1.2 V at index (1,2): eras_inv_4 fall_transition 35.44 -> 34.85 ps (the study's
+reference run gives 34.86 ps), eras_inv_4 fall_power 6.010 -> 5.929 fJ, eras_inv_2 fall_power
+3.222 -> 3.264 fJ. Their output edge spans fewer than ten steps of the old rule's step there, so
+these moved toward the fine reference.
+
 ## What is left
 
 CI on 2 cores took 3577 s, over the 45 minutes (unmet.yaml, `ci-two-cores`). The characterisation

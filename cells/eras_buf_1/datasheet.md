@@ -14,13 +14,13 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_buf_1 | sg13g2_buf_1 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 3.423 | 3.451 | 0.992 |
-| A fall_capacitance (fF) | 3.423 | 3.451 | 0.992 |
-| A->X cell_rise (ps) | 100 | 101.5 | 0.986 |
-| A->X cell_fall (ps) | 103.3 | 104.8 | 0.985 |
-| A->X rise_transition (ps) | 32.64 | 32.97 | 0.990 |
-| A->X fall_transition (ps) | 28.42 | 28.89 | 0.984 |
-| A->X internal energy, output rise (fJ) | 6.772 | 6.899 | 0.981 |
+| A rise_capacitance (fF) | 3.423 | 3.45 | 0.992 |
+| A fall_capacitance (fF) | 3.423 | 3.45 | 0.992 |
+| A->X cell_rise (ps) | 99.99 | 101.4 | 0.986 |
+| A->X cell_fall (ps) | 103.2 | 104.8 | 0.985 |
+| A->X rise_transition (ps) | 32.52 | 32.88 | 0.989 |
+| A->X fall_transition (ps) | 28.3 | 28.76 | 0.984 |
+| A->X internal energy, output rise (fJ) | 6.771 | 6.899 | 0.981 |
 | A->X internal energy, output fall (fJ) | 6.503 | 6.778 | 0.959 |
 | leakage when !A (pW) | 108.2 | 108.2 | 1.000 |
 | leakage when A (pW) | 100.9 | 100.9 | 1.000 |
@@ -30,14 +30,14 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_buf_1 | sg13g2_buf_1 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 3.278 | 3.306 | 0.992 |
-| A fall_capacitance (fF) | 3.279 | 3.306 | 0.992 |
+| A rise_capacitance (fF) | 3.278 | 3.305 | 0.992 |
+| A fall_capacitance (fF) | 3.278 | 3.306 | 0.992 |
 | A->X cell_rise (ps) | 137.8 | 140.1 | 0.984 |
 | A->X cell_fall (ps) | 142.2 | 144.7 | 0.983 |
 | A->X rise_transition (ps) | 50.16 | 50.85 | 0.986 |
 | A->X fall_transition (ps) | 45.15 | 46.02 | 0.981 |
-| A->X internal energy, output rise (fJ) | 5.488 | 5.612 | 0.978 |
-| A->X internal energy, output fall (fJ) | 5.273 | 5.517 | 0.956 |
+| A->X internal energy, output rise (fJ) | 5.488 | 5.613 | 0.978 |
+| A->X internal energy, output fall (fJ) | 5.274 | 5.518 | 0.956 |
 | leakage when !A (pW) | 564.3 | 564.3 | 1.000 |
 | leakage when A (pW) | 489.8 | 489.8 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 527 | 527.1 | 1.000 |
@@ -52,8 +52,8 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | A->X cell_fall (ps) | 1.45e+04 | 1.486e+04 | 0.976 |
 | A->X rise_transition (ps) | 5454 | 5656 | 0.964 |
 | A->X fall_transition (ps) | 7764 | 7907 | 0.982 |
-| A->X internal energy, output rise (fJ) | 0.7699 | 0.7961 | 0.967 |
-| A->X internal energy, output fall (fJ) | 0.743 | 0.785 | 0.946 |
+| A->X internal energy, output rise (fJ) | 0.7699 | 0.7962 | 0.967 |
+| A->X internal energy, output fall (fJ) | 0.743 | 0.7851 | 0.946 |
 | leakage when !A (pW) | 10.76 | 10.76 | 1.000 |
 | leakage when A (pW) | 10.04 | 10.04 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 10.4 | 10.4 | 1.000 |

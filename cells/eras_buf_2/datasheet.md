@@ -14,14 +14,14 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_buf_2 | sg13g2_buf_2 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 3.913 | 3.994 | 0.980 |
+| A rise_capacitance (fF) | 3.914 | 3.994 | 0.980 |
 | A fall_capacitance (fF) | 3.913 | 3.995 | 0.980 |
-| A->X cell_rise (ps) | 102.4 | 105.8 | 0.967 |
+| A->X cell_rise (ps) | 102.3 | 105.8 | 0.967 |
 | A->X cell_fall (ps) | 108 | 112 | 0.965 |
-| A->X rise_transition (ps) | 24.53 | 25.28 | 0.970 |
-| A->X fall_transition (ps) | 24.11 | 25.3 | 0.953 |
+| A->X rise_transition (ps) | 24.3 | 25.1 | 0.968 |
+| A->X fall_transition (ps) | 23.97 | 25.19 | 0.952 |
 | A->X internal energy, output rise (fJ) | 11.12 | 11.94 | 0.931 |
-| A->X internal energy, output fall (fJ) | 10.7 | 11.31 | 0.946 |
+| A->X internal energy, output fall (fJ) | 10.7 | 11.3 | 0.946 |
 | leakage when !A (pW) | 193.9 | 193.9 | 1.000 |
 | leakage when A (pW) | 151.9 | 151.9 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 172.9 | 172.9 | 1.000 |
@@ -32,12 +32,12 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 |---|---|---|---|
 | A rise_capacitance (fF) | 3.744 | 3.825 | 0.979 |
 | A fall_capacitance (fF) | 3.744 | 3.826 | 0.979 |
-| A->X cell_rise (ps) | 139.9 | 145.5 | 0.961 |
+| A->X cell_rise (ps) | 139.8 | 145.5 | 0.961 |
 | A->X cell_fall (ps) | 147.4 | 153.7 | 0.959 |
-| A->X rise_transition (ps) | 37.41 | 38.94 | 0.961 |
-| A->X fall_transition (ps) | 37.59 | 39.63 | 0.948 |
-| A->X internal energy, output rise (fJ) | 8.917 | 9.605 | 0.928 |
-| A->X internal energy, output fall (fJ) | 8.584 | 9.099 | 0.943 |
+| A->X rise_transition (ps) | 37.36 | 38.83 | 0.962 |
+| A->X fall_transition (ps) | 37.52 | 39.55 | 0.949 |
+| A->X internal energy, output rise (fJ) | 8.916 | 9.605 | 0.928 |
+| A->X internal energy, output fall (fJ) | 8.584 | 9.098 | 0.943 |
 | leakage when !A (pW) | 1060 | 1060 | 1.000 |
 | leakage when A (pW) | 690.5 | 690.5 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 875.3 | 875.3 | 1.000 |
@@ -48,12 +48,12 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 |---|---|---|---|
 | A rise_capacitance (fF) | 3.431 | 3.513 | 0.977 |
 | A fall_capacitance (fF) | 3.431 | 3.512 | 0.977 |
-| A->X cell_rise (ps) | 1.986e+04 | 2.121e+04 | 0.936 |
-| A->X cell_fall (ps) | 1.431e+04 | 1.513e+04 | 0.946 |
+| A->X cell_rise (ps) | 1.987e+04 | 2.121e+04 | 0.936 |
+| A->X cell_fall (ps) | 1.432e+04 | 1.513e+04 | 0.946 |
 | A->X rise_transition (ps) | 5373 | 5862 | 0.917 |
 | A->X fall_transition (ps) | 5454 | 5699 | 0.957 |
 | A->X internal energy, output rise (fJ) | 1.239 | 1.346 | 0.920 |
-| A->X internal energy, output fall (fJ) | 1.194 | 1.277 | 0.935 |
+| A->X internal energy, output fall (fJ) | 1.195 | 1.277 | 0.935 |
 | leakage when !A (pW) | 19.76 | 19.76 | 1.000 |
 | leakage when A (pW) | 14.17 | 14.17 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 16.96 | 16.96 | 1.000 |

@@ -19,16 +19,16 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 |---|---|---|---|
 | A rise_capacitance (fF) | 7.777 | 10.32 | 0.754 |
 | A fall_capacitance (fF) | 7.875 | 10.26 | 0.768 |
-| B rise_capacitance (fF) | 7.985 | 10.25 | 0.779 |
+| B rise_capacitance (fF) | 7.984 | 10.25 | 0.779 |
 | B fall_capacitance (fF) | 7.843 | 10.2 | 0.769 |
-| CI rise_capacitance (fF) | 6.85 | 9.798 | 0.699 |
-| CI fall_capacitance (fF) | 6.816 | 9.738 | 0.700 |
+| CI rise_capacitance (fF) | 6.849 | 9.798 | 0.699 |
+| CI fall_capacitance (fF) | 6.816 | 9.737 | 0.700 |
 | A->S when !B&!CI cell_rise (ps) | 232.1 | 315.2 | 0.736 |
-| A->S when !B&!CI cell_fall (ps) | 377.3 | 277.1 | 1.361 |
-| A->S when !B&!CI rise_transition (ps) | 116.9 | 73.33 | 1.595 |
-| A->S when !B&!CI fall_transition (ps) | 104.2 | 38.66 | 2.695 |
-| A->S when !B&!CI internal energy, output rise (fJ) | 5.654 | 23.59 | 0.240 |
-| A->S when !B&!CI internal energy, output fall (fJ) | 8.209 | 25.67 | 0.320 |
+| A->S when !B&!CI cell_fall (ps) | 377.3 | 276.9 | 1.363 |
+| A->S when !B&!CI rise_transition (ps) | 116.9 | 73.3 | 1.595 |
+| A->S when !B&!CI fall_transition (ps) | 104.2 | 38.63 | 2.697 |
+| A->S when !B&!CI internal energy, output rise (fJ) | 5.654 | 23.6 | 0.240 |
+| A->S when !B&!CI internal energy, output fall (fJ) | 8.209 | 25.66 | 0.320 |
 | A->S when !B&CI cell_rise (ps) | 489.6 | 287.6 | 1.702 |
 | A->S when !B&CI cell_fall (ps) | 394.7 | 242.7 | 1.626 |
 | A->S when !B&CI rise_transition (ps) | 117.6 | 73.32 | 1.604 |
@@ -46,37 +46,37 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | A->S when B&CI rise_transition (ps) | 123.2 | 70.46 | 1.749 |
 | A->S when B&CI fall_transition (ps) | 89.05 | 70.53 | 1.263 |
 | A->S when B&CI internal energy, output rise (fJ) | 7.492 | 26.28 | 0.285 |
-| A->S when B&CI internal energy, output fall (fJ) | 6.014 | 26.99 | 0.223 |
+| A->S when B&CI internal energy, output fall (fJ) | 6.013 | 26.99 | 0.223 |
 | B->S when !A&!CI cell_rise (ps) | 239.4 | 139.4 | 1.717 |
-| B->S when !A&!CI cell_fall (ps) | 395.9 | 143.4 | 2.761 |
-| B->S when !A&!CI rise_transition (ps) | 115.9 | 67.11 | 1.727 |
-| B->S when !A&!CI fall_transition (ps) | 104 | 38.55 | 2.699 |
-| B->S when !A&!CI internal energy, output rise (fJ) | 7.203 | 7.484 | 0.962 |
-| B->S when !A&!CI internal energy, output fall (fJ) | 6.745 | 10.65 | 0.633 |
+| B->S when !A&!CI cell_fall (ps) | 395.9 | 143.2 | 2.765 |
+| B->S when !A&!CI rise_transition (ps) | 115.9 | 67.08 | 1.728 |
+| B->S when !A&!CI fall_transition (ps) | 104 | 38.48 | 2.703 |
+| B->S when !A&!CI internal energy, output rise (fJ) | 7.203 | 7.485 | 0.962 |
+| B->S when !A&!CI internal energy, output fall (fJ) | 6.745 | 10.63 | 0.634 |
 | B->S when !A&CI cell_rise (ps) | 485.6 | 109.2 | 4.445 |
 | B->S when !A&CI cell_fall (ps) | 385.4 | 94.08 | 4.097 |
-| B->S when !A&CI rise_transition (ps) | 117.6 | 75.92 | 1.549 |
-| B->S when !A&CI fall_transition (ps) | 89.82 | 59.25 | 1.516 |
+| B->S when !A&CI rise_transition (ps) | 117.6 | 75.93 | 1.549 |
+| B->S when !A&CI fall_transition (ps) | 89.82 | 59.24 | 1.516 |
 | B->S when !A&CI internal energy, output rise (fJ) | 12.53 | 14.88 | 0.842 |
 | B->S when !A&CI internal energy, output fall (fJ) | 14.25 | 12.44 | 1.146 |
 | B->S when A&!CI cell_rise (ps) | 471.4 | 109.2 | 4.315 |
 | B->S when A&!CI cell_fall (ps) | 402.7 | 94.09 | 4.280 |
-| B->S when A&!CI rise_transition (ps) | 118.7 | 75.92 | 1.564 |
-| B->S when A&!CI fall_transition (ps) | 87.74 | 59.26 | 1.481 |
+| B->S when A&!CI rise_transition (ps) | 118.7 | 75.93 | 1.564 |
+| B->S when A&!CI fall_transition (ps) | 87.74 | 59.25 | 1.481 |
 | B->S when A&!CI internal energy, output rise (fJ) | 12.18 | 14.88 | 0.819 |
 | B->S when A&!CI internal energy, output fall (fJ) | 14.55 | 12.44 | 1.170 |
 | B->S when A&CI cell_rise (ps) | 286.2 | 138.6 | 2.065 |
-| B->S when A&CI cell_fall (ps) | 288.2 | 144.1 | 2.000 |
-| B->S when A&CI rise_transition (ps) | 123.4 | 66.62 | 1.853 |
-| B->S when A&CI fall_transition (ps) | 85.8 | 38.74 | 2.214 |
-| B->S when A&CI internal energy, output rise (fJ) | 8.204 | 7.875 | 1.042 |
-| B->S when A&CI internal energy, output fall (fJ) | 5.322 | 10.05 | 0.529 |
-| CI->S when !A&!B cell_rise (ps) | 243.3 | 316.9 | 0.768 |
+| B->S when A&CI cell_fall (ps) | 288.2 | 143.9 | 2.003 |
+| B->S when A&CI rise_transition (ps) | 123.4 | 66.58 | 1.854 |
+| B->S when A&CI fall_transition (ps) | 85.8 | 38.72 | 2.216 |
+| B->S when A&CI internal energy, output rise (fJ) | 8.204 | 7.877 | 1.042 |
+| B->S when A&CI internal energy, output fall (fJ) | 5.322 | 10.03 | 0.531 |
+| CI->S when !A&!B cell_rise (ps) | 243.3 | 316.8 | 0.768 |
 | CI->S when !A&!B cell_fall (ps) | 391.8 | 274.9 | 1.425 |
-| CI->S when !A&!B rise_transition (ps) | 116.6 | 73.33 | 1.590 |
-| CI->S when !A&!B fall_transition (ps) | 104 | 38.74 | 2.684 |
+| CI->S when !A&!B rise_transition (ps) | 116.6 | 73.28 | 1.591 |
+| CI->S when !A&!B fall_transition (ps) | 104 | 38.63 | 2.691 |
 | CI->S when !A&!B internal energy, output rise (fJ) | 6.785 | 23.4 | 0.290 |
-| CI->S when !A&!B internal energy, output fall (fJ) | 7.691 | 25.21 | 0.305 |
+| CI->S when !A&!B internal energy, output fall (fJ) | 7.691 | 25.22 | 0.305 |
 | CI->S when !A&B cell_rise (ps) | 460.9 | 237.7 | 1.939 |
 | CI->S when !A&B cell_fall (ps) | 382.4 | 261.4 | 1.463 |
 | CI->S when !A&B rise_transition (ps) | 117.2 | 67.91 | 1.726 |
@@ -93,44 +93,44 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | CI->S when A&B cell_fall (ps) | 300.8 | 220.6 | 1.363 |
 | CI->S when A&B rise_transition (ps) | 123.1 | 70.42 | 1.748 |
 | CI->S when A&B fall_transition (ps) | 87 | 69.76 | 1.247 |
-| CI->S when A&B internal energy, output rise (fJ) | 8.278 | 27.09 | 0.306 |
+| CI->S when A&B internal energy, output rise (fJ) | 8.277 | 27.09 | 0.306 |
 | CI->S when A&B internal energy, output fall (fJ) | 5.704 | 25.53 | 0.223 |
-| A->CO when !B&CI cell_rise (ps) | 255.1 | 187.7 | 1.359 |
+| A->CO when !B&CI cell_rise (ps) | 255.1 | 187.6 | 1.359 |
 | A->CO when !B&CI cell_fall (ps) | 343.7 | 206.7 | 1.663 |
-| A->CO when !B&CI rise_transition (ps) | 106.5 | 32.37 | 3.290 |
-| A->CO when !B&CI fall_transition (ps) | 94.27 | 36.3 | 2.597 |
-| A->CO when !B&CI internal energy, output rise (fJ) | 12.77 | 36.99 | 0.345 |
-| A->CO when !B&CI internal energy, output fall (fJ) | 13.95 | 38.6 | 0.361 |
-| A->CO when B&!CI cell_rise (ps) | 255.4 | 310.5 | 0.822 |
-| A->CO when B&!CI cell_fall (ps) | 328.4 | 294 | 1.117 |
-| A->CO when B&!CI rise_transition (ps) | 105.1 | 40.14 | 2.618 |
-| A->CO when B&!CI fall_transition (ps) | 96.33 | 37.67 | 2.557 |
+| A->CO when !B&CI rise_transition (ps) | 106.5 | 32.26 | 3.302 |
+| A->CO when !B&CI fall_transition (ps) | 94.27 | 36.19 | 2.605 |
+| A->CO when !B&CI internal energy, output rise (fJ) | 12.77 | 36.98 | 0.345 |
+| A->CO when !B&CI internal energy, output fall (fJ) | 13.95 | 38.54 | 0.362 |
+| A->CO when B&!CI cell_rise (ps) | 255.4 | 310.4 | 0.823 |
+| A->CO when B&!CI cell_fall (ps) | 328.4 | 293.3 | 1.120 |
+| A->CO when B&!CI rise_transition (ps) | 105.1 | 40.04 | 2.625 |
+| A->CO when B&!CI fall_transition (ps) | 96.33 | 37.6 | 2.562 |
 | A->CO when B&!CI internal energy, output rise (fJ) | 13.68 | 28.12 | 0.486 |
-| A->CO when B&!CI internal energy, output fall (fJ) | 12.85 | 31.66 | 0.406 |
+| A->CO when B&!CI internal energy, output fall (fJ) | 12.85 | 31.58 | 0.407 |
 | B->CO when !A&CI cell_rise (ps) | 254.5 | 138 | 1.844 |
-| B->CO when !A&CI cell_fall (ps) | 339.1 | 146.2 | 2.320 |
-| B->CO when !A&CI rise_transition (ps) | 105.4 | 39.31 | 2.682 |
-| B->CO when !A&CI fall_transition (ps) | 94.28 | 36.79 | 2.563 |
-| B->CO when !A&CI internal energy, output rise (fJ) | 14.47 | 12.51 | 1.156 |
-| B->CO when !A&CI internal energy, output fall (fJ) | 12.66 | 15.05 | 0.841 |
+| B->CO when !A&CI cell_fall (ps) | 339.1 | 145.7 | 2.327 |
+| B->CO when !A&CI rise_transition (ps) | 105.4 | 39.19 | 2.690 |
+| B->CO when !A&CI fall_transition (ps) | 94.28 | 36.7 | 2.569 |
+| B->CO when !A&CI internal energy, output rise (fJ) | 14.47 | 12.51 | 1.157 |
+| B->CO when !A&CI internal energy, output fall (fJ) | 12.66 | 14.99 | 0.845 |
 | B->CO when A&!CI cell_rise (ps) | 250.8 | 138 | 1.817 |
-| B->CO when A&!CI cell_fall (ps) | 332 | 146.2 | 2.272 |
-| B->CO when A&!CI rise_transition (ps) | 105.1 | 39.31 | 2.674 |
-| B->CO when A&!CI fall_transition (ps) | 93.78 | 36.79 | 2.549 |
+| B->CO when A&!CI cell_fall (ps) | 332 | 145.7 | 2.279 |
+| B->CO when A&!CI rise_transition (ps) | 105.1 | 39.19 | 2.682 |
+| B->CO when A&!CI fall_transition (ps) | 93.78 | 36.7 | 2.555 |
 | B->CO when A&!CI internal energy, output rise (fJ) | 14.73 | 12.51 | 1.177 |
-| B->CO when A&!CI internal energy, output fall (fJ) | 12.33 | 15.05 | 0.819 |
+| B->CO when A&!CI internal energy, output fall (fJ) | 12.33 | 14.99 | 0.823 |
 | CI->CO when !A&B cell_rise (ps) | 247.8 | 312.3 | 0.793 |
-| CI->CO when !A&B cell_fall (ps) | 320.2 | 291.7 | 1.098 |
-| CI->CO when !A&B rise_transition (ps) | 105.4 | 40.2 | 2.621 |
-| CI->CO when !A&B fall_transition (ps) | 96.75 | 37.7 | 2.567 |
+| CI->CO when !A&B cell_fall (ps) | 320.2 | 291.3 | 1.099 |
+| CI->CO when !A&B rise_transition (ps) | 105.4 | 40.09 | 2.628 |
+| CI->CO when !A&B fall_transition (ps) | 96.75 | 37.6 | 2.573 |
 | CI->CO when !A&B internal energy, output rise (fJ) | 13.45 | 27.94 | 0.481 |
-| CI->CO when !A&B internal energy, output fall (fJ) | 12.2 | 31.2 | 0.391 |
-| CI->CO when A&!B cell_rise (ps) | 249 | 192.1 | 1.296 |
+| CI->CO when !A&B internal energy, output fall (fJ) | 12.2 | 31.13 | 0.392 |
+| CI->CO when A&!B cell_rise (ps) | 249 | 192 | 1.297 |
 | CI->CO when A&!B cell_fall (ps) | 329.4 | 215.3 | 1.530 |
-| CI->CO when A&!B rise_transition (ps) | 106.9 | 32.35 | 3.304 |
-| CI->CO when A&!B fall_transition (ps) | 93.76 | 36.39 | 2.577 |
+| CI->CO when A&!B rise_transition (ps) | 106.9 | 32.27 | 3.312 |
+| CI->CO when A&!B fall_transition (ps) | 93.76 | 36.29 | 2.584 |
 | CI->CO when A&!B internal energy, output rise (fJ) | 13.51 | 37.8 | 0.357 |
-| CI->CO when A&!B internal energy, output fall (fJ) | 12.32 | 37.74 | 0.326 |
+| CI->CO when A&!B internal energy, output fall (fJ) | 12.32 | 37.7 | 0.327 |
 | leakage when !A&!B&!CI (pW) | 112.5 | 642.2 | 0.175 |
 | leakage when !A&!B&CI (pW) | 118.7 | 629.5 | 0.189 |
 | leakage when !A&B&!CI (pW) | 128.7 | 611.7 | 0.210 |
@@ -145,11 +145,11 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_fa28_1 | kit_fa_composite | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 7.587 | 9.82 | 0.773 |
+| A rise_capacitance (fF) | 7.586 | 9.82 | 0.773 |
 | A fall_capacitance (fF) | 7.681 | 9.762 | 0.787 |
-| B rise_capacitance (fF) | 7.763 | 9.732 | 0.798 |
+| B rise_capacitance (fF) | 7.762 | 9.732 | 0.798 |
 | B fall_capacitance (fF) | 7.616 | 9.69 | 0.786 |
-| CI rise_capacitance (fF) | 6.68 | 9.371 | 0.713 |
+| CI rise_capacitance (fF) | 6.68 | 9.37 | 0.713 |
 | CI fall_capacitance (fF) | 6.645 | 9.314 | 0.713 |
 | A->S when !B&!CI cell_rise (ps) | 364.2 | 476.5 | 0.764 |
 | A->S when !B&!CI cell_fall (ps) | 607.8 | 423.6 | 1.435 |
@@ -163,31 +163,31 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | A->S when !B&CI fall_transition (ps) | 142.6 | 63.07 | 2.262 |
 | A->S when !B&CI internal energy, output rise (fJ) | 11.14 | 30.55 | 0.365 |
 | A->S when !B&CI internal energy, output fall (fJ) | 10.1 | 29.44 | 0.343 |
-| A->S when B&!CI cell_rise (ps) | 754.4 | 364.1 | 2.072 |
+| A->S when B&!CI cell_rise (ps) | 754.5 | 364.1 | 2.072 |
 | A->S when B&!CI cell_fall (ps) | 659.1 | 389 | 1.695 |
 | A->S when B&!CI rise_transition (ps) | 188.3 | 105.4 | 1.787 |
 | A->S when B&!CI fall_transition (ps) | 144.3 | 112.8 | 1.279 |
 | A->S when B&!CI internal energy, output rise (fJ) | 10.24 | 24.97 | 0.410 |
 | A->S when B&!CI internal energy, output fall (fJ) | 10.83 | 22.48 | 0.482 |
 | A->S when B&CI cell_rise (ps) | 444.8 | 316.7 | 1.404 |
-| A->S when B&CI cell_fall (ps) | 432.8 | 345.8 | 1.252 |
+| A->S when B&CI cell_fall (ps) | 432.8 | 345.8 | 1.251 |
 | A->S when B&CI rise_transition (ps) | 198.3 | 109.3 | 1.814 |
 | A->S when B&CI fall_transition (ps) | 146.7 | 111.5 | 1.316 |
-| A->S when B&CI internal energy, output rise (fJ) | 6.062 | 20.89 | 0.290 |
-| A->S when B&CI internal energy, output fall (fJ) | 4.9 | 21.44 | 0.228 |
+| A->S when B&CI internal energy, output rise (fJ) | 6.061 | 20.89 | 0.290 |
+| A->S when B&CI internal energy, output fall (fJ) | 4.899 | 21.44 | 0.228 |
 | B->S when !A&!CI cell_rise (ps) | 376.4 | 199.6 | 1.885 |
-| B->S when !A&!CI cell_fall (ps) | 641.1 | 212 | 3.023 |
+| B->S when !A&!CI cell_fall (ps) | 641.1 | 212 | 3.024 |
 | B->S when !A&!CI rise_transition (ps) | 186.3 | 104.2 | 1.787 |
 | B->S when !A&!CI fall_transition (ps) | 170.6 | 61.55 | 2.771 |
 | B->S when !A&!CI internal energy, output rise (fJ) | 5.828 | 6.178 | 0.943 |
-| B->S when !A&!CI internal energy, output fall (fJ) | 5.448 | 8.472 | 0.643 |
+| B->S when !A&!CI internal energy, output fall (fJ) | 5.447 | 8.472 | 0.643 |
 | B->S when !A&CI cell_rise (ps) | 782.4 | 155.5 | 5.033 |
-| B->S when !A&CI cell_fall (ps) | 623.5 | 134.2 | 4.645 |
+| B->S when !A&CI cell_fall (ps) | 623.5 | 134.2 | 4.646 |
 | B->S when !A&CI rise_transition (ps) | 189 | 114.7 | 1.648 |
 | B->S when !A&CI fall_transition (ps) | 148 | 93.42 | 1.584 |
 | B->S when !A&CI internal energy, output rise (fJ) | 10.11 | 11.86 | 0.853 |
 | B->S when !A&CI internal energy, output fall (fJ) | 11.43 | 10.12 | 1.129 |
-| B->S when A&!CI cell_rise (ps) | 757 | 155.5 | 4.870 |
+| B->S when A&!CI cell_rise (ps) | 757 | 155.4 | 4.870 |
 | B->S when A&!CI cell_fall (ps) | 650.8 | 134.2 | 4.848 |
 | B->S when A&!CI rise_transition (ps) | 190.7 | 114.7 | 1.663 |
 | B->S when A&!CI fall_transition (ps) | 144.3 | 93.43 | 1.545 |
@@ -198,14 +198,14 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | B->S when A&CI rise_transition (ps) | 198.6 | 103.5 | 1.920 |
 | B->S when A&CI fall_transition (ps) | 141.4 | 61.99 | 2.282 |
 | B->S when A&CI internal energy, output rise (fJ) | 6.609 | 6.454 | 1.024 |
-| B->S when A&CI internal energy, output fall (fJ) | 4.34 | 8.024 | 0.541 |
+| B->S when A&CI internal energy, output fall (fJ) | 4.34 | 8.023 | 0.541 |
 | CI->S when !A&!B cell_rise (ps) | 383.3 | 480.5 | 0.798 |
 | CI->S when !A&!B cell_fall (ps) | 635 | 416.8 | 1.524 |
 | CI->S when !A&!B rise_transition (ps) | 187.4 | 113.2 | 1.655 |
 | CI->S when !A&!B fall_transition (ps) | 170.5 | 61.87 | 2.755 |
-| CI->S when !A&!B internal energy, output rise (fJ) | 5.47 | 18.8 | 0.291 |
+| CI->S when !A&!B internal energy, output rise (fJ) | 5.47 | 18.81 | 0.291 |
 | CI->S when !A&!B internal energy, output fall (fJ) | 6.177 | 20.03 | 0.308 |
-| CI->S when !A&B cell_rise (ps) | 743.4 | 357.2 | 2.081 |
+| CI->S when !A&B cell_rise (ps) | 743.5 | 357.2 | 2.081 |
 | CI->S when !A&B cell_fall (ps) | 618.7 | 393.1 | 1.574 |
 | CI->S when !A&B rise_transition (ps) | 188.3 | 105.4 | 1.787 |
 | CI->S when !A&B fall_transition (ps) | 149.3 | 113.9 | 1.311 |
@@ -216,12 +216,12 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | CI->S when A&!B rise_transition (ps) | 190.7 | 113.3 | 1.683 |
 | CI->S when A&!B fall_transition (ps) | 142.8 | 63.05 | 2.264 |
 | CI->S when A&!B internal energy, output rise (fJ) | 9.847 | 29.97 | 0.329 |
-| CI->S when A&!B internal energy, output fall (fJ) | 10.73 | 30.07 | 0.357 |
-| CI->S when A&B cell_rise (ps) | 465.7 | 309.4 | 1.505 |
+| CI->S when A&!B internal energy, output fall (fJ) | 10.74 | 30.07 | 0.357 |
+| CI->S when A&B cell_rise (ps) | 465.6 | 309.4 | 1.505 |
 | CI->S when A&B cell_fall (ps) | 475.2 | 331.7 | 1.433 |
 | CI->S when A&B rise_transition (ps) | 198.1 | 109.3 | 1.812 |
 | CI->S when A&B fall_transition (ps) | 143.1 | 110.4 | 1.297 |
-| CI->S when A&B internal energy, output rise (fJ) | 6.654 | 21.52 | 0.309 |
+| CI->S when A&B internal energy, output rise (fJ) | 6.653 | 21.52 | 0.309 |
 | CI->S when A&B internal energy, output fall (fJ) | 4.61 | 20.45 | 0.225 |
 | A->CO when !B&CI cell_rise (ps) | 405.3 | 279.9 | 1.448 |
 | A->CO when !B&CI cell_fall (ps) | 547.5 | 306.2 | 1.788 |
@@ -273,27 +273,27 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_fa28_1 | kit_fa_composite | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 7.234 | 8.703 | 0.831 |
-| A fall_capacitance (fF) | 7.311 | 8.572 | 0.853 |
-| B rise_capacitance (fF) | 7.289 | 8.504 | 0.857 |
-| B fall_capacitance (fF) | 7.11 | 8.374 | 0.849 |
-| CI rise_capacitance (fF) | 6.349 | 8.56 | 0.742 |
-| CI fall_capacitance (fF) | 6.31 | 8.445 | 0.747 |
+| A rise_capacitance (fF) | 7.222 | 8.703 | 0.830 |
+| A fall_capacitance (fF) | 7.3 | 8.572 | 0.852 |
+| B rise_capacitance (fF) | 7.277 | 8.504 | 0.856 |
+| B fall_capacitance (fF) | 7.098 | 8.374 | 0.848 |
+| CI rise_capacitance (fF) | 6.336 | 8.56 | 0.740 |
+| CI fall_capacitance (fF) | 6.299 | 8.445 | 0.746 |
 | A->S when !B&!CI cell_rise (ps) | 6.758e+04 | 5.991e+04 | 1.128 |
 | A->S when !B&!CI cell_fall (ps) | 8.35e+04 | 5.259e+04 | 1.588 |
-| A->S when !B&!CI rise_transition (ps) | 2.212e+04 | 9802 | 2.256 |
-| A->S when !B&!CI fall_transition (ps) | 2.573e+04 | 9123 | 2.820 |
-| A->S when !B&!CI internal energy, output rise (fJ) | 0.6117 | 2.527 | 0.242 |
-| A->S when !B&!CI internal energy, output fall (fJ) | 0.9082 | 2.663 | 0.341 |
+| A->S when !B&!CI rise_transition (ps) | 2.212e+04 | 9802 | 2.257 |
+| A->S when !B&!CI fall_transition (ps) | 2.573e+04 | 9123 | 2.821 |
+| A->S when !B&!CI internal energy, output rise (fJ) | 0.6118 | 2.527 | 0.242 |
+| A->S when !B&!CI internal energy, output fall (fJ) | 0.9079 | 2.663 | 0.341 |
 | A->S when !B&CI cell_rise (ps) | 1.167e+05 | 4.828e+04 | 2.416 |
 | A->S when !B&CI cell_fall (ps) | 1.19e+05 | 6.442e+04 | 1.847 |
-| A->S when !B&CI rise_transition (ps) | 2.206e+04 | 9825 | 2.245 |
-| A->S when !B&CI fall_transition (ps) | 2.323e+04 | 9269 | 2.506 |
+| A->S when !B&CI rise_transition (ps) | 2.206e+04 | 9825 | 2.246 |
+| A->S when !B&CI fall_transition (ps) | 2.322e+04 | 9269 | 2.506 |
 | A->S when !B&CI internal energy, output rise (fJ) | 1.492 | 4.01 | 0.372 |
 | A->S when !B&CI internal energy, output fall (fJ) | 1.358 | 3.885 | 0.350 |
-| A->S when B&!CI cell_rise (ps) | 1.149e+05 | 4.359e+04 | 2.636 |
+| A->S when B&!CI cell_rise (ps) | 1.149e+05 | 4.36e+04 | 2.636 |
 | A->S when B&!CI cell_fall (ps) | 1.21e+05 | 5.418e+04 | 2.233 |
-| A->S when B&!CI rise_transition (ps) | 2.193e+04 | 9800 | 2.237 |
+| A->S when B&!CI rise_transition (ps) | 2.193e+04 | 9800 | 2.238 |
 | A->S when B&!CI fall_transition (ps) | 2.338e+04 | 2.055e+04 | 1.138 |
 | A->S when B&!CI internal energy, output rise (fJ) | 1.411 | 3.141 | 0.449 |
 | A->S when B&!CI internal energy, output fall (fJ) | 1.427 | 2.878 | 0.496 |
@@ -301,92 +301,92 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | A->S when B&CI cell_fall (ps) | 6.12e+04 | 4.254e+04 | 1.439 |
 | A->S when B&CI rise_transition (ps) | 2.469e+04 | 1.081e+04 | 2.284 |
 | A->S when B&CI fall_transition (ps) | 2.319e+04 | 2.05e+04 | 1.131 |
-| A->S when B&CI internal energy, output rise (fJ) | 0.8178 | 2.71 | 0.302 |
-| A->S when B&CI internal energy, output fall (fJ) | 0.6805 | 2.604 | 0.261 |
+| A->S when B&CI internal energy, output rise (fJ) | 0.8177 | 2.71 | 0.302 |
+| A->S when B&CI internal energy, output fall (fJ) | 0.6806 | 2.604 | 0.261 |
 | B->S when !A&!CI cell_rise (ps) | 6.889e+04 | 2.467e+04 | 2.793 |
-| B->S when !A&!CI cell_fall (ps) | 8.824e+04 | 2.335e+04 | 3.778 |
+| B->S when !A&!CI cell_fall (ps) | 8.824e+04 | 2.336e+04 | 3.778 |
 | B->S when !A&!CI rise_transition (ps) | 2.193e+04 | 9700 | 2.261 |
 | B->S when !A&!CI fall_transition (ps) | 2.567e+04 | 9111 | 2.817 |
-| B->S when !A&!CI internal energy, output rise (fJ) | 0.7796 | 0.8525 | 0.914 |
+| B->S when !A&!CI internal energy, output rise (fJ) | 0.7795 | 0.8526 | 0.914 |
 | B->S when !A&!CI internal energy, output fall (fJ) | 0.7614 | 1.087 | 0.700 |
 | B->S when !A&CI cell_rise (ps) | 1.162e+05 | 1.281e+04 | 9.073 |
-| B->S when !A&CI cell_fall (ps) | 1.173e+05 | 2.318e+04 | 5.062 |
-| B->S when !A&CI rise_transition (ps) | 2.205e+04 | 9693 | 2.274 |
+| B->S when !A&CI cell_fall (ps) | 1.173e+05 | 2.318e+04 | 5.061 |
+| B->S when !A&CI rise_transition (ps) | 2.205e+04 | 9693 | 2.275 |
 | B->S when !A&CI fall_transition (ps) | 2.323e+04 | 2.05e+04 | 1.133 |
-| B->S when !A&CI internal energy, output rise (fJ) | 1.365 | 1.486 | 0.919 |
-| B->S when !A&CI internal energy, output fall (fJ) | 1.539 | 1.298 | 1.185 |
-| B->S when A&!CI cell_rise (ps) | 1.136e+05 | 1.281e+04 | 8.866 |
-| B->S when A&!CI cell_fall (ps) | 1.182e+05 | 2.318e+04 | 5.100 |
+| B->S when !A&CI internal energy, output rise (fJ) | 1.365 | 1.487 | 0.918 |
+| B->S when !A&CI internal energy, output fall (fJ) | 1.538 | 1.298 | 1.185 |
+| B->S when A&!CI cell_rise (ps) | 1.136e+05 | 1.281e+04 | 8.865 |
+| B->S when A&!CI cell_fall (ps) | 1.182e+05 | 2.318e+04 | 5.099 |
 | B->S when A&!CI rise_transition (ps) | 2.211e+04 | 9693 | 2.281 |
 | B->S when A&!CI fall_transition (ps) | 2.336e+04 | 2.05e+04 | 1.139 |
-| B->S when A&!CI internal energy, output rise (fJ) | 1.322 | 1.486 | 0.890 |
+| B->S when A&!CI internal energy, output rise (fJ) | 1.322 | 1.487 | 0.889 |
 | B->S when A&!CI internal energy, output fall (fJ) | 1.549 | 1.298 | 1.193 |
-| B->S when A&CI cell_rise (ps) | 9.72e+04 | 2.451e+04 | 3.966 |
-| B->S when A&CI cell_fall (ps) | 6.265e+04 | 2.409e+04 | 2.600 |
-| B->S when A&CI rise_transition (ps) | 2.474e+04 | 9696 | 2.551 |
+| B->S when A&CI cell_rise (ps) | 9.722e+04 | 2.451e+04 | 3.966 |
+| B->S when A&CI cell_fall (ps) | 6.264e+04 | 2.409e+04 | 2.600 |
+| B->S when A&CI rise_transition (ps) | 2.474e+04 | 9696 | 2.552 |
 | B->S when A&CI fall_transition (ps) | 2.321e+04 | 9191 | 2.526 |
-| B->S when A&CI internal energy, output rise (fJ) | 0.8885 | 0.8999 | 0.987 |
-| B->S when A&CI internal energy, output fall (fJ) | 0.5925 | 1.042 | 0.569 |
-| CI->S when !A&!B cell_rise (ps) | 7.029e+04 | 5.97e+04 | 1.177 |
+| B->S when A&CI internal energy, output rise (fJ) | 0.8884 | 0.9 | 0.987 |
+| B->S when A&CI internal energy, output fall (fJ) | 0.5928 | 1.042 | 0.569 |
+| CI->S when !A&!B cell_rise (ps) | 7.028e+04 | 5.97e+04 | 1.177 |
 | CI->S when !A&!B cell_fall (ps) | 8.684e+04 | 5.243e+04 | 1.656 |
-| CI->S when !A&!B rise_transition (ps) | 2.208e+04 | 9809 | 2.251 |
+| CI->S when !A&!B rise_transition (ps) | 2.209e+04 | 9809 | 2.252 |
 | CI->S when !A&!B fall_transition (ps) | 2.567e+04 | 9123 | 2.813 |
-| CI->S when !A&!B internal energy, output rise (fJ) | 0.7005 | 2.544 | 0.275 |
-| CI->S when !A&!B internal energy, output fall (fJ) | 0.8379 | 2.693 | 0.311 |
+| CI->S when !A&!B internal energy, output rise (fJ) | 0.7007 | 2.544 | 0.275 |
+| CI->S when !A&!B internal energy, output fall (fJ) | 0.8377 | 2.693 | 0.311 |
 | CI->S when !A&B cell_rise (ps) | 1.147e+05 | 4.343e+04 | 2.641 |
 | CI->S when !A&B cell_fall (ps) | 1.179e+05 | 5.391e+04 | 2.187 |
-| CI->S when !A&B rise_transition (ps) | 2.192e+04 | 9803 | 2.236 |
-| CI->S when !A&B fall_transition (ps) | 2.324e+04 | 2.061e+04 | 1.128 |
+| CI->S when !A&B rise_transition (ps) | 2.193e+04 | 9803 | 2.237 |
+| CI->S when !A&B fall_transition (ps) | 2.325e+04 | 2.061e+04 | 1.128 |
 | CI->S when !A&B internal energy, output rise (fJ) | 1.366 | 3.17 | 0.431 |
-| CI->S when !A&B internal energy, output fall (fJ) | 1.452 | 2.896 | 0.502 |
+| CI->S when !A&B internal energy, output fall (fJ) | 1.452 | 2.896 | 0.501 |
 | CI->S when A&!B cell_rise (ps) | 1.154e+05 | 4.745e+04 | 2.431 |
 | CI->S when A&!B cell_fall (ps) | 1.184e+05 | 6.35e+04 | 1.864 |
 | CI->S when A&!B rise_transition (ps) | 2.213e+04 | 9817 | 2.254 |
 | CI->S when A&!B fall_transition (ps) | 2.322e+04 | 9268 | 2.505 |
 | CI->S when A&!B internal energy, output rise (fJ) | 1.366 | 3.949 | 0.346 |
 | CI->S when A&!B internal energy, output fall (fJ) | 1.46 | 3.954 | 0.369 |
-| CI->S when A&B cell_rise (ps) | 9.758e+04 | 5.667e+04 | 1.722 |
+| CI->S when A&B cell_rise (ps) | 9.757e+04 | 5.667e+04 | 1.722 |
 | CI->S when A&B cell_fall (ps) | 6.378e+04 | 4.178e+04 | 1.527 |
-| CI->S when A&B rise_transition (ps) | 2.464e+04 | 1.081e+04 | 2.279 |
+| CI->S when A&B rise_transition (ps) | 2.464e+04 | 1.081e+04 | 2.280 |
 | CI->S when A&B fall_transition (ps) | 2.337e+04 | 2.044e+04 | 1.143 |
-| CI->S when A&B internal energy, output rise (fJ) | 0.8842 | 2.778 | 0.318 |
-| CI->S when A&B internal energy, output fall (fJ) | 0.6139 | 2.536 | 0.242 |
-| A->CO when !B&CI cell_rise (ps) | 8.198e+04 | 4.97e+04 | 1.650 |
+| CI->S when A&B internal energy, output rise (fJ) | 0.884 | 2.778 | 0.318 |
+| CI->S when A&B internal energy, output fall (fJ) | 0.6142 | 2.537 | 0.242 |
+| A->CO when !B&CI cell_rise (ps) | 8.197e+04 | 4.97e+04 | 1.649 |
 | A->CO when !B&CI cell_fall (ps) | 7.496e+04 | 3.67e+04 | 2.042 |
-| A->CO when !B&CI rise_transition (ps) | 2.263e+04 | 5298 | 4.272 |
-| A->CO when !B&CI fall_transition (ps) | 2.306e+04 | 8503 | 2.712 |
+| A->CO when !B&CI rise_transition (ps) | 2.264e+04 | 5298 | 4.273 |
+| A->CO when !B&CI fall_transition (ps) | 2.306e+04 | 8503 | 2.713 |
 | A->CO when !B&CI internal energy, output rise (fJ) | 1.375 | 3.89 | 0.354 |
-| A->CO when !B&CI internal energy, output fall (fJ) | 1.508 | 4.045 | 0.373 |
+| A->CO when !B&CI internal energy, output fall (fJ) | 1.508 | 4.046 | 0.373 |
 | A->CO when B&!CI cell_rise (ps) | 8.25e+04 | 7.239e+04 | 1.140 |
 | A->CO when B&!CI cell_fall (ps) | 7.457e+04 | 5.531e+04 | 1.348 |
-| A->CO when B&!CI rise_transition (ps) | 2.239e+04 | 7939 | 2.820 |
-| A->CO when B&!CI fall_transition (ps) | 2.307e+04 | 8631 | 2.672 |
+| A->CO when B&!CI rise_transition (ps) | 2.239e+04 | 7939 | 2.821 |
+| A->CO when B&!CI fall_transition (ps) | 2.307e+04 | 8631 | 2.673 |
 | A->CO when B&!CI internal energy, output rise (fJ) | 1.443 | 2.892 | 0.499 |
-| A->CO when B&!CI internal energy, output fall (fJ) | 1.428 | 3.155 | 0.452 |
-| B->CO when !A&CI cell_rise (ps) | 8.031e+04 | 3.81e+04 | 2.108 |
+| A->CO when B&!CI internal energy, output fall (fJ) | 1.428 | 3.155 | 0.453 |
+| B->CO when !A&CI cell_rise (ps) | 8.03e+04 | 3.81e+04 | 2.108 |
 | B->CO when !A&CI cell_fall (ps) | 7.46e+04 | 2.306e+04 | 3.235 |
-| B->CO when !A&CI rise_transition (ps) | 2.232e+04 | 7944 | 2.809 |
-| B->CO when !A&CI fall_transition (ps) | 2.306e+04 | 8515 | 2.708 |
+| B->CO when !A&CI rise_transition (ps) | 2.232e+04 | 7944 | 2.810 |
+| B->CO when !A&CI fall_transition (ps) | 2.306e+04 | 8515 | 2.709 |
 | B->CO when !A&CI internal energy, output rise (fJ) | 1.555 | 1.269 | 1.225 |
 | B->CO when !A&CI internal energy, output fall (fJ) | 1.382 | 1.511 | 0.915 |
-| B->CO when A&!CI cell_rise (ps) | 8.013e+04 | 3.81e+04 | 2.103 |
-| B->CO when A&!CI cell_fall (ps) | 7.322e+04 | 2.306e+04 | 3.175 |
+| B->CO when A&!CI cell_rise (ps) | 8.011e+04 | 3.81e+04 | 2.103 |
+| B->CO when A&!CI cell_fall (ps) | 7.321e+04 | 2.306e+04 | 3.174 |
 | B->CO when A&!CI rise_transition (ps) | 2.239e+04 | 7944 | 2.819 |
-| B->CO when A&!CI fall_transition (ps) | 2.302e+04 | 8515 | 2.703 |
+| B->CO when A&!CI fall_transition (ps) | 2.302e+04 | 8515 | 2.704 |
 | B->CO when A&!CI internal energy, output rise (fJ) | 1.565 | 1.269 | 1.233 |
 | B->CO when A&!CI internal energy, output fall (fJ) | 1.339 | 1.511 | 0.886 |
 | CI->CO when !A&B cell_rise (ps) | 8.009e+04 | 7.22e+04 | 1.109 |
 | CI->CO when !A&B cell_fall (ps) | 7.446e+04 | 5.514e+04 | 1.350 |
-| CI->CO when !A&B rise_transition (ps) | 2.231e+04 | 7949 | 2.807 |
-| CI->CO when !A&B fall_transition (ps) | 2.311e+04 | 8631 | 2.677 |
-| CI->CO when !A&B internal energy, output rise (fJ) | 1.469 | 2.91 | 0.505 |
+| CI->CO when !A&B rise_transition (ps) | 2.232e+04 | 7949 | 2.808 |
+| CI->CO when !A&B fall_transition (ps) | 2.311e+04 | 8631 | 2.678 |
+| CI->CO when !A&B internal energy, output rise (fJ) | 1.469 | 2.911 | 0.505 |
 | CI->CO when !A&B internal energy, output fall (fJ) | 1.384 | 3.185 | 0.434 |
-| CI->CO when A&!B cell_rise (ps) | 8.164e+04 | 5.136e+04 | 1.590 |
-| CI->CO when A&!B cell_fall (ps) | 7.424e+04 | 3.727e+04 | 1.992 |
-| CI->CO when A&!B rise_transition (ps) | 2.292e+04 | 5300 | 4.325 |
-| CI->CO when A&!B fall_transition (ps) | 2.302e+04 | 8502 | 2.708 |
+| CI->CO when A&!B cell_rise (ps) | 8.165e+04 | 5.137e+04 | 1.590 |
+| CI->CO when A&!B cell_fall (ps) | 7.423e+04 | 3.727e+04 | 1.992 |
+| CI->CO when A&!B rise_transition (ps) | 2.293e+04 | 5300 | 4.326 |
+| CI->CO when A&!B fall_transition (ps) | 2.303e+04 | 8502 | 2.708 |
 | CI->CO when A&!B internal energy, output rise (fJ) | 1.477 | 3.959 | 0.373 |
-| CI->CO when A&!B internal energy, output fall (fJ) | 1.383 | 3.984 | 0.347 |
+| CI->CO when A&!B internal energy, output fall (fJ) | 1.383 | 3.985 | 0.347 |
 | leakage when !A&!B&!CI (pW) | 9.75 | 49.03 | 0.199 |
 | leakage when !A&!B&CI (pW) | 11.4 | 53.09 | 0.215 |
 | leakage when !A&B&!CI (pW) | 11.3 | 50.38 | 0.224 |

@@ -17,13 +17,13 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_gbuf_1 | sg13g2_buf_1 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 3.431 | 3.451 | 0.994 |
-| A fall_capacitance (fF) | 3.43 | 3.451 | 0.994 |
-| A->X cell_rise (ps) | 100.1 | 101.5 | 0.987 |
+| A rise_capacitance (fF) | 3.429 | 3.45 | 0.994 |
+| A fall_capacitance (fF) | 3.43 | 3.45 | 0.994 |
+| A->X cell_rise (ps) | 100.1 | 101.4 | 0.987 |
 | A->X cell_fall (ps) | 103.4 | 104.8 | 0.986 |
-| A->X rise_transition (ps) | 32.68 | 32.97 | 0.991 |
-| A->X fall_transition (ps) | 28.46 | 28.89 | 0.985 |
-| A->X internal energy, output rise (fJ) | 6.787 | 6.899 | 0.984 |
+| A->X rise_transition (ps) | 32.56 | 32.88 | 0.990 |
+| A->X fall_transition (ps) | 28.33 | 28.76 | 0.985 |
+| A->X internal energy, output rise (fJ) | 6.786 | 6.899 | 0.984 |
 | A->X internal energy, output fall (fJ) | 6.522 | 6.778 | 0.962 |
 | leakage when !A (pW) | 108.2 | 108.2 | 1.000 |
 | leakage when A (pW) | 100.9 | 100.9 | 1.000 |
@@ -33,14 +33,14 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_gbuf_1 | sg13g2_buf_1 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 3.285 | 3.306 | 0.994 |
+| A rise_capacitance (fF) | 3.285 | 3.305 | 0.994 |
 | A fall_capacitance (fF) | 3.286 | 3.306 | 0.994 |
 | A->X cell_rise (ps) | 138 | 140.1 | 0.985 |
 | A->X cell_fall (ps) | 142.4 | 144.7 | 0.984 |
 | A->X rise_transition (ps) | 50.23 | 50.85 | 0.988 |
 | A->X fall_transition (ps) | 45.21 | 46.02 | 0.982 |
-| A->X internal energy, output rise (fJ) | 5.5 | 5.612 | 0.980 |
-| A->X internal energy, output fall (fJ) | 5.289 | 5.517 | 0.959 |
+| A->X internal energy, output rise (fJ) | 5.501 | 5.613 | 0.980 |
+| A->X internal energy, output fall (fJ) | 5.289 | 5.518 | 0.959 |
 | leakage when !A (pW) | 564.3 | 564.3 | 1.000 |
 | leakage when A (pW) | 489.8 | 489.8 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 527 | 527.1 | 1.000 |
@@ -55,8 +55,8 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | A->X cell_fall (ps) | 1.452e+04 | 1.486e+04 | 0.978 |
 | A->X rise_transition (ps) | 5460 | 5656 | 0.965 |
 | A->X fall_transition (ps) | 7773 | 7907 | 0.983 |
-| A->X internal energy, output rise (fJ) | 0.7715 | 0.7961 | 0.969 |
-| A->X internal energy, output fall (fJ) | 0.745 | 0.785 | 0.949 |
+| A->X internal energy, output rise (fJ) | 0.7715 | 0.7962 | 0.969 |
+| A->X internal energy, output fall (fJ) | 0.745 | 0.7851 | 0.949 |
 | leakage when !A (pW) | 10.76 | 10.76 | 1.000 |
 | leakage when A (pW) | 10.04 | 10.04 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 10.4 | 10.4 | 1.000 |

@@ -17,14 +17,14 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_ginv_1 | sg13g2_inv_1 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 4.426 | 4.182 | 1.058 |
+| A rise_capacitance (fF) | 4.425 | 4.182 | 1.058 |
 | A fall_capacitance (fF) | 4.426 | 4.182 | 1.058 |
-| A->Y cell_rise (ps) | 64.84 | 64.02 | 1.013 |
-| A->Y cell_fall (ps) | 61.32 | 60.61 | 1.012 |
-| A->Y rise_transition (ps) | 43.47 | 43.24 | 1.005 |
-| A->Y fall_transition (ps) | 36.01 | 35.82 | 1.005 |
-| A->Y internal energy, output rise (fJ) | 2.047 | 1.935 | 1.058 |
-| A->Y internal energy, output fall (fJ) | 1.915 | 1.807 | 1.060 |
+| A->Y cell_rise (ps) | 64.86 | 64.03 | 1.013 |
+| A->Y cell_fall (ps) | 61.36 | 60.64 | 1.012 |
+| A->Y rise_transition (ps) | 43.36 | 43.16 | 1.005 |
+| A->Y fall_transition (ps) | 35.85 | 35.68 | 1.005 |
+| A->Y internal energy, output rise (fJ) | 2.047 | 1.934 | 1.058 |
+| A->Y internal energy, output fall (fJ) | 1.913 | 1.804 | 1.061 |
 | leakage when !A (pW) | 40.66 | 40.66 | 1.000 |
 | leakage when A (pW) | 79.53 | 79.53 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 60.09 | 60.09 | 1.000 |
@@ -33,11 +33,11 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_ginv_1 | sg13g2_inv_1 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 4.233 | 3.99 | 1.061 |
+| A rise_capacitance (fF) | 4.233 | 3.989 | 1.061 |
 | A fall_capacitance (fF) | 4.234 | 3.99 | 1.061 |
 | A->Y cell_rise (ps) | 84.52 | 83.54 | 1.012 |
-| A->Y cell_fall (ps) | 80.33 | 79.39 | 1.012 |
-| A->Y rise_transition (ps) | 52.01 | 51.5 | 1.010 |
+| A->Y cell_fall (ps) | 80.35 | 79.39 | 1.012 |
+| A->Y rise_transition (ps) | 52 | 51.49 | 1.010 |
 | A->Y fall_transition (ps) | 43.27 | 42.97 | 1.007 |
 | A->Y internal energy, output rise (fJ) | 1.687 | 1.589 | 1.061 |
 | A->Y internal energy, output fall (fJ) | 1.622 | 1.528 | 1.062 |
@@ -52,11 +52,11 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | A rise_capacitance (fF) | 3.878 | 3.634 | 1.067 |
 | A fall_capacitance (fF) | 3.874 | 3.63 | 1.067 |
 | A->Y cell_rise (ps) | 6015 | 5921 | 1.016 |
-| A->Y cell_fall (ps) | 8373 | 8223 | 1.018 |
+| A->Y cell_fall (ps) | 8374 | 8223 | 1.018 |
 | A->Y rise_transition (ps) | 3638 | 3571 | 1.019 |
 | A->Y fall_transition (ps) | 6973 | 6844 | 1.019 |
 | A->Y internal energy, output rise (fJ) | 0.2665 | 0.2501 | 1.066 |
-| A->Y internal energy, output fall (fJ) | 0.2506 | 0.2355 | 1.064 |
+| A->Y internal energy, output fall (fJ) | 0.2507 | 0.2356 | 1.064 |
 | leakage when !A (pW) | 3.16 | 3.16 | 1.000 |
 | leakage when A (pW) | 8.55 | 8.55 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 5.855 | 5.855 | 1.000 |

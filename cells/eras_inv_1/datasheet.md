@@ -16,12 +16,12 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 |---|---|---|---|
 | A rise_capacitance (fF) | 4.419 | 4.182 | 1.057 |
 | A fall_capacitance (fF) | 4.419 | 4.182 | 1.057 |
-| A->Y cell_rise (ps) | 64.81 | 64.02 | 1.012 |
-| A->Y cell_fall (ps) | 61.29 | 60.61 | 1.011 |
-| A->Y rise_transition (ps) | 43.45 | 43.24 | 1.005 |
-| A->Y fall_transition (ps) | 36 | 35.82 | 1.005 |
-| A->Y internal energy, output rise (fJ) | 2.043 | 1.935 | 1.056 |
-| A->Y internal energy, output fall (fJ) | 1.906 | 1.807 | 1.055 |
+| A->Y cell_rise (ps) | 64.82 | 64.03 | 1.012 |
+| A->Y cell_fall (ps) | 61.32 | 60.64 | 1.011 |
+| A->Y rise_transition (ps) | 43.34 | 43.16 | 1.004 |
+| A->Y fall_transition (ps) | 35.83 | 35.68 | 1.004 |
+| A->Y internal energy, output rise (fJ) | 2.043 | 1.934 | 1.056 |
+| A->Y internal energy, output fall (fJ) | 1.904 | 1.804 | 1.055 |
 | leakage when !A (pW) | 40.66 | 40.66 | 1.000 |
 | leakage when A (pW) | 79.53 | 79.53 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 60.09 | 60.09 | 1.000 |
@@ -30,11 +30,11 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_inv_1 | sg13g2_inv_1 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 4.227 | 3.99 | 1.059 |
+| A rise_capacitance (fF) | 4.227 | 3.989 | 1.059 |
 | A fall_capacitance (fF) | 4.227 | 3.99 | 1.059 |
 | A->Y cell_rise (ps) | 84.48 | 83.54 | 1.011 |
-| A->Y cell_fall (ps) | 80.29 | 79.39 | 1.011 |
-| A->Y rise_transition (ps) | 51.97 | 51.5 | 1.009 |
+| A->Y cell_fall (ps) | 80.31 | 79.39 | 1.012 |
+| A->Y rise_transition (ps) | 51.96 | 51.49 | 1.009 |
 | A->Y fall_transition (ps) | 43.24 | 42.97 | 1.006 |
 | A->Y internal energy, output rise (fJ) | 1.683 | 1.589 | 1.059 |
 | A->Y internal energy, output fall (fJ) | 1.615 | 1.528 | 1.057 |
@@ -46,14 +46,14 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_inv_1 | sg13g2_inv_1 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 3.871 | 3.634 | 1.065 |
+| A rise_capacitance (fF) | 3.872 | 3.634 | 1.065 |
 | A fall_capacitance (fF) | 3.867 | 3.63 | 1.065 |
 | A->Y cell_rise (ps) | 6011 | 5921 | 1.015 |
 | A->Y cell_fall (ps) | 8367 | 8223 | 1.018 |
 | A->Y rise_transition (ps) | 3633 | 3571 | 1.017 |
 | A->Y fall_transition (ps) | 6964 | 6844 | 1.017 |
 | A->Y internal energy, output rise (fJ) | 0.266 | 0.2501 | 1.064 |
-| A->Y internal energy, output fall (fJ) | 0.2496 | 0.2355 | 1.060 |
+| A->Y internal energy, output fall (fJ) | 0.2497 | 0.2356 | 1.060 |
 | leakage when !A (pW) | 3.16 | 3.16 | 1.000 |
 | leakage when A (pW) | 8.55 | 8.55 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 5.855 | 5.855 | 1.000 |

@@ -14,13 +14,13 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_inv_2 | sg13g2_inv_2 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 8.401 | 8.15 | 1.031 |
-| A fall_capacitance (fF) | 8.403 | 8.152 | 1.031 |
-| A->Y cell_rise (ps) | 50.44 | 50.33 | 1.002 |
-| A->Y cell_fall (ps) | 48.64 | 48.55 | 1.002 |
-| A->Y rise_transition (ps) | 34.9 | 34.95 | 0.999 |
-| A->Y fall_transition (ps) | 29.28 | 29.32 | 0.999 |
-| A->Y internal energy, output rise (fJ) | 3.306 | 3.298 | 1.002 |
+| A rise_capacitance (fF) | 8.401 | 8.149 | 1.031 |
+| A fall_capacitance (fF) | 8.402 | 8.151 | 1.031 |
+| A->Y cell_rise (ps) | 50.47 | 50.36 | 1.002 |
+| A->Y cell_fall (ps) | 48.67 | 48.58 | 1.002 |
+| A->Y rise_transition (ps) | 34.75 | 34.79 | 0.999 |
+| A->Y fall_transition (ps) | 29.13 | 29.18 | 0.998 |
+| A->Y internal energy, output rise (fJ) | 3.303 | 3.295 | 1.002 |
 | A->Y internal energy, output fall (fJ) | 2.951 | 2.953 | 0.999 |
 | leakage when !A (pW) | 81.32 | 81.32 | 1.000 |
 | leakage when A (pW) | 159.1 | 159.1 | 1.000 |
@@ -31,13 +31,13 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | quantity | eras_inv_2 | sg13g2_inv_2 | ratio |
 |---|---|---|---|
 | A rise_capacitance (fF) | 8.018 | 7.766 | 1.032 |
-| A fall_capacitance (fF) | 8.018 | 7.766 | 1.032 |
-| A->Y cell_rise (ps) | 67.64 | 67.47 | 1.003 |
-| A->Y cell_fall (ps) | 64.87 | 64.72 | 1.002 |
-| A->Y rise_transition (ps) | 39.74 | 39.84 | 0.997 |
-| A->Y fall_transition (ps) | 34.33 | 34.4 | 0.998 |
-| A->Y internal energy, output rise (fJ) | 2.602 | 2.593 | 1.003 |
-| A->Y internal energy, output fall (fJ) | 2.401 | 2.401 | 1.000 |
+| A fall_capacitance (fF) | 8.018 | 7.767 | 1.032 |
+| A->Y cell_rise (ps) | 67.65 | 67.48 | 1.003 |
+| A->Y cell_fall (ps) | 64.9 | 64.75 | 1.002 |
+| A->Y rise_transition (ps) | 39.64 | 39.73 | 0.998 |
+| A->Y fall_transition (ps) | 34.16 | 34.25 | 0.998 |
+| A->Y internal energy, output rise (fJ) | 2.603 | 2.594 | 1.003 |
+| A->Y internal energy, output fall (fJ) | 2.401 | 2.4 | 1.000 |
 | leakage when !A (pW) | 265.7 | 265.7 | 1.000 |
 | leakage when A (pW) | 950.7 | 950.7 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 608.2 | 608.2 | 1.000 |
@@ -47,13 +47,13 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 | quantity | eras_inv_2 | sg13g2_inv_2 | ratio |
 |---|---|---|---|
 | A rise_capacitance (fF) | 7.306 | 7.055 | 1.036 |
-| A fall_capacitance (fF) | 7.298 | 7.047 | 1.036 |
+| A fall_capacitance (fF) | 7.299 | 7.047 | 1.036 |
 | A->Y cell_rise (ps) | 4836 | 4820 | 1.003 |
 | A->Y cell_fall (ps) | 6309 | 6287 | 1.004 |
 | A->Y rise_transition (ps) | 2126 | 2127 | 0.999 |
 | A->Y fall_transition (ps) | 4067 | 4070 | 0.999 |
 | A->Y internal energy, output rise (fJ) | 0.4305 | 0.4264 | 1.010 |
-| A->Y internal energy, output fall (fJ) | 0.3879 | 0.3858 | 1.005 |
+| A->Y internal energy, output fall (fJ) | 0.3879 | 0.3859 | 1.005 |
 | leakage when !A (pW) | 6.32 | 6.32 | 1.000 |
 | leakage when A (pW) | 17.1 | 17.1 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 11.71 | 11.71 | 1.000 |

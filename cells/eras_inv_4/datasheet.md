@@ -14,14 +14,14 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 
 | quantity | eras_inv_4 | sg13g2_inv_4 | ratio |
 |---|---|---|---|
-| A rise_capacitance (fF) | 16.43 | 16.57 | 0.991 |
+| A rise_capacitance (fF) | 16.42 | 16.56 | 0.991 |
 | A fall_capacitance (fF) | 16.42 | 16.57 | 0.991 |
-| A->Y cell_rise (ps) | 42.24 | 42.94 | 0.984 |
-| A->Y cell_fall (ps) | 41.38 | 41.99 | 0.986 |
-| A->Y rise_transition (ps) | 30.07 | 30.38 | 0.990 |
-| A->Y fall_transition (ps) | 25.52 | 25.68 | 0.994 |
-| A->Y internal energy, output rise (fJ) | 6.416 | 6.666 | 0.963 |
-| A->Y internal energy, output fall (fJ) | 5.638 | 5.831 | 0.967 |
+| A->Y cell_rise (ps) | 42.28 | 42.97 | 0.984 |
+| A->Y cell_fall (ps) | 41.43 | 42.04 | 0.986 |
+| A->Y rise_transition (ps) | 29.9 | 30.14 | 0.992 |
+| A->Y fall_transition (ps) | 25.3 | 25.48 | 0.993 |
+| A->Y internal energy, output rise (fJ) | 6.412 | 6.662 | 0.963 |
+| A->Y internal energy, output fall (fJ) | 5.637 | 5.828 | 0.967 |
 | leakage when !A (pW) | 162.6 | 162.6 | 1.000 |
 | leakage when A (pW) | 318.1 | 318.1 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 240.4 | 240.4 | 1.000 |
@@ -32,12 +32,12 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 |---|---|---|---|
 | A rise_capacitance (fF) | 15.66 | 15.8 | 0.991 |
 | A fall_capacitance (fF) | 15.66 | 15.8 | 0.991 |
-| A->Y cell_rise (ps) | 57.98 | 58.89 | 0.985 |
-| A->Y cell_fall (ps) | 56.1 | 56.89 | 0.986 |
-| A->Y rise_transition (ps) | 34.61 | 34.76 | 0.996 |
-| A->Y fall_transition (ps) | 29.85 | 29.98 | 0.996 |
-| A->Y internal energy, output rise (fJ) | 4.943 | 5.158 | 0.958 |
-| A->Y internal energy, output fall (fJ) | 4.486 | 4.653 | 0.964 |
+| A->Y cell_rise (ps) | 58.01 | 58.91 | 0.985 |
+| A->Y cell_fall (ps) | 56.13 | 56.93 | 0.986 |
+| A->Y rise_transition (ps) | 34.44 | 34.68 | 0.993 |
+| A->Y fall_transition (ps) | 29.68 | 29.85 | 0.994 |
+| A->Y internal energy, output rise (fJ) | 4.94 | 5.154 | 0.958 |
+| A->Y internal energy, output fall (fJ) | 4.479 | 4.646 | 0.964 |
 | leakage when !A (pW) | 531.3 | 531.3 | 1.000 |
 | leakage when A (pW) | 1901 | 1901 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 1216 | 1216 | 1.000 |
@@ -48,12 +48,12 @@ at the same input transition and load: Liberty table index (1,1) of each corner.
 |---|---|---|---|
 | A rise_capacitance (fF) | 14.23 | 14.37 | 0.990 |
 | A fall_capacitance (fF) | 14.22 | 14.36 | 0.990 |
-| A->Y cell_rise (ps) | 4312 | 4367 | 0.988 |
+| A->Y cell_rise (ps) | 4313 | 4367 | 0.988 |
 | A->Y cell_fall (ps) | 5392 | 5476 | 0.985 |
 | A->Y rise_transition (ps) | 1473 | 1508 | 0.977 |
 | A->Y fall_transition (ps) | 2812 | 2880 | 0.977 |
-| A->Y internal energy, output rise (fJ) | 0.8136 | 0.8526 | 0.954 |
-| A->Y internal energy, output fall (fJ) | 0.719 | 0.7484 | 0.961 |
+| A->Y internal energy, output rise (fJ) | 0.8137 | 0.8527 | 0.954 |
+| A->Y internal energy, output fall (fJ) | 0.7191 | 0.7485 | 0.961 |
 | leakage when !A (pW) | 12.64 | 12.64 | 1.000 |
 | leakage when A (pW) | 34.2 | 34.2 | 1.000 |
 | cell_leakage_power (pW, mean of states) | 23.42 | 23.42 | 1.000 |
