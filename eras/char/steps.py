@@ -79,14 +79,41 @@ def past_gate(value: float, ref: float, quantity: str, gates: dict) -> float:
     return abs(value - ref) / allowed if allowed > 0 else float("inf")
 
 
+def _one_point(point: list[str], run_dir: Path, corners: dict, conv) -> int:
+    from .. import cells
+    name, cname, si, li = point[0], point[1], int(point[2]), int(point[3])
+    if cname not in corners:
+        raise SystemExit(f"unknown corner {cname} (spec corners: {', '.join(corners)})")
+    c = cells.get(name)   # an unknown cell: KeyError naming the known ones
+    if not c.functions:
+        raise SystemExit(f"{name} has no arc")
+    corner = corners[cname]
+    if not (0 <= si < len(corner.slews) and 0 <= li < len(corner.loads)):
+        raise SystemExit(f"no table point ({si},{li}) at {cname}")
+    dut = engine.extract(c, run_dir / "pex")
+    a = logic.arcs(c.inputs, c.functions)[0]
+    jobs = [(rule, dut, corner, conv, a, si, li, run_dir / rule / name / cname / f"s{si}_l{li}")
+            for rule in ("rule", "reference")]
+    with ProcessPoolExecutor(max_workers=2, max_tasks_per_child=1) as pool:
+        out = list(pool.map(_job, jobs))
+    for (rule, *_), (r, cpu) in zip(jobs, out):
+        print(f"{name} {a.related}->{a.output} {cname} ({si},{li}) {rule}: delay {r.delay} ns, transition "
+              f"{r.transition} ns, energy {r.energy} pJ, in_cap {r.in_cap} pF, {cpu:.2f} CPU-s")
+    return 0
+
+
 def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="python -m eras.char.steps", description=__doc__,
                                 formatter_class=argparse.RawDescriptionHelpFormatter)
     p.add_argument("--run-dir", type=Path, required=True, help="scratch folder (extraction, one folder a run)")
     p.add_argument("--jobs", type=int, default=engine.default_jobs(), help="worker processes, one ngspice run each")
+    p.add_argument("--point", nargs=4, metavar=("CELL", "CORNER", "SLEW_INDEX", "LOAD_INDEX"),
+                   help="instead of the set: one table point of a cell's first arc, at both rules")
     args = p.parse_args(argv)
     run_dir = args.run_dir.resolve()
     corners, conv, gates = spec.corners(), spec.liberty(), spec.gates()
+    if args.point:
+        return _one_point(args.point, run_dir, corners, conv)
     arcs = arcs_of(run_dir / "pex")
     jobs, keys = [], []
     for rule in ("rule", "reference"):

@@ -145,10 +145,11 @@ table points 2,761 runs and 2,344 CPU-seconds where 099a01e took 2,650 and 4,753
 What moved in the committed Liberty (every entry of lib/ and macros/eras_blk/, old against new):
 delays at most 0.25 %, transitions at most 1.9 % (0.13 ps), pin capacitances at most 0.2 %,
 internal energies at most 1.34 %, leakage unchanged. Three entries moved past the regeneration
-gate, all at tt 1.2 V at index (1,2): eras_inv_4 fall_transition 35.44 -> 34.85 ps (the study's
-reference run gives 34.86 ps), eras_inv_4 fall_power 6.010 -> 5.929 fJ, eras_inv_2 fall_power
-3.222 -> 3.264 fJ. Their output edge spans fewer than ten steps of the old rule's step there, so
-these moved toward the fine reference.
+gate, all at tt 1.2 V at index (1,2): eras_inv_4 fall_transition 35.44 -> 34.85 ps, eras_inv_4
+fall_power 6.010 -> 5.929 fJ, eras_inv_2 fall_power 3.222 -> 3.264 fJ. Each moved to the fine
+reference: `python -m eras.char.steps --run-dir /tmp/pt1 --point eras_inv_4 tt_1p20V_25C 1 2` (and
+`eras_inv_2`) gives 34.86 ps, 5.930 fJ and 3.265 fJ at the reference steps. The old rule's step
+there was the ramp's twentieth (8.3 ps), four steps over a 35 ps output edge.
 
 ## What is left
 
