@@ -149,7 +149,8 @@ gate, all at tt 1.2 V at index (1,2): eras_inv_4 fall_transition 35.44 -> 34.85 
 fall_power 6.010 -> 5.929 fJ, eras_inv_2 fall_power 3.222 -> 3.264 fJ. Each moved to the fine
 reference: `python -m eras.char.steps --run-dir /tmp/pt1 --point eras_inv_4 tt_1p20V_25C 1 2` (and
 `eras_inv_2`) gives 34.86 ps, 5.930 fJ and 3.265 fJ at the reference steps. The old rule's step
-there was the ramp's twentieth (8.3 ps), four steps over a 35 ps output edge.
+there was 7 to 8 ps (window / 500, the ramp's twentieth being longer), under five steps over the
+35 ps output edge.
 
 ## What is left
 
