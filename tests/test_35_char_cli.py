@@ -141,3 +141,28 @@ def test_char_prints_its_cost(tmp_path):
 def test_step_study_gate(quantity, ref, value, past):
     from eras.char import spec, steps
     assert (steps.past_gate(value, ref, quantity, spec.gates()) > 1) == past
+
+
+# --- every leakage state of a cell in one run (eras.char.bench.simulate_leakages) -------------------
+
+def test_leakage_states_in_one_run_equal_one_run_each(tmp_path):
+    """eras_fa28_1 at tt 0.4 V: its eight input states in one ngspice run (sources altered between
+    operating points) give each state's leakage as a run of its own does."""
+    from eras import cells
+    from eras.char import bench, engine, logic, spec
+    dut = engine.extract(cells.get("eras_fa28_1"), tmp_path / "x")
+    corner = spec.corners()["tt_0p40V_25C"]
+    states = list(logic.states(["A", "B", "CI"]))
+    together = bench.simulate_leakages(dut, corner, states, tmp_path / "all")
+    alone = [bench.simulate_leakage(dut, corner, st, tmp_path / f"s{k}") for k, st in enumerate(states)]
+    assert len(together) == 8 and len(set(round(x, 3) for x in alone)) > 1
+    assert together == pytest.approx(alone, rel=1e-5)
+
+
+def test_leakage_states_of_other_inputs_are_refused(inv_dut, tmp_path):
+    from eras.char import bench, spec
+    corner = spec.corners()["tt_1p20V_25C"]
+    with pytest.raises(ValueError, match="not all of the same inputs"):
+        bench.simulate_leakages(inv_dut, corner, [{"A": 0}, {"B": 1}], tmp_path)
+    with pytest.raises(ValueError, match="none"):
+        bench.simulate_leakages(inv_dut, corner, [], tmp_path)

@@ -345,28 +345,49 @@ def simulate_edge(dut: Dut, corner: Corner, conv: LibertyConv, related: str, out
     return res
 
 
-def leakage_deck(dut: Dut, corner: Corner, state: dict[str, int]) -> str:
-    lines = [header(corner, dut, f"leakage {dut.subckt} {state}")]
+def leakage_deck(dut: Dut, corner: Corner, states: list[dict[str, int]]) -> str:
+    """One deck for every input state of ``states`` (each the same inputs): the operating point of
+    the first, then for each next state its input sources altered and the operating point again
+    (one ngspice process reads the models once); ``l<k>_<source>`` is source's current in state k."""
+    if not states or any(set(st) != set(states[0]) for st in states):
+        raise ValueError(f"leakage states of {dut.subckt}: none, or not all of the same inputs: {states}")
+    first = states[0]
+    lines = [header(corner, dut, f"leakage {dut.subckt} {len(states)} input state(s)")]
     for p in dut.ports:
         n = dut.node(p)
-        if p in state:
-            lines.append(f"VS_{p} {n} 0 {corner.vdd * state[p]:g}\n")
-    prints = " ".join(["vvdd#branch"] + [f"vs_{p.lower()}#branch" for p in state])
-    return "".join(lines) + control(f"op\nprint {prints}")
+        if p in first:
+            lines.append(f"VS_{p} {n} 0 {corner.vdd * first[p]:g}\n")
+    body = []
+    for k, st in enumerate(states):
+        if k:
+            body += [f"alter vs_{p.lower()} = {corner.vdd * x:g}" for p, x in st.items()]
+        body.append("op")
+        srcs = ["vvdd"] + [f"vs_{p.lower()}" for p in st]
+        body += [f"let l{k}_{src} = {src}#branch" for src in srcs]
+        body.append("print " + " ".join(f"l{k}_{src}" for src in srcs))
+    return "".join(lines) + control("\n".join(body))
+
+
+def simulate_leakages(dut: Dut, corner: Corner, states: list[dict[str, int]], run: Path) -> list[float]:
+    """Leakage power (pW) of each input state in one ngspice run (``leakage_deck``): the power
+    delivered by every source at the state's DC operating point, i.e. VDD * I(VDD) (every power and
+    NWell pin of the cell) plus, for each input held at VDD, VDD * I(input) (gate leakage)."""
+    r = run_deck(leakage_deck(dut, corner, states), run)
+    out = []
+    for k, st in enumerate(states):
+        keys = [f"l{k}_vvdd"] + [f"l{k}_vs_{p.lower()}" for p in st]
+        if any(key not in r for key in keys):
+            raise SimError(f"no operating point for {dut.subckt} {st} (run {run})")
+        p = -r[f"l{k}_vvdd"] * corner.vdd
+        for pin, val in st.items():
+            p += -r[f"l{k}_vs_{pin.lower()}"] * corner.vdd * val
+        out.append(p * 1e12)
+    return out
 
 
 def simulate_leakage(dut: Dut, corner: Corner, state: dict[str, int], run: Path) -> float:
-    """Leakage power (pW): power delivered by every source at the DC operating point of ``state``,
-    i.e. VDD * I(VDD) (every power and NWell pin of the cell) plus, for each input held at VDD,
-    VDD * I(input) (gate leakage)."""
-    r = run_deck(leakage_deck(dut, corner, state), run)
-    keys = ["vvdd#branch"] + [f"vs_{p.lower()}#branch" for p in state]
-    if any(k not in r for k in keys):
-        raise SimError(f"no operating point for {dut.subckt} {state} (run {run})")
-    p = -r["vvdd#branch"] * corner.vdd
-    for pin, val in state.items():
-        p += -r[f"vs_{pin.lower()}#branch"] * corner.vdd * val
-    return p * 1e12
+    """Leakage power (pW) of one input state (``simulate_leakages``)."""
+    return simulate_leakages(dut, corner, [state], run)[0]
 
 
 def vectors_deck(dut: Dut, corner: Corner, conv: LibertyConv, inputs: list[str], outputs: list[str],

@@ -1,5 +1,6 @@
-"""Characterise cells: extract each layout with Magic, run one ngspice deck per table point and per
-leakage state in a process pool, and assemble per-corner results for the Liberty writer."""
+"""Characterise cells: extract each layout with Magic, run one ngspice deck per table point and one
+per cell and corner for all its leakage states in a process pool, and assemble per-corner results
+for the Liberty writer."""
 from __future__ import annotations
 
 import os
@@ -157,6 +158,9 @@ def _run(job: tuple):
     if kind == "leak":
         dut, corner, state, run = args
         return bench.simulate_leakage(dut, corner, state, run)
+    if kind == "leaks":   # every input state of a cell at a corner, one ngspice run
+        dut, corner, states, run = args
+        return bench.simulate_leakages(dut, corner, states, run)
     raise ValueError(kind)
 
 
@@ -177,8 +181,8 @@ class Cost:
     runs: int = 0
     cpu: float = 0.0
 
-    def add(self, runs: int, cpu: float) -> None:
-        self.jobs += 1
+    def add(self, runs: int, cpu: float, jobs: int = 1) -> None:
+        self.jobs += jobs
         self.runs += runs
         self.cpu += cpu
 
@@ -187,8 +191,13 @@ COSTS: dict[tuple[str, str, str], Cost] = {}   # (cell, corner, kind) -> Cost, o
 
 
 def _key(job: tuple) -> tuple[str, str, str]:
-    """(cell, corner, 'edge'|'leak') of a job, for the cost table."""
-    return job[1].subckt, job[2].name, job[0]
+    """(cell, corner, 'edge'|'leak') of a job, for the cost table (a 'leaks' job counts as 'leak')."""
+    return job[1].subckt, job[2].name, "leak" if job[0] == "leaks" else job[0]
+
+
+def _count(job: tuple) -> int:
+    """Table points or leakage states a job stands for."""
+    return len(job[3]) if job[0] == "leaks" else 1
 
 
 def run_jobs(jobs: list[tuple], workers: int) -> list:
@@ -201,7 +210,7 @@ def run_jobs(jobs: list[tuple], workers: int) -> list:
         with ProcessPoolExecutor(max_workers=min(workers, len(jobs))) as pool:
             out = list(pool.map(_job, jobs, chunksize=1))
     for job, (_, runs, cpu) in zip(jobs, out):
-        COSTS.setdefault(_key(job), Cost()).add(runs, cpu)
+        COSTS.setdefault(_key(job), Cost()).add(runs, cpu, _count(job))
     return [r for r, _, _ in out]
 
 
@@ -237,8 +246,8 @@ def plan(cell: Slice, dut: Dut, corner: spec.Corner, conv: spec.LibertyConv, run
                 for li, ld in enumerate(corner.loads):
                     jobs.append((("edge", dut, corner, conv, arc, s, ld,
                                   base / f"arc{ai}_{arc.related}_{arc.output}_s{si}_l{li}"), (ai, si, li)))
-    for state in logic.states(cell.inputs):
-        jobs.append((("leak", dut, corner, state, base / f"leak_{_tag(state)}"), ("leak", tuple(state.items()))))
+    states = list(logic.states(cell.inputs))
+    jobs.append((("leaks", dut, corner, states, base / "leak"), ("leaks", tuple(tuple(st.items()) for st in states))))
     return jobs
 
 
@@ -252,9 +261,10 @@ def assemble(cell: Slice, corner: spec.Corner, jobs: list[tuple], results: list)
     caps: dict[str, dict[str, list[float]]] = {}
     ref = spec.REF
     for (_job, key), r in zip(jobs, results):
-        if key[0] == "leak":
-            state = dict(key[1])
-            cc.leakage.append((logic.when_string(state) if state else None, r))
+        if key[0] == "leaks":
+            for st, pw in zip(key[1], r):
+                state = dict(st)
+                cc.leakage.append((logic.when_string(state) if state else None, pw))
             continue
         ai, si, li = key
         t = cc.arcs[ai].tables

@@ -154,12 +154,11 @@ def characterise(cell: MacroCell, corner_names: list[str], workers: int, run_dir
     # round 1: screening at the reference point and leakage, every corner, one pool
     jobs = [_edge_job(dut, c, conv, a, si, li, run_dir / "screen", start[c.name])
             for c in use for p in plan.values() for a in p]
-    leak = [("leak", dut, c, st, run_dir / "leak" / c.name / engine._tag(st))
-            for c in use for st in logic.states(cell.inputs)]
+    leak = [("leaks", dut, c, list(logic.states(cell.inputs)), run_dir / "leak" / c.name) for c in use]
     results = engine.run_jobs(jobs + leak, workers)
     screened = iter(results[:len(jobs)])
     screen = {c.name: {k: [(a, next(screened)) for a in arcs] for k, arcs in plan.items()} for c in use}
-    leaks = iter(results[len(jobs):])
+    leaks = iter(results[len(jobs):])   # one list of every state's leakage a corner
     # the side state(s) of each pair, the first corner's kept where they hold
     chosen: dict[str, dict[tuple[str, str], Choice]] = {}
     first: dict | None = None
@@ -195,8 +194,8 @@ def characterise(cell: MacroCell, corner_names: list[str], workers: int, run_dir
         for pin in cell.inputs:
             runs = [r for k, arcs in screen[c.name].items() if k[0] == pin for _, r in arcs]
             cc.caps[pin] = {e: max(r.in_cap[e] for r in runs) for e in ("rise", "fall")}
-        for st in logic.states(cell.inputs):
-            cc.leakage.append((logic.when_string(st), next(leaks)))
+        for st, pw in zip(logic.states(cell.inputs), next(leaks)):
+            cc.leakage.append((logic.when_string(st), pw))
         out[c.name] = cc
     return out, chosen
 
