@@ -9,7 +9,7 @@ import klayout.db as kdb
 
 from eras import kit
 from eras.signoff import targets
-from eras.signoff.drc import DrcResult, run_drc
+from eras.signoff.drc import DrcResult, run_drc, run_drc_batch
 from eras.signoff.lvs import LvsResult, read_subckts, run_lvs
 
 
@@ -18,6 +18,23 @@ def drc(name: str, work: Path, gds: Path | None = None) -> DrcResult:
     t = targets.prepare(name, work / "drc" / name) if gds is None else None
     run = work / "drc" / name / ("run" if gds is None else f"run_{gds.stem}")
     return run_drc(gds or t.gds, name, run)
+
+
+def drc_all() -> dict[str, DrcResult]:
+    """Kit DRC of every cell and abutment array built from source, in one run of the kit deck over
+    all of them (``run_drc_batch``: each marker counted for the layout it lies in), once a
+    ``make test`` (tests/session_cache.py): the deck's start-up, most of a small cell's DRC time,
+    is paid once instead of once a layout."""
+    import session_cache
+    from eras import arrays, cells
+
+    def compute(folder: Path) -> dict[str, DrcResult]:
+        items = []
+        for n in [*cells.CELLS, *arrays.ARRAYS]:
+            t = targets.prepare(n, folder / "built" / n)
+            items.append((n, t.gds, n))
+        return run_drc_batch(items, folder / "run")
+    return session_cache.once("drc_batch", compute)
 
 
 def lvs(name: str, work: Path, gds: Path | None = None, cdl: Path | None = None,

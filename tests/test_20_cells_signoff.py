@@ -1,5 +1,9 @@
 """Cells and the abutment arrays: the kit's DRC (zero errors) and LVS (match + device count).
 
+The DRC of every cell and array is one run of the kit deck over all of them, each marker counted for
+the layout it lies in (``checks.drc_all``; tests/test_21c_drc_batch.py holds that attribution to a
+damaged copy among clean ones and to canned reports); `make signoff` runs the deck on each alone.
+
 A cell without devices (fill) has no LVS: tests/test_26_fill_dc.py gives it its stated DC test.
 ``eras_array_rows`` sets every row cell beside every other; that it does is read back from its GDS
 (which slices abut, in which orientation), not taken from the generator, and so are its VDDV nets."""
@@ -15,8 +19,8 @@ ROWS = "eras_array_rows"
 
 
 @pytest.mark.parametrize("name", [*cells.CELLS, *ARRAYS])
-def test_drc_clean(name, work):
-    r = checks.drc(name, work)
+def test_drc_clean(name):
+    r = checks.drc_all()[name]
     assert r.clean, str(r)
 
 
