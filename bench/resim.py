@@ -726,15 +726,22 @@ def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: P
                      run_dir / cname / cell / f"edge{tag}_s{si}_l{li}", static(cname, cell, view), (slews, loads),
                      start)
 
-    # two rounds: each view's CAP_POINT run (or its first point) searches from the first window; the
-    # view's other points start from the window it ended at (_edge: the same first settled window, in
-    # fewer runs: the adder's views at 0.4 V settle in the fourth or fifth)
+    # three rounds (_edge: a search from a neighbour's window lands on the same first settled window in
+    # fewer runs; the adder's views at 0.4 V settle in the fourth or fifth): a probe per cell and
+    # corner, its first view's CAP_POINT run (or first point), searches from the first window; every
+    # other view's CAP_POINT run starts from the probe's window; each view's other points from the
+    # window its CAP_POINT run ended at
     first = {}
     for a in ed:
         if a[:3] not in first or a[3] == CAP_POINT:
             first[a[:3]] = a
+    probe = {}
+    for key, a in first.items():
+        probe.setdefault(key[:2], a)
     with ThreadPoolExecutor(jobs) as ex:
-        done = dict(zip(first.values(), ex.map(edge, first.values())))
+        done = dict(zip(probe.values(), ex.map(edge, probe.values())))
+        more = [a for a in first.values() if a not in done]
+        done.update(zip(more, ex.map(lambda a: edge(a, done[probe[a[:2]]]["window"]), more)))
         rest = [a for a in ed if a not in done]
         done.update(zip(rest, ex.map(lambda a: edge(a, done[first[a[:3]]]["window"]), rest)))
     outs = [done[a] for a in ed]
