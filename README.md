@@ -128,7 +128,11 @@ two corners the kit has standard-cell Liberty for (tt 1.2 V, ss 1.08 V), each wi
 - rules come from the kit's table by rule name; an unknown rule, a malformed table or an unknown
   kit (`nokit`) is a clear error;
 - every cell, the abutment arrays and the macro are clean in the kit DRC and match in the kit LVS
-  (match line and device count); both routed blocks' merged GDS too. A fill slice has no devices,
+  (match line and device count); both routed blocks' merged GDS too. The cells and arrays go through
+  one run of the kit DRC deck together, each marker counted for the layout it lies in
+  (`eras.signoff.drc.run_drc_batch`; a copy 5 nm under M1.b among clean ones fails alone, a marker
+  no layout holds or a run that did not finish fails every layout); `make signoff` runs the deck on
+  each alone. A fill slice has no devices,
   so instead of LVS its extraction must have VDD and VSS as two separate ports with nothing but
   capacitance between them and no supply current at any corner; a Metal1 bar across fails it;
 - `eras_array_rows` puts every row cell, in R0 and MY, beside every other in each order (one
