@@ -663,7 +663,10 @@ def signoff_merged(flow: FlowRun, top: str, cdls: list[Path], out: Path, jobs: i
     if expected == 0:
         raise RuntimeError(f"{cdl}: the block schematic has no devices")
     lvs = run_lvs(gds, cdl, top, out / "lvs", expected)
-    d = run_drc(gds, top, out / "drc", mp=max(1, jobs)) if drc else None
+    # one process for the whole deck (run_drc.py --mp=1): with --mp above 1 the runner starts one
+    # KLayout a rule table, each reading the layout again, and a block this size took 217 CPU-s
+    # that way where one process took 56 (eras_block's merged GDS, the same verdict)
+    d = run_drc(gds, top, out / "drc", mp=1) if drc else None
     return Signoff(gds, cdl, d, lvs)
 
 
@@ -1542,7 +1545,7 @@ def add_arguments(p):
     p.add_argument("--design", choices=[*DESIGNS, "all"], default="all",
                    help="the block to run (default: all of them, one after the other)")
     p.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)) or 1,
-                   help="NUM_CORES for the flow and --mp for the DRC (default: the cores this process may use)")
+                   help="NUM_CORES for the flow (default: the cores this process may use); the DRC runs the kit deck in one process")
     p.add_argument("--flow-home", default=None, help="OpenROAD-flow-scripts flow folder (default $FLOW_HOME)")
     p.add_argument("--no-signoff", action="store_true", help="stop after the flow and its STA")
 
