@@ -152,6 +152,40 @@ reference: `python -m eras.char.steps --run-dir /tmp/pt1 --point eras_inv_4 tt_1
 there was 7 to 8 ps (window / 500, the ramp's twentieth being longer), under five steps over the
 35 ps output edge.
 
+## The other cuts of this rework
+
+- Leakage: every input state of a cell at a corner in one ngspice run, the input sources altered
+  between operating points (`bench.simulate_leakages`). `eras char all --jobs 6` (run folder
+  /tmp/charleaks): 546 states in 43 CPU-s where one run a state took 139; the cells' Liberty came
+  out byte-equal, the macro's differs in the last printed digit of four leakage values.
+- The kit DRC of every cell and array in one run of the deck (`eras.signoff.drc.run_drc_batch`,
+  `checks.drc_all`): 16 layouts (and a damaged copy) in 48 CPU-s where a run each took about
+  13 CPU-s, mostly the deck's start-up (`tests/test_21c_drc_batch.py` holds the attribution).
+- The routed blocks' merged GDS: the kit DRC in one process (`run_drc.py --mp=1`). With `--mp`
+  above 1 the kit's runner starts one KLayout a rule table, each reading the layout again:
+  eras_block's merged GDS took 217 CPU-s that way (`--mp=2`, one core) and 56 CPU-s in one
+  process, both clean.
+- The bench: a cell's views start their window search from one probe view's window
+  (eras_fa28_1 at the CI sample: 425 CPU-s where it took 469, every entry the same).
+- Tried and not adopted: window / 300 (`make steps` with the constant changed: no figure past the
+  gate, but the macro's characterisation at tt 0.4 V took as long, 687 against 696 CPU-s, the
+  finer re-runs of short output edges eating the saving); ngspice `.option bypass=1` (slower).
+
+## Timing on this machine
+
+The same ngspice deck (one macro table point), run five times one after another on an idle
+machine, took 1.44 to 2.07 CPU-seconds: this machine's speed moves by a fifth from one minute to
+the next, and a whole CI run with it. Two 2-core runs of this rework, both on clean clones with an
+empty HOME (`taskset -c 0,1 bash .ci/run`):
+
+| tree | CI total | stage 1 | stage 3 | CPU-s (user + sys) | what else ran |
+|---|---|---|---|---|---|
+| ac22e22 + the docs (the step rule) | 2774 s | 2639 s | 110 s | 5,475 | a characterisation on 6 other cores for about 16 of its first 20 minutes, then a `make` on 2 others for 19 |
+| c904230 (+ leakage, DRC in one run, bench probe) | 3193 s | 3098 s | 65 s | 6,160 | nothing for its first 30 minutes, then step studies and characterisations on 5 to 6 other cores |
+
+The second run did less work and took more CPU: eras_block's flow 324 CPU-s where the first took
+229, the characterisation 3,062 where it took 2,719.
+
 ## What is left
 
 CI on 2 cores took 3577 s, over the 45 minutes (unmet.yaml, `ci-two-cores`). The characterisation
