@@ -186,10 +186,35 @@ empty HOME (`taskset -c 0,1 bash .ci/run`):
 The second run did less work and took more CPU: eras_block's flow 324 CPU-s where the first took
 229, the characterisation 3,062 where it took 2,719.
 
+## After this rework (main at 875ce80)
+
+`bash .ci/run` on clean clones of 875ce80 with an empty HOME, nothing else running:
+
+| cores | CI total | stage 1 | stage 2 | stage 3 | CPU-s (user + sys) |
+|---|---|---|---|---|---|
+| 8 | 913 s | 843 s | 9 s (no test) | 40 s | 6,578 |
+| 2 (`taskset -c 0,1`) | 2794 s | 2722 s | 5 s (no test) | 44 s | 5,458 |
+
+By computation, from pytest's summary of the 2-core run (CPU-s, wall s): the characterisation
+from source 3,035 / 2,379; the macro's bench 611 / 927; the cells' bench 464 / 448; the energy
+sweep's bench 244 / 194 and its characteriser 93 / 99; the kit peers' bench 122 / 168; the blocks
+152 / 274 (eras_rows) and 154 / 269 (eras_block); the cells' DRC in one run 40 / 40.
+
+`eras char` in the 2-core run, table points, ngspice runs, CPU-s, CPU-s a point:
+
+| cell | tt 1.2 V | ss 1.08 V | tt 0.4 V |
+|---|---|---|---|
+| eras_blk (leakage: 128 states, 8-9 CPU-s a corner) | 369, 420, 742, 2.01 | 369, 390, 773, 2.09 | 324, 408, 671, 2.07 |
+| eras_fa28_1 | 288, 306, 188, 0.65 | 288, 319, 208, 0.72 | 288, 322, 170, 0.59 |
+| every cell, the macro and the kit peers | 2,337 points, 2,761 runs, 2,956 CPU-s, 1.26 a point; leakage 546 states, 48 CPU-s | | |
+
+The characterisation is the run's longest computation (2,379 s of its 2,722 s in stage 1), and
+both cores were busy throughout (5,458 CPU-s in 2,794 s): the wall time follows the CPU.
+
 ## What is left
 
-CI on 2 cores took 3577 s, over the 45 minutes (unmet.yaml, `ci-two-cores`). The characterisation
-from source is 56 % of its CPU and the macro about three quarters of that: 1,061 table points at
-three corners, each run about 1,000 time steps of 42 devices, device evaluation 80 % of a run
-(reading the models is not the cost: three points in one ngspice process with `alter` took as
-long as three runs). The next cut is in the macro's runs.
+CI on 2 cores took 2794 s in the run above: 94 s over the 45 minutes, and this machine's speed
+moves by a fifth (unmet.yaml, `ci-two-cores`). The macro's characterisation is 2,186 of its
+5,458 CPU-s (98 screening runs and about 270 table points a corner, 2 CPU-s a run on 2 cores);
+the benches of the macro and the cells another 1,075. The next cut has to come from one of
+these; none was changed in this rework.
