@@ -2,7 +2,7 @@
 ripple chain (cells/eras_fa28_1/energy.json and energy.svg, written by ``python -m eras.char.ripple``).
 
 The committed report regenerates within 1 % at a subset of supplies; an independent bench
-(bench/ripple.py with hand-written decks, no eras code) agrees within 5 % at 1.2 V and at each adder's
+(bench/ripple.py, decks written apart from eras, no eras code) agrees within 5 % at 1.2 V and at each adder's
 minimum-energy supply and confirms the tt floor of both adders (pass at the floor, fail one grid step
 below); planted faults in the report (an energy doubled, the drivers' energy left out, the maximum
 given as the minimum, a floor one step too low) are caught.

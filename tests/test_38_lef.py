@@ -104,7 +104,7 @@ def test_just_inside_lef_passes(name, how, built):
     assert not problems, problems
 
 
-# The class and pin facts of the slice family on a hand-written Liberty (tests/cases/slice_family_pins.lib:
+# The class and pin facts of the slice family on a Liberty written for the test (tests/cases/slice_family_pins.lib:
 # constant functions, pg_type nwell), beside the committed CDL and LEF: the check itself, whatever
 # the committed Liberty holds.
 CASE_CELLS = viewcheck.case_cells()

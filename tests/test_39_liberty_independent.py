@@ -3,7 +3,7 @@ writer bug cannot regenerate itself past the gates: (1) units, thresholds, opera
 voltage_map, template and table axes and limits against spec/signoff.yaml; (2) each output's function
 string against ngspice DC levels of the extracted netlist at every input state and corner; (3) every
 timing and internal_power group's timing_sense, when and sdf_cond derived from the function, on the
-committed libraries and on a hand-written canned one with conditional arcs (tests/cases/when_arcs.lib).
+committed libraries and on a canned one written for the test, with conditional arcs (tests/cases/when_arcs.lib).
 Each gate has damaged copies that fail and equivalent copies that pass."""
 import pytest
 

@@ -42,7 +42,7 @@ def test_supply_role_damage_is_caught(name, label, pin):
     assert any(f"pin {pin}: role differs" in p for p in problems), f"role of {pin} in {label} passed: {problems}"
 
 
-# The roles of the slice family on a hand-written Liberty (tests/cases/slice_family_pins.lib: a gated
+# The roles of the slice family on a Liberty written for the test (tests/cases/slice_family_pins.lib: a gated
 # slice's VDDV primary_power and VDD nwell), beside the committed CDL and LEF: the check itself,
 # whatever the committed Liberty holds.
 CASE_CELLS = viewcheck.case_cells()

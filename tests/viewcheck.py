@@ -119,7 +119,7 @@ CASE_LIBERTY = REPO / "tests" / "cases" / "slice_family_pins.lib"
 
 
 def case_views(name: str, liberty: Path = CASE_LIBERTY) -> dict[str, tuple[str, str]]:
-    """The committed CDL and LEF views of cell ``name`` with a hand-written Liberty (tests/cases) in
+    """The committed CDL and LEF views of cell ``name`` with a Liberty written for the test (tests/cases) in
     place of the committed Liberty and Verilog: the checks on the Liberty shape of the slice family
     (pg_type nwell, constant functions) whatever the committed Liberty holds."""
     out = view_texts(name, kinds=("cdl", "lef"))
@@ -128,7 +128,7 @@ def case_views(name: str, liberty: Path = CASE_LIBERTY) -> dict[str, tuple[str, 
 
 
 def case_cells(liberty: Path = CASE_LIBERTY) -> list[str]:
-    """The cells of a hand-written Liberty (tests/cases), in its order."""
+    """The cells of a Liberty written for the test (tests/cases), in its order."""
     return [g["args"][0] for g in parse_liberty(liberty.read_text(), str(liberty))["groups"] if g["type"] == "cell"]
 
 

@@ -1,4 +1,4 @@
-/* Hand-written canned Liberty (tests/cases): the pin groups of the slice-family cells in the shape
+/* Canned Liberty written for the tests (tests/cases): the pin groups of the slice-family cells in the shape
    eras.char.liberty writes them (issue 6), no tables.  Input of the view checks (tests/viewcheck.py,
    tests/lefcheck.py) read beside the committed CDL and LEF: a tie's output is the constant "1" / "0"
    (its LEF CLASS CORE TIEHIGH / TIELOW), a fill has supplies only (CORE SPACER), and a gated slice has

@@ -1,4 +1,4 @@
-/* Hand-written canned Liberty (tests/cases): two cells with conditional arcs, the shape eras.char.liberty
+/* Canned Liberty written for the tests (tests/cases): two cells with conditional arcs, the shape eras.char.liberty
    writes for a cell whose input toggles the output only under some side-input states (one timing and one
    internal_power group per such state, when = sdf_cond = that state).  Input of the bench's arc check
    (bench/resim.py arc_problems): case_xor2 Y = A^B (non-unate: each arc has a positive and a negative
