@@ -122,9 +122,14 @@ def test_char_prints_its_cost(tmp_path):
     assert rc == 0, out
     line = next(ln for ln in out.splitlines() if ln.startswith("cost: eras_inv_1 tt_1p20V_25C |"))
     points, runs, cpu, per = line.split("|")[1].split()
-    folders = [d for d in (tmp_path / "run" / "tt_1p20V_25C" / "eras_inv_1").glob("arc*/w*") if d.is_dir()]
-    search = [d for d in folders if not d.name.endswith("_fine")]   # the window search: about one run a point
-    assert int(points) == 16 and int(runs) == len(folders) and 16 <= len(search) <= 20 and float(cpu) > 0
+    # one folder an ngspice run: the reference point's window search (``arc0_A_Y_s1_l1/w<K>``), then
+    # each round of the other 15 points in one process (``arc0_A_Y_tables/round<k>``)
+    base = tmp_path / "run" / "tt_1p20V_25C" / "eras_inv_1"
+    first = [d for d in base.glob("arc0_A_Y_s1_l1/w*") if d.is_dir()]
+    rounds = [d for d in base.glob("arc0_A_Y_tables/round*") if d.is_dir()]
+    assert sorted(p.name for p in base.iterdir() if p.is_dir()) == ["arc0_A_Y_s1_l1", "arc0_A_Y_tables", "leak"]
+    assert int(points) == 16 and int(runs) == len(first) + len(rounds) and float(cpu) > 0
+    assert 1 <= len(first) <= 3 and 1 <= len(rounds) <= 3, (first, rounds)
     assert (tmp_path / "run" / "cost.txt").read_text().splitlines()[1] == line
 
 
@@ -166,3 +171,99 @@ def test_leakage_states_of_other_inputs_are_refused(inv_dut, tmp_path):
         bench.simulate_leakages(inv_dut, corner, [{"A": 0}, {"B": 1}], tmp_path)
     with pytest.raises(ValueError, match="none"):
         bench.simulate_leakages(inv_dut, corner, [], tmp_path)
+
+
+# --- several table points in one ngspice process (eras.char.bench.simulate_edges) ----------------
+
+def _figures(r):
+    return (r.delay, r.transition, r.energy, r.in_cap, r.doublings, r.window)
+
+
+def test_points_of_an_arc_in_one_process_equal_each_point_alone(inv_dut, tmp_path):
+    """eras_inv_1 at tt 1.2 V: (0,0) (a short output edge, run again at a finer step), (3,3) and
+    (1,2) with a start one doubling short, searched together, give each point's figures and window
+    as its own search does, in fewer ngspice processes than the searches alone take."""
+    from eras.char import bench, spec
+    corner, conv = spec.corners()["tt_1p20V_25C"], spec.liberty()
+    pts = [(0, 0, None), (3, 3, None), (1, 2, 0)]
+    alone = [bench.simulate_edge(inv_dut, corner, conv, "A", "Y", {}, "negative_unate", corner.slews[si],
+                                 corner.loads[li], tmp_path / f"alone{si}{li}", st) for si, li, st in pts]
+    together = bench.simulate_edges(inv_dut, corner, conv, "A", "Y",
+                                    [bench.EdgePoint({}, "negative_unate", corner.slews[si], corner.loads[li], st)
+                                     for si, li, st in pts], tmp_path / "together")
+    assert [_figures(r) for r in together] == [_figures(r) for r in alone]
+    assert [r.tries for r in together] == [r.tries for r in alone]
+    rounds = sorted(d.name for d in (tmp_path / "together").iterdir())
+    assert together.runs == len(rounds) == max(r.tries for r in alone) < sum(r.tries for r in alone), rounds
+
+
+def test_side_states_of_a_pair_in_one_process_equal_each_alone(tmp_path):
+    """eras_fa28_1 at ss, A -> S at its four side states of (B, CI) in one process (a DC sweep for
+    each state's static currents): each state's figures as its own run gives them (the transients
+    alike to the digit; a DC sweep after another state's starts elsewhere, so its static currents,
+    and the energies through them, alike to 1e-6)."""
+    from eras import cells
+    from eras.char import bench, engine, logic, spec
+    cell = cells.get("eras_fa28_1")
+    dut = engine.extract(cell, tmp_path / "x")
+    corner, conv = spec.corners()["ss_1p08V_125C"], spec.liberty()
+    arcs = [a for a in logic.arcs(cell.inputs, cell.functions) if (a.related, a.output) == ("A", "S")]
+    assert len(arcs) == 4 and len({a.sense for a in arcs}) == 2
+    alone = [bench.simulate_edge(dut, corner, conv, "A", "S", a.side_dict, a.sense, corner.slews[1],
+                                 corner.loads[1], tmp_path / f"alone{k}") for k, a in enumerate(arcs)]
+    together = bench.simulate_edges(dut, corner, conv, "A", "S",
+                                    [bench.EdgePoint(a.side_dict, a.sense, corner.slews[1], corner.loads[1])
+                                     for a in arcs], tmp_path / "together")
+    for t, a in zip(together, alone):
+        assert (t.delay, t.transition, t.doublings) == (a.delay, a.transition, a.doublings)
+        for q in ("energy", "in_cap"):
+            for e in ("rise", "fall"):
+                assert getattr(t, q)[e] == pytest.approx(getattr(a, q)[e], rel=1e-6)
+    assert together.runs < sum(r.tries for r in alone)
+
+
+def test_a_failed_process_runs_each_point_alone(inv_dut, tmp_path, monkeypatch):
+    """A round's process that fails (ngspice exits with an error) is run again one deck a point, in
+    ``round<k>/p<n>``, with the same figures; a point whose own deck fails raises, naming its run."""
+    from eras.char import bench, spec
+    corner, conv = spec.corners()["tt_1p20V_25C"], spec.liberty()
+    pts = [bench.EdgePoint({}, "negative_unate", corner.slews[si], corner.loads[li], 1) for si, li in ((2, 1), (3, 2))]
+    good = bench.simulate_edges(inv_dut, corner, conv, "A", "Y", pts, tmp_path / "good")
+    real = bench.run_deck
+
+    def fails_together(deck, run, name="deck.sp"):
+        if "p1_" in deck:
+            raise bench.SimError(f"ngspice failed (exit 1) in {run}; see deck.log")
+        return real(deck, run, name)
+    monkeypatch.setattr(bench, "run_deck", fails_together)
+    again = bench.simulate_edges(inv_dut, corner, conv, "A", "Y", pts, tmp_path / "again")
+    assert [_figures(r) for r in again] == [_figures(r) for r in good]
+    assert (tmp_path / "again" / "round0" / "p0" / "deck.sp").exists() and (tmp_path / "again" / "round0" / "p1").is_dir()
+
+    def fails_always(deck, run, name="deck.sp"):
+        raise bench.SimError(f"ngspice failed (exit 1) in {run}; see deck.log")
+    monkeypatch.setattr(bench, "run_deck", fails_always)
+    with pytest.raises(bench.SimError, match=r"round0/p0"):
+        bench.simulate_edges(inv_dut, corner, conv, "A", "Y", pts, tmp_path / "bad")
+
+
+def test_grouped_jobs_come_back_in_order(inv_dut, tmp_path):
+    """``engine.run_grouped``: the edge jobs of one arc in one "edges" job, the other jobs as they are,
+    results in the order of the jobs (the largest group runs first); an unknown grouping is refused."""
+    from eras.char import bench, engine, logic, spec
+    from eras import cells
+    corner, conv = spec.corners()["tt_1p20V_25C"], spec.liberty()
+    arc = logic.arcs(["A"], cells.get("eras_inv_1").functions)[0]
+    pts = [(3, 3), (0, 1), (2, 2)]
+    jobs = [("edge", inv_dut, corner, conv, arc, corner.slews[si], corner.loads[li],
+             tmp_path / "g" / f"arc0_A_Y_s{si}_l{li}", 1) for si, li in pts]
+    jobs.insert(1, ("leaks", inv_dut, corner, [{"A": 0}, {"A": 1}], tmp_path / "g" / "leak"))
+    out = engine.run_grouped(jobs, 2)
+    assert isinstance(out[1], list) and len(out[1]) == 2 and out[1][0] != out[1][1]
+    edges = [r for k, r in enumerate(out) if k != 1]
+    alone = [bench.simulate_edge(inv_dut, corner, conv, "A", "Y", {}, "negative_unate", corner.slews[si],
+                                 corner.loads[li], tmp_path / "a" / f"{si}{li}", 1) for si, li in pts]
+    assert [_figures(r) for r in edges] == [_figures(r) for r in alone]
+    assert (tmp_path / "g" / "arc0_A_Y_tables" / "round0" / "deck.sp").exists()
+    with pytest.raises(ValueError, match="by 'side'"):
+        engine.run_grouped(jobs, 2, by="side")

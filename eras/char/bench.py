@@ -1,6 +1,8 @@
 """ngspice decks for characterisation, one self-contained deck per run, and the parsing of results.
 
-Every deck: ``pre_osdi <kit>/psp103.osdi`` and ``set num_threads=1`` in ``.control``, an absolute
+A deck holds one table point, or several points of one input -> output pair (``simulate_edges``:
+one ngspice process reads the models once, a third of a macro run and two thirds of an inverter's,
+and each point's transient starts from its own operating point).  Every deck: ``pre_osdi <kit>/psp103.osdi`` and ``set num_threads=1`` in ``.control``, an absolute
 ``.lib <kit>/libs.tech/ngspice/models/cornerMOSlv.lib <section>``, ``.temp``, the DUT's netlist by
 absolute ``.include``.  Each run has its own folder (deck, log) and runs with HOME set to that folder,
 so no stray ``~/.spiceinit`` is read.  The time step is a fixed fraction of the edge window (whose
@@ -182,11 +184,14 @@ class EdgeResult:
 
 def edge_deck(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output: str, side: dict[str, int],
               sense: str, slew_ns: float, load_pf: float, settles: list[float],
-              max_step: float | None = None) -> tuple[str, dict]:
+              max_step: float | None = None, prefix: str = "") -> tuple[str, dict]:
     """The deck of one table point simulated with the longest of the candidate windows ``settles``
     (settle times, s; the window is one input ramp plus a settle time): the input rises at t1 and falls
     at t2 = t1 + that window; every quantity of an edge is measured over each candidate window from its
-    edge (``...{edge}_{j}``: [t1, t1 + w_j] and [t2, t2 + w_j]), so one run answers for each of them."""
+    edge (``...{edge}_{j}``: [t1, t1 + w_j] and [t2, t2 + w_j]), so one run answers for each of them.
+    ``prefix`` goes before the name of every measure (``edges_deck``: several points in one deck);
+    ``info`` holds the deck's parts for that: its ``dc`` and ``tran`` command lines and the ``alter``
+    commands that set this point's input ramp, side inputs and load on another point's deck."""
     v = corner.vdd
     ramp = slew_ns * 1e-9 / ((conv.slew_upper_pct - conv.slew_lower_pct) / 100.0)
     ws = [ramp + s for s in settles]
@@ -196,6 +201,7 @@ def edge_deck(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output:
     tstop = t2 + 1.01 * w   # past the last measurement: a find at the run's very end can fall out of its interval
     tstep = w / STEPS_PER_WINDOW if max_step is None else max_step
     lines = [header(corner, dut, f"edge {dut.subckt} {related}->{output} slew {slew_ns} ns load {load_pf} pF")]
+    alters = []
     for p in dut.ports:
         n = dut.node(p)
         if n in ("vdd", "vss"):
@@ -205,35 +211,139 @@ def edge_deck(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output:
             down = " ".join(f"{_t(t2 + ramp * k / RAMP_VERTICES)} {v * (RAMP_VERTICES - k) / RAMP_VERTICES:g}"
                             for k in range(RAMP_VERTICES + 1))
             lines.append(f"VIN {n} 0 PWL(0 0 {up} {down})\n")
+            alters.append(f"alter @vin[pwl] = [ 0 0 {up} {down} ]")
         elif p in side:
             lines.append(f"VS_{p} {n} 0 {v * side[p]:g}\n")
+            alters.append(f"alter vs_{p.lower()} = {v * side[p]:g}")
     lines.append(f"CLOAD {dut.node(output)} 0 {load_pf * 1e-12:.6e}\n")
+    alters.append(f"alter cload = {load_pf * 1e-12:.6e}")
     others = tuple(o for o in dut.outputs if o != output)   # unloaded, watched until settled
     vin, vout = f"v({dut.node(related)})", f"v({dut.node(output)})"
     vm = v * conv.delay_pct / 100
     vlo, vhi = v * conv.slew_lower_pct / 100, v * conv.slew_upper_pct / 100
     o1, o2 = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
     # static currents of both input states (DC sweep of the related input), then the transient
-    body = [f"dc VIN 0 {v:g} {v:g}"]
+    dc = [f"dc VIN 0 {v:g} {v:g}"]
+    m = prefix
     for src in ("vvdd", "vvss", "vin"):
-        body.append(f"meas dc i{src}lo find i({src}) at=0")
-        body.append(f"meas dc i{src}hi find i({src}) at={v:g}")
-    body.append(f"tran {_t(tstep)} {_t(tstop)} 0 {_t(tstep)}")
+        dc.append(f"meas dc {m}i{src}lo find i({src}) at=0")
+        dc.append(f"meas dc {m}i{src}hi find i({src}) at={v:g}")
+    body = [f"tran {_t(tstep)} {_t(tstop)} 0 {_t(tstep)}"]
     for k, (idir, odir, ta) in enumerate((("rise", o1, t1), ("fall", o2, t2)), 1):
-        body.append(f"meas tran d{k} trig {vin} val={vm:g} {idir}=1 targ {vout} val={vm:g} {odir}=1")
-        body.append(f"meas tran tc{k} when {vout}={vm:g} {odir}=1")
+        body.append(f"meas tran {m}d{k} trig {vin} val={vm:g} {idir}=1 targ {vout} val={vm:g} {odir}=1")
+        body.append(f"meas tran {m}tc{k} when {vout}={vm:g} {odir}=1")
         a, b = (vlo, vhi) if odir == "rise" else (vhi, vlo)
-        body.append(f"meas tran s{k} trig {vout} val={a:g} {odir}=1 targ {vout} val={b:g} {odir}=1")
-        body.append(f"meas tran vbeg{k} find {vout} at={_t(ta)}")
+        body.append(f"meas tran {m}s{k} trig {vout} val={a:g} {odir}=1 targ {vout} val={b:g} {odir}=1")
+        body.append(f"meas tran {m}vbeg{k} find {vout} at={_t(ta)}")
         for j, wj in enumerate(ws):
             tb = ta + wj
             for src in ("vvdd", "vvss", "vin"):
-                body.append(f"meas tran q{src}{k}_{j} integ i({src}) from={_t(ta)} to={_t(tb)}")
-            body.append(f"meas tran vend{k}_{j} find {vout} at={_t(tb)}")
+                body.append(f"meas tran {m}q{src}{k}_{j} integ i({src}) from={_t(ta)} to={_t(tb)}")
+            body.append(f"meas tran {m}vend{k}_{j} find {vout} at={_t(tb)}")
             for o in others:
-                body.append(f"meas tran vend{k}_{j}_{o.lower()} find v({dut.node(o)}) at={_t(tb)}")
-    info = dict(t1=t1, t2=t2, tstop=tstop, ws=ws, o1=o1, o2=o2, others=others, tstep=tstep)
-    return "".join(lines) + control("\n".join(body)), info
+                body.append(f"meas tran {m}vend{k}_{j}_{o.lower()} find v({dut.node(o)}) at={_t(tb)}")
+    info = dict(t1=t1, t2=t2, tstop=tstop, ws=ws, o1=o1, o2=o2, others=others, tstep=tstep,
+                dc=dc, tran=body, alters=alters, prefix=prefix)
+    return "".join(lines) + control("\n".join(dc + body)), info
+
+
+def edges_deck(decks: list[tuple[str, dict]], sides: list[dict[str, int]]) -> tuple[str, list[str]]:
+    """One deck for several points of one input -> output pair (``edge_deck`` each, with a prefix of
+    its own, and its side state ``sides[k]``): the first point's netlist and DC sweep, then each
+    point's transient, with its input ramp, side inputs and load altered before it; a DC sweep again
+    before the first point of each other side state (the static currents depend on the state, not on
+    the ramp or the load).  Returns the deck and, per point, the prefix of the DC measures it takes.
+    One ngspice process reads the models once; each transient starts from its own operating point,
+    so a point's transient measures are those of the point's own deck."""
+    first, info0 = decks[0]
+    netlist = first[:first.index(".control\n")]
+    body, dc_of, seen = [], [], {}
+    for k, ((_deck, info), side) in enumerate(zip(decks, sides)):
+        if k:
+            body += info["alters"]
+        key = tuple(sorted(side.items()))
+        if key not in seen:
+            seen[key] = info["prefix"]
+            body += info["dc"]
+        dc_of.append(seen[key])
+        body += info["tran"]
+    return netlist + control("\n".join(body)), dc_of
+
+
+class _Search:
+    """The window search of one table point (``simulate_edge``) as the runs it asks for: ``want`` is
+    (K, max step) of its next run, ``take`` reads that run's measures, ``done`` holds (j, measures,
+    deck info) once the point needs no more runs."""
+
+    def __init__(self, corner: Corner, load_pf: float, start: int | None, where: str):
+        self.v = corner.vdd
+        # the first guess grows with the load: fewer doublings at the large loads
+        self.first_settle = FIRST_SETTLE_SLEWS * min(corner.slews) * 1e-9 * (load_pf / min(corner.loads)) ** 0.5
+        self.top = SETTLE_TRIES - 1
+        self.K = min(max(FIRST_DOUBLINGS if start is None else start, 0), self.top)
+        self.max_step: float | None = None
+        self.tried: set[int] = set()
+        self.runs = 0
+        self.where = where
+        self.done: tuple | None = None
+
+    def settles(self) -> list[float]:
+        return [self.first_settle * 2 ** j for j in range(self.K + 1)]
+
+    def settled(self, r: dict, info: dict) -> int | None:
+        """The fewest doublings j <= K after which the run's outputs are all at their rails, or None."""
+        v = self.v
+        need = [f"{m}{k}" for m in ("d", "s", "tc", "vbeg") for k in (1, 2)]
+        need += [f"i{s}{x}" for s in ("vvdd", "vvss", "vin") for x in ("lo", "hi")]
+        if not all(m in r for m in need):
+            return None
+        end1 = 0.0 if info["o1"] == "fall" else v
+        end2 = 0.0 if info["o2"] == "fall" else v
+
+        def at_rail(x: float) -> bool:
+            return min(abs(x), abs(x - v)) <= SETTLED_FRAC * v
+
+        for j in range(self.K + 1):
+            keys = [f"{m}{k}_{j}" for m in ("vend", "qvvdd", "qvvss", "qvin") for k in (1, 2)]
+            if not all(m in r for m in keys):
+                continue
+            ok = abs(r[f"vend1_{j}"] - end1) <= SETTLED_FRAC * v and abs(r[f"vend2_{j}"] - end2) <= SETTLED_FRAC * v
+            # every other output at a rail too: an edge that ripples on (the adder's sum after its carry,
+            # the macro's s1 after s0) draws its energy until then, and that is the edge's energy
+            ok = ok and all(f"vend{k}_{j}_{o.lower()}" in r and at_rail(r[f"vend{k}_{j}_{o.lower()}"])
+                            for o in info["others"] for k in (1, 2))
+            if ok:
+                return j
+        return None
+
+    def take(self, r: dict, info: dict, run: Path) -> None:
+        self.runs += 1
+        j = self.settled(r, info)
+        if self.max_step is not None:   # the finer run of a short output edge: the last
+            if j is None:
+                raise SimError(f"{self.where}: the run at a step of a {FINE_TRANSITION_STEPS}th of its output "
+                               f"transition did not settle where the run before did (run {run})")
+            self.done = (j, r, info)
+            return
+        self.tried.add(self.K)
+        if j is None:
+            if self.K >= self.top:
+                raise SimError(f"{self.where} did not settle within {self.top} window doublings (run {run})")
+            self.K = min(self.K + 2, self.top)
+        elif self.K - j > 1 and j + 1 not in self.tried:
+            self.K = j + 1
+        else:
+            # an output edge spanning too few steps: the same window again at a step fine for that edge
+            edge = min(r["s1"], r["s2"])
+            if edge < MIN_TRANSITION_STEPS * info["tstep"]:
+                self.K, self.max_step = j, edge / FINE_TRANSITION_STEPS
+            else:
+                self.done = (j, r, info)
+
+
+class EdgeResults(list):
+    """``simulate_edges``' results, one EdgeResult a point, and the ngspice runs they took together."""
+    runs: int = 0
 
 
 def simulate_edge(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output: str, side: dict[str, int],
@@ -259,65 +369,81 @@ def simulate_edge(dut: Dut, corner: Corner, conv: LibertyConv, related: str, out
     (the switching energy, 0.5 C VDD^2 once settled; using the measured swing keeps a residual tail out)
     - the static energy (the DC currents of the state before the output's 50 % crossing, then of the
     state after it).  Input capacitance: the input source's charge over the window less its static part,
-    divided by VDD."""
-    v = corner.vdd
-    # the first guess grows with the load: fewer doublings at the large loads
-    first_settle = FIRST_SETTLE_SLEWS * min(corner.slews) * 1e-9 * (load_pf / min(corner.loads)) ** 0.5
-    need = [f"{m}{k}" for m in ("d", "s", "tc", "vbeg") for k in (1, 2)]
-    need += [f"i{s}{x}" for s in ("vvdd", "vvss", "vin") for x in ("lo", "hi")]
-    runs = 0
-    top = SETTLE_TRIES - 1
+    divided by VDD.  Each run has its folder ``run/w<K>`` (``w<K>_fine`` for the finer step)."""
+    return simulate_edges(dut, corner, conv, related, output, [EdgePoint(side, sense, slew_ns, load_pf, start)], run)[0]
 
-    def at_rail(x: float) -> bool:
-        return min(abs(x), abs(x - v)) <= SETTLED_FRAC * v
 
-    def attempt(K: int, max_step: float | None = None):
-        """(fewest settled doublings j <= K or None, measurements, deck info) of a run simulating K."""
-        nonlocal runs
-        runs += 1
-        deck, info = edge_deck(dut, corner, conv, related, output, side, sense, slew_ns, load_pf,
-                               [first_settle * 2 ** j for j in range(K + 1)], max_step)
-        r = run_deck(deck, run / (f"w{K}" if max_step is None else f"w{K}_fine"))
-        if not all(m in r for m in need):
-            return None, r, info
-        end1 = 0.0 if info["o1"] == "fall" else v
-        end2 = 0.0 if info["o2"] == "fall" else v
-        for j in range(K + 1):
-            keys = [f"{m}{k}_{j}" for m in ("vend", "qvvdd", "qvvss", "qvin") for k in (1, 2)]
-            if not all(m in r for m in keys):
-                continue
-            ok = abs(r[f"vend1_{j}"] - end1) <= SETTLED_FRAC * v and abs(r[f"vend2_{j}"] - end2) <= SETTLED_FRAC * v
-            # every other output at a rail too: an edge that ripples on (the adder's sum after its carry,
-            # the macro's s1 after s0) draws its energy until then, and that is the edge's energy
-            ok = ok and all(f"vend{k}_{j}_{o.lower()}" in r and at_rail(r[f"vend{k}_{j}_{o.lower()}"])
-                            for o in info["others"] for k in (1, 2))
-            if ok:
-                return j, r, info
-        return None, r, info
+@dataclass(frozen=True)
+class EdgePoint:
+    """One table point of an input -> output pair: the side inputs' levels, the arc's sense, the
+    input slew (ns) and output load (pF), and the window doublings to simulate first (``simulate_edge``)."""
+    side: dict
+    sense: str
+    slew_ns: float
+    load_pf: float
+    start: int | None = None
 
-    K = min(max(FIRST_DOUBLINGS if start is None else start, 0), top)
-    tried = set()
+
+def simulate_edges(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output: str,
+                   points: list[EdgePoint], run: Path) -> EdgeResults:
+    """Several table points of one input -> output pair, each searched as ``simulate_edge`` searches
+    one, with the runs of a round in one ngspice process (``edges_deck``): round k runs the next run
+    every unfinished point asks for, in folder ``run/round<k>`` (one point alone: ``run/w<K>`` or
+    ``run/w<K>_fine``, as ``simulate_edge``).  Each point's transient measures are those of its own
+    deck, so a point's result does not hang on the others.  A round whose process fails is run
+    again one deck a point (``run/round<k>/p<n>``), so a failing point names its own run."""
+    run = Path(run)
+    searches = [_Search(corner, p.load_pf, p.start,
+                        f"{dut.subckt} {related}->{output} at slew {p.slew_ns} ns, load {p.load_pf} pF")
+                for p in points]
+    out = EdgeResults()
+
+    def deck(n: int, prefix: str) -> tuple[str, dict]:
+        p = points[n]
+        return edge_deck(dut, corner, conv, related, output, p.side, p.sense, p.slew_ns, p.load_pf,
+                         searches[n].settles(), searches[n].max_step, prefix)
+
+    rnd = 0
     while True:
-        tried.add(K)
-        j, r, info = attempt(K)
-        if j is None:
-            if K >= top:
-                raise SimError(f"{dut.subckt} {related}->{output} at slew {slew_ns} ns, load {load_pf} pF did not "
-                               f"settle within {top} window doublings (run {run})")
-            K = min(K + 2, top)
-        elif K - j > 1 and j + 1 not in tried:
-            K = j + 1
-        else:
+        todo = [n for n, s in enumerate(searches) if s.done is None]
+        if not todo:
             break
-    # an output edge spanning too few steps: the same window again at a step fine for that edge
-    edge = min(r["s1"], r["s2"])
-    if edge < MIN_TRANSITION_STEPS * info["tstep"]:
-        K = j
-        j, r, info = attempt(K, edge / FINE_TRANSITION_STEPS)
-        if j is None:
-            raise SimError(f"{dut.subckt} {related}->{output} at slew {slew_ns} ns, load {load_pf} pF: the run "
-                           f"at a step of a {FINE_TRANSITION_STEPS}th of its output transition did not settle "
-                           f"where the run before did (run {run})")
+        if len(points) == 1:
+            s = searches[0]
+            folder = run / (f"w{s.K}" if s.max_step is None else f"w{s.K}_fine")
+            decks = {0: deck(0, "")}
+            results = {0: run_deck(decks[0][0], folder)}
+            out.runs += 1
+        else:
+            folder = run / f"round{rnd}"
+            decks = {n: deck(n, f"p{n}_") for n in todo}
+            text, dc_of = edges_deck([decks[n] for n in todo], [points[n].side for n in todo])
+            try:
+                r = run_deck(text, folder)
+                out.runs += 1
+                results = {}
+                for n, dcp in zip(todo, dc_of):
+                    mine = {k[len(f"p{n}_"):]: x for k, x in r.items() if k.startswith(f"p{n}_")}
+                    dc = {k[len(dcp):]: x for k, x in r.items() if k.startswith(dcp)}
+                    results[n] = {**mine, **{k: x for k, x in dc.items() if k.startswith("i")}}
+            except SimError:
+                results = {}
+                for n in todo:
+                    decks[n] = deck(n, "")
+                    results[n] = run_deck(decks[n][0], folder / f"p{n}")
+                    out.runs += 1
+        for n in todo:
+            searches[n].take(results[n], decks[n][1], folder)
+        rnd += 1
+    for s, p in zip(searches, points):
+        j, r, info = s.done
+        out.append(_edge_result(r, info, j, s.runs, corner, p.load_pf))
+    return out
+
+
+def _edge_result(r: dict, info: dict, j: int, runs: int, corner: Corner, load_pf: float) -> EdgeResult:
+    """A table point's figures from its last run's measures (``simulate_edge``'s definitions)."""
+    v = corner.vdd
     res = EdgeResult(window=info["ws"][j], tries=runs, doublings=j)
     cl = load_pf * 1e-12
 

@@ -1,9 +1,10 @@
-"""Characterise cells: extract each layout with Magic, run one ngspice deck per table point and one
-per cell and corner for all its leakage states in a process pool, and assemble per-corner results
-for the Liberty writer."""
+"""Characterise cells: extract each layout with Magic, run the table points of each input -> output
+pair or arc together in one ngspice process a round (``run_grouped``) and one run per cell and corner
+for all its leakage states, in a process pool, and assemble per-corner results for the Liberty writer."""
 from __future__ import annotations
 
 import os
+import re
 import resource
 import shutil
 from concurrent.futures import ProcessPoolExecutor
@@ -155,6 +156,9 @@ def _run(job: tuple):
         dut, corner, conv, arc, slew, load, run, *first = args
         return bench.simulate_edge(dut, corner, conv, arc.related, arc.output, arc.side_dict, arc.sense,
                                    slew, load, run, *first)
+    if kind == "edges":   # several table points of one input -> output pair, a round of runs in one process
+        dut, corner, conv, related, output, points, run = args
+        return bench.simulate_edges(dut, corner, conv, related, output, points, run)
     if kind == "leak":
         dut, corner, state, run = args
         return bench.simulate_leakage(dut, corner, state, run)
@@ -171,7 +175,8 @@ def _job(job: tuple) -> tuple:
     result = _run(job)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return result, getattr(result, "tries", 1), cpu
+    runs = result.runs if isinstance(result, bench.EdgeResults) else getattr(result, "tries", 1)
+    return result, runs, cpu
 
 
 @dataclass
@@ -191,13 +196,56 @@ COSTS: dict[tuple[str, str, str], Cost] = {}   # (cell, corner, kind) -> Cost, o
 
 
 def _key(job: tuple) -> tuple[str, str, str]:
-    """(cell, corner, 'edge'|'leak') of a job, for the cost table (a 'leaks' job counts as 'leak')."""
-    return job[1].subckt, job[2].name, "leak" if job[0] == "leaks" else job[0]
+    """(cell, corner, 'edge'|'leak') of a job, for the cost table (a 'leaks' job counts as 'leak', an
+    'edges' job as 'edge')."""
+    return job[1].subckt, job[2].name, {"leaks": "leak", "edges": "edge"}.get(job[0], job[0])
 
 
 def _count(job: tuple) -> int:
     """Table points or leakage states a job stands for."""
-    return len(job[3]) if job[0] == "leaks" else 1
+    return len(job[3]) if job[0] == "leaks" else len(job[6]) if job[0] == "edges" else 1
+
+
+def run_grouped(jobs: list[tuple], workers: int, by: str = "arc") -> list:
+    """Run ``jobs`` with their edge jobs (``_run``'s "edge", each with its start) as "edges" jobs,
+    one for the points of one cell at one corner that share an arc (``by="arc"``) or an input ->
+    output pair (``by="pair"``): each round of a group's runs is one ngspice process
+    (``bench.simulate_edges``), which reads the models once.  Other jobs run as they are.  A group's
+    run folder is beside its first point's: that folder's name with ``_s<i>_l<j>`` made ``_tables``
+    (an arc), or ``<input>_<output>_pair``; a group of one point runs as its edge job.  The largest
+    groups start first.  Results in order, one a job, as ``run_jobs`` gives them."""
+    if by not in ("arc", "pair"):
+        raise ValueError(f"run_grouped: by {by!r}, not 'arc' or 'pair'")
+    groups: dict[tuple, list[int]] = {}
+    for k, job in enumerate(jobs):
+        if job[0] == "edge":
+            _, dut, corner, _conv, arc = job[:5]
+            key = arc if by == "arc" else (arc.related, arc.output)
+            groups.setdefault((dut.netlist, corner.name, key), []).append(k)
+        else:
+            groups[("job", k)] = [k]
+    batch = []
+    for key, ks in groups.items():
+        first = jobs[ks[0]]
+        if key[0] == "job" or len(ks) == 1:   # a point alone runs as it is (its own run folder)
+            batch.append(first)
+            continue
+        run, arc = Path(first[7]), first[4]
+        points = [bench.EdgePoint(jobs[k][4].side_dict, jobs[k][4].sense, jobs[k][5], jobs[k][6],
+                                  jobs[k][8] if len(jobs[k]) > 8 else None) for k in ks]
+        folder = (run.parent / (re.sub(r"_s\d+_l\d+$", "", run.name) + "_tables") if by == "arc"
+                  else run.parent / f"{arc.related}_{arc.output}_pair")
+        batch.append(("edges", first[1], first[2], first[3], arc.related, arc.output, points, folder))
+    order = sorted(range(len(batch)), key=lambda b: -_count(batch[b]))
+    done = dict(zip(order, run_jobs([batch[b] for b in order], workers)))
+    results: list = [None] * len(jobs)
+    for b, ks in enumerate(groups.values()):
+        if batch[b][0] != "edges":
+            results[ks[0]] = done[b]
+        else:
+            for k, r in zip(ks, done[b]):
+                results[k] = r
+    return results
 
 
 def run_jobs(jobs: list[tuple], workers: int) -> list:
@@ -351,7 +399,7 @@ def run_in_two_passes(jobs: list[tuple], extra: list[tuple], workers: int) -> li
     one run (a slow cell at a low voltage took two to five before)."""
     first = [k for k, (j, key) in enumerate(jobs) if j[0] != "edge" or key[1:] == spec.REF]
     results: list = [None] * len(jobs)
-    done = run_jobs([jobs[k][0] for k in first] + extra, workers)
+    done = run_grouped([jobs[k][0] for k in first] + extra, workers, by="pair")
     for k, r in zip(first, done):
         results[k] = r
     start = {}   # (netlist, corner, arc) -> doublings of the arc's first point, plus one
@@ -366,7 +414,7 @@ def run_in_two_passes(jobs: list[tuple], extra: list[tuple], workers: int) -> li
         job = jobs[k][0]
         _, dut, corner, _conv, arc = job[:5]
         more.append((*job[:8], start[(dut.netlist, corner.name, arc)]))
-    for k, r in zip(second, run_jobs(more, workers)):
+    for k, r in zip(second, run_grouped(more, workers)):
         results[k] = r
     return results + done[len(first):]
 

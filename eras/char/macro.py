@@ -155,7 +155,7 @@ def characterise(cell: MacroCell, corner_names: list[str], workers: int, run_dir
     jobs = [_edge_job(dut, c, conv, a, si, li, run_dir / "screen", start[c.name])
             for c in use for p in plan.values() for a in p]
     leak = [("leaks", dut, c, list(logic.states(cell.inputs)), run_dir / "leak" / c.name) for c in use]
-    results = engine.run_jobs(jobs + leak, workers)
+    results = engine.run_grouped(jobs + leak, workers, by="pair")   # a pair's side states in one process
     screened = iter(results[:len(jobs)])
     screen = {c.name: {k: [(a, next(screened)) for a in arcs] for k, arcs in plan.items()} for c in use}
     leaks = iter(results[len(jobs):])   # one list of every state's leakage a corner
@@ -178,7 +178,7 @@ def characterise(cell: MacroCell, corner_names: list[str], workers: int, run_dir
                             table_jobs.append(_edge_job(dut, c, conv, a, i, j, run_dir / "tables",
                                                         ref[a.side].doublings + 1))
                             keys.append((c.name, k, a.side, i, j))
-    tables = dict(zip(keys, engine.run_jobs(table_jobs, workers)))
+    tables = dict(zip(keys, engine.run_grouped(table_jobs, workers)))   # a state's points in one process
     out = {}
     for c in use:
         cc = engine.CellChar(cell.name, c.name, cell.area, cell.pins, dict(cell.functions))

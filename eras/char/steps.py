@@ -33,11 +33,11 @@ REF_RAMP_STEPS = 50
 
 def _reference_deck(original):
     """``bench.edge_deck`` at the reference steps: a plain ramp, max step min(window / 2000, ramp / 50)."""
-    def deck(dut, corner, conv, related, output, side, sense, slew_ns, load_pf, settles, max_step=None):
+    def deck(dut, corner, conv, related, output, side, sense, slew_ns, load_pf, settles, max_step=None, prefix=""):
         ramp = slew_ns * 1e-9 / ((conv.slew_upper_pct - conv.slew_lower_pct) / 100.0)
         fine = min((ramp + settles[-1]) / REF_STEPS_PER_WINDOW, ramp / REF_RAMP_STEPS)
         return original(dut, corner, conv, related, output, side, sense, slew_ns, load_pf, settles,
-                        fine if max_step is None else min(max_step, fine))
+                        fine if max_step is None else min(max_step, fine), prefix)
     return deck
 
 
