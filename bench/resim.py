@@ -677,7 +677,8 @@ def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: P
              points=POINTS, full=()) -> dict:
     """Re-simulate every cell in ``netlists`` at every corner (``{name: {model, vdd, temp}}``):
     ``points`` (table indices) at each corner, every point of the tables at the corners in ``full``;
-    a several-arc cell (CELLS "views") on each of its arc views.
+    a several-arc cell (CELLS "views") on each of its arc views.  ``points`` is one tuple for every
+    view, or {view: tuple} with a view it does not name at POINTS.
     Every run goes into one pool of ``jobs`` workers: the leakage states of every cell and corner
     first (their DC currents are the edges' static currents), then every edge.
 
@@ -713,8 +714,10 @@ def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: P
             out[x] = {"vdd": cur["vdd"], "vss": cur["vss"], "vin": cur[v["input"]]}
         return out
 
+    def at(view):
+        return tuple(points.get(view, POINTS)) if isinstance(points, dict) else tuple(points)
     ed = [(cname, cell, view, pt) for cname in corners for cell in netlists for view in _cell_arcs(cell)
-          for pt in (every_point(conv[cname][1], conv[cname][2]) if cname in full else points)]
+          for pt in (every_point(conv[cname][1], conv[cname][2]) if cname in full else at(view))]
 
     def edge(a, start=0):
         cname, cell, view, (si, li) = a

@@ -365,16 +365,29 @@ def kit_root() -> Path:
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
+FA_SAMPLE_VIEW = "eras_fa28_1:CI->CO when A&!B"   # the adder's arc view at the bench's four POINTS in CI
+
+
+def resim_points() -> dict:
+    """Arc view -> table points the bench re-simulates in CI at every corner: every one-arc cell's
+    view at the bench's four POINTS (its default), the adder's view FA_SAMPLE_VIEW (its slowest carry
+    arc) at POINTS too, every other adder view at the pin-capacitance point (1,1), as for the macro's
+    pairs (tests/macro_char_checks.py).  Every point of every view at every corner is `make resim`'s;
+    in CI the writer check (tests/test_31b_writer.py) holds every other written point to the
+    characteriser's own numbers, and the regeneration gate the committed ones to the regenerated."""
+    rs = resim_module()
+    return {v: (rs.POINTS if v == FA_SAMPLE_VIEW else ((1, 1),)) for v in rs.CELLS["eras_fa28_1"]["views"]}
+
+
 def resim_sim(work: Path) -> dict:
-    """The bench's simulated entries for every cell and spec corner (cached): the bench's POINTS
-    sample of every arc at every corner (`make resim` runs every point at every corner; in CI the
-    writer check holds every other written point to the characteriser's own numbers)."""
+    """The bench's simulated entries for every cell and spec corner (cached): ``resim_points`` of
+    every arc at every corner (`make resim` runs every point at every corner)."""
     rs = resim_module()
 
     def sim(run: Path) -> dict:
         from eras import cells
         nets = {n: extracted(n, work) for n in cells.CELLS}  # every cell; bench.CELLS must know each
-        return rs.simulate(nets, bench_corners(), LIB, kit_root(), run, jobs())
+        return rs.simulate(nets, bench_corners(), LIB, kit_root(), run, jobs(), points=resim_points())
     return session_cache.once("resim", sim)
 
 
@@ -386,13 +399,20 @@ def resim_unsimulated(work: Path, corner: str | None = None) -> list[str]:
 
 
 def sampled_unsimulated(work: Path, corner: str, sim: dict | None = None) -> list[str]:
-    """``resim_unsimulated`` less the table points outside the bench's POINTS sample: what remains
-    (an arc, a table, a pin capacitance, a leakage state or a sampled point left out) is a gap."""
+    """``resim_unsimulated`` less the table points outside CI's sample (``resim_points``): what
+    remains (an arc, a table, a pin capacitance, a leakage state or a sampled point left out) is a gap."""
     rs = resim_module()
+    want = {v.split(":", 1)[1]: {f"({a},{b})" for a, b in p} for v, p in resim_points().items()}
     sample = {f"({a},{b})" for a, b in rs.POINTS}
     msgs = rs.unsimulated((sim or resim_sim(work))[corner], lib_texts()[corner])
-    return [m for m in msgs if not (re.search(r" \(\d+,\d+\) not re-simulated$", m)
-                                    and m.rsplit(" ", 3)[-3] not in sample)]
+
+    def allowed(m: str) -> bool:
+        hit = re.fullmatch(r"cell (\S+) (.+) \S+ (\(\d+,\d+\)) not re-simulated", m)
+        if not hit:
+            return False
+        cell, arc, point = hit.groups()
+        return point not in (want.get(arc, sample) if cell == "eras_fa28_1" else sample)
+    return [m for m in msgs if not allowed(m)]
 
 
 def lib_texts() -> dict[str, str]:

@@ -1,6 +1,6 @@
 """(c) Independent re-simulation gate: decks in bench/ written apart from eras.char (no shared code)
 re-simulate every Liberty entry type of every arc of each cell within 5 % or 2 ps (spec gates), at
-every corner, at the bench's POINTS sample of each table, and catch planted faults.  `make resim`
+every corner, at CI's sample of each table (char_checks.resim_points), and catch planted faults.  `make resim`
 runs every point at every corner; in CI every other written point is held to the characteriser's
 own numbers by the writer check (tests/test_31b_writer.py)."""
 import pytest

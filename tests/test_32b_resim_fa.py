@@ -90,6 +90,27 @@ def test_fa_missing_view_reported(work):  # negative control: one arc view's ent
     assert not any("A->S when !B&!CI" in m and "(1,1)" in m for m in bad)
 
 
+def test_fa_sample_view_point_missing_reported(work):  # negative control: CI's sample of the adder's views
+    """In CI the adder's sample view (cc.FA_SAMPLE_VIEW) is re-simulated at the bench's four POINTS and
+    every other view at (1,1): one of the sample view's POINTS left out is a gap, and so is (1,1) of
+    another view, while the other points of another view are `make resim`'s."""
+    rs = cc.resim_module()
+    sample = rs._arc_key(cc.FA_SAMPLE_VIEW)
+    other = rs._arc_key(f"{FA}:A->S when B&CI")
+    for arc, point, gap in ((sample, (0, 3), True), (other, (1, 1), True), (other, (0, 3), False)):
+        sim = {c: {n: dict(e) for n, e in cells_.items()} for c, cells_ in cc.resim_sim(work).items()}
+        ent = sim[TT][FA]
+        keys = [k for k in ent if isinstance(k, tuple) and k[:3] == ("cell_rise", *point) and k[3:] == (arc,)]
+        assert len(keys) == (1 if (arc, point) != (other, (0, 3)) else 0)
+        for k in keys:
+            del ent[k]
+        got = [m for m in cc.sampled_unsimulated(work, TT, sim) if f"cell {FA} " in m]
+        where = f"cell_rise ({point[0]},{point[1]}) not re-simulated"
+        assert any(where in m for m in got) == gap, (arc, point, got)
+    # the last one is left out of CI's run, not found: the whole list names it
+    assert any(m.startswith(f"cell {FA} A->S when B&CI cell_rise (0,3) ") for m in cc.resim_unsimulated(work, TT))
+
+
 def test_fa_when_overlap_caught(work):
     texts = cc.lib_texts()
     texts[TT] = with_when(texts[TT], "A", "!B&!CI", "B&CI")

@@ -247,11 +247,12 @@ def test_a_failed_process_runs_each_point_alone(inv_dut, tmp_path, monkeypatch):
         bench.simulate_edges(inv_dut, corner, conv, "A", "Y", pts, tmp_path / "bad")
 
 
-def test_grouped_jobs_come_back_in_order(inv_dut, tmp_path):
+def test_grouped_jobs_come_back_in_order(inv_dut, tmp_path, monkeypatch):
     """``engine.run_grouped``: the edge jobs of one arc in one "edges" job, the other jobs as they are,
     results in the order of the jobs (the largest group runs first); an unknown grouping is refused."""
     from eras.char import bench, engine, logic, spec
     from eras import cells
+    monkeypatch.setattr(engine, "COSTS", {})   # this process's cost table stays as it was
     corner, conv = spec.corners()["tt_1p20V_25C"], spec.liberty()
     arc = logic.arcs(["A"], cells.get("eras_inv_1").functions)[0]
     pts = [(3, 3), (0, 1), (2, 2)]
@@ -265,5 +266,7 @@ def test_grouped_jobs_come_back_in_order(inv_dut, tmp_path):
                                  corner.loads[li], tmp_path / "a" / f"{si}{li}", 1) for si, li in pts]
     assert [_figures(r) for r in edges] == [_figures(r) for r in alone]
     assert (tmp_path / "g" / "arc0_A_Y_tables" / "round0" / "deck.sp").exists()
+    assert engine.COSTS[("eras_inv_1", "tt_1p20V_25C", "edge")].jobs == 3   # points, not groups
+    assert engine.COSTS[("eras_inv_1", "tt_1p20V_25C", "leak")].jobs == 2
     with pytest.raises(ValueError, match="by 'side'"):
         engine.run_grouped(jobs, 2, by="side")

@@ -52,6 +52,7 @@ def report_cost(run_dir: Path) -> None:
 
 def run(args) -> int:
     from ..macro import MACROS
+    engine.COSTS.clear()   # the cost table printed is this run's alone, in a process that ran others before
     names = list(cells.CELLS) + list(MACROS) if args.names == ["all"] else list(dict.fromkeys(args.names))
     macros = [n for n in names if n in MACROS and n not in cells.CELLS]
     names = [n for n in names if n not in macros]

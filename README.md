@@ -193,8 +193,9 @@ two corners the kit has standard-cell Liberty for (tt 1.2 V, ss 1.08 V), each wi
   the macro carry the same pins, directions and power/ground roles; an extra pin in any one view
   fails;
 - an independent bench (`bench/`, no shared code) re-simulates every Liberty entry type within 5 %
-  or 2 ps: in CI every arc of every cell at four table points ((1,1), (0,0), (0,3), (3,0)) at every
-  corner, every pair of the macro at (1,1) at every corner (in0 -> out0 at the four points), the
+  or 2 ps: in CI the arc of every one-arc cell at four table points ((1,1), (0,0), (0,3), (3,0))
+  at every corner, every arc of the adder at (1,1) at every corner (CI -> CO when A&!B at the four
+  points), every pair of the macro at (1,1) at every corner (in0 -> out0 at the four points), the
   macro's screening over every side state and its 128 leakage states at tt 1.2 V; every point of
   every table at every corner under `make` (`make resim`);
 - every number of every regenerated Liberty (cells and macro, every corner) equals the
