@@ -442,8 +442,17 @@ def input_states(names) -> list[dict]:
 # --- running ngspice ---------------------------------------------------------------------------
 
 def run_ngspice(deck: str, point: str, run: Path, kit: Path) -> dict:
+    return {k.lower(): float(v) for k, v in _LINE.findall(_ngspice(deck, point, run, kit))}
+
+
+def _ngspice(deck: str, point: str, run: Path, kit: Path, text: str | None = None) -> str:
+    """Run bench deck ``deck`` (its text ``text`` when given, else the file beside this script) in
+    ``run`` with ``point`` as point.inc; its standard output."""
     run.mkdir(parents=True, exist_ok=True)
-    shutil.copy(HERE / deck, run / deck)
+    if text is None:
+        shutil.copy(HERE / deck, run / deck)
+    else:
+        (run / deck).write_text(text)
     shutil.copy(kit / "libs.tech/ngspice/.spiceinit", run / ".spiceinit")
     (run / "point.inc").write_text(point)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(kit.parent), HOME=str(run), OMP_NUM_THREADS="1")
@@ -453,7 +462,7 @@ def run_ngspice(deck: str, point: str, run: Path, kit: Path) -> dict:
     (run / "ngspice.log").write_text(p.stdout + p.stderr)
     if p.returncode != 0:
         raise RuntimeError(f"ngspice failed in {run}")
-    return {k.lower(): float(v) for k, v in _LINE.findall(p.stdout)}
+    return p.stdout
 
 
 def subckt_ports(netlist: Path, subckt: str) -> list[str]:
@@ -507,6 +516,38 @@ def _leak(kit, corner, netlist, view, state, run):
     cur = {"vdd": r["i(vdd)"], "vss": r["i(vss)"], **{p: r[f"i({src[p]})"] for p in ins}}
     p = -cur["vdd"] * vdd + sum(-cur[p] * vdd * state[p] for p in ins)
     return cur, p * 1e12
+
+
+def _leaks(kit, corner, netlist, view, states, run) -> list:
+    """``_leak`` of each of ``states`` in one ngspice run (one process reads the models once): the
+    view's leakage deck at the first state, then for each next state its input sources set by
+    ``alter`` and the operating point printed again; the k-th print is state k's."""
+    vdd = corner["vdd"]
+    c = _desc(view)
+    ins = c["inputs"] if "inputs" in c else (c["input"],) if "input" in c else ()
+    if len(states) < 2 or not ins:
+        return [_leak(kit, corner, netlist, view, st, run / f"s{k}") for k, st in enumerate(states)]
+    src = {p: f"vin{k}" if "inputs" in c else "vin" for k, p in enumerate(ins)}
+    text = (HERE / c["leak"]).read_text()
+    prints = re.findall(r"^print .*$", text, re.M)
+    if len(prints) != 1:
+        raise RuntimeError(f"{c['leak']}: {len(prints)} print lines, the batch of states needs one")
+    names = prints[0].split()[1:]
+    more = [prints[0]]
+    for st in states[1:]:
+        more += [f"alter {src[p]} = {vdd * st[p]:.9g}" for p in ins] + ["op", prints[0]]
+    params = {"vdd": vdd, **{src[p]: vdd * states[0][p] for p in ins}}
+    out = _ngspice(c["leak"], point_inc(kit, corner, netlist, view, params), run, kit,
+                   text.replace(prints[0], "\n".join(more), 1))
+    got = [(k.lower(), float(v)) for k, v in _LINE.findall(out)]
+    if len(got) != len(names) * len(states) or [k for k, _ in got] != [n.lower() for n in names] * len(states):
+        raise RuntimeError(f"{run}: {len(got)} printed currents where {len(states)} states of {names} were due")
+    res = []
+    for k, st in enumerate(states):
+        r = dict(got[k * len(names):(k + 1) * len(names)])
+        cur = {"vdd": r["i(vdd)"], "vss": r["i(vss)"], **{p: r[f"i({src[p]})"] for p in ins}}
+        res.append((cur, (-cur["vdd"] * vdd + sum(-cur[p] * vdd * st[p] for p in ins)) * 1e12))
+    return res
 
 
 def _sides(c: dict) -> tuple:
@@ -680,18 +721,20 @@ def simulate(netlists: dict, corners: dict, lib_dir: Path, kit: Path, run_dir: P
     a several-arc cell (CELLS "views") on each of its arc views.  ``points`` is one tuple for every
     view, or {view: tuple} with a view it does not name at POINTS.
     Every run goes into one pool of ``jobs`` workers: the leakage states of every cell and corner
-    first (their DC currents are the edges' static currents), then every edge.
+    first, one run a cell and corner (``_leaks``; their DC currents are the edges' static currents),
+    then every edge.
 
     Returns {corner: {cell: {entry: (kind, value)}}} with entries named as in ``lookup``."""
     run_dir = Path(run_dir).resolve()
     kit = Path(kit)
     conv = {cname: _conventions(Path(lib_dir) / f"eras_{cname}.lib") for cname in corners}
-    lk = [(cname, cell, st) for cname in corners for cell in netlists for st in _cell_states(cell)]
+    # every input state of a cell at a corner in one run (_leaks)
+    lk = [(cname, cell) for cname in corners for cell in netlists]
     with ThreadPoolExecutor(jobs) as ex:
-        leaks = list(ex.map(lambda a: _leak(kit, corners[a[0]], netlists[a[1]], _leak_view(a[1]), a[2],
-                                            run_dir / a[0] / a[1] / f"leak{''.join(map(str, a[2].values())) or 0}"),
-                            lk))
-    leak = {(cname, cell, tuple(st.items())): r for (cname, cell, st), r in zip(lk, leaks)}
+        leaks = list(ex.map(lambda a: _leaks(kit, corners[a[0]], netlists[a[1]], _leak_view(a[1]),
+                                             _cell_states(a[1]), run_dir / a[0] / a[1] / "leak"), lk))
+    leak = {(cname, cell, tuple(st.items())): r for (cname, cell), rs in zip(lk, leaks)
+            for st, r in zip(_cell_states(cell), rs)}
     res = {}
     for cname, corner in corners.items():
         res[cname] = {}
@@ -897,12 +940,11 @@ def simulate_macro(name: str, netlist: Path, corners: dict, lib_dir: Path, kit: 
     # the input states an edge's static currents come from: its view's held state, the input at 0 and 1
     edge_states = {c: {tuple((p, {**VIEWS[v]["held"], VIEWS[v]["input"]: x}[p]) for p in ins)
                        for v, _ in todo for x in (0, 1)} for c, todo in plan.items()}
-    lk = [(c, st) for c in corners for st in states if c in leak_at or tuple(st.items()) in edge_states[c]]
-    with ThreadPoolExecutor(jobs) as ex:
-        leaks = list(ex.map(lambda a: _leak(kit, corners[a[0]], netlist, lview, a[1],
-                                            run_dir / a[0] / name / ("leak_" + "".join(map(str, a[1].values())))),
+    lk = {c: [st for st in states if c in leak_at or tuple(st.items()) in edge_states[c]] for c in corners}
+    with ThreadPoolExecutor(jobs) as ex:   # a corner's states in one run (_leaks)
+        leaks = list(ex.map(lambda c: _leaks(kit, corners[c], netlist, lview, lk[c], run_dir / c / name / "leak"),
                             lk))
-    leak = {(c, tuple(st.items())): r for (c, st), r in zip(lk, leaks)}
+    leak = {(c, tuple(st.items())): r for c, rs in zip(lk, leaks) for st, r in zip(lk[c], rs)}
     res = {c: {} for c in corners}
     for c, corner in corners.items():
         if c not in leak_at:

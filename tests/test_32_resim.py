@@ -64,3 +64,35 @@ def test_resim_gate_just_past_fails(entry, side, work):
 @pytest.mark.parametrize("entry", ENTRIES)
 def test_resim_gate_just_inside_passes(entry, side, work):
     assert cc.resim_case(entry, side, 0.98, work) == []
+
+
+def test_bench_leakage_states_in_one_run_equal_one_run_each(work, tmp_path):
+    """The bench runs every input state of a leakage view in one ngspice run (bench/resim.py _leaks:
+    the input sources altered between operating points): eras_fa28_1's eight states at tt 0.4 V give
+    each state's leakage power as a run of its own does (an operating point found from the state
+    before it agrees to 1e-4 of the smallest current, far inside the gate's 5 %)."""
+    rs = cc.resim_module()
+    net = cc.extracted("eras_fa28_1", work)
+    corner = cc.bench_corners()["tt_0p40V_25C"]
+    states = rs.input_states(("A", "B", "CI"))
+    alone = [rs._leak(cc.kit_root(), corner, net, "eras_fa28_1:leak", st, tmp_path / f"s{k}")
+             for k, st in enumerate(states)]
+    together = rs._leaks(cc.kit_root(), corner, net, "eras_fa28_1:leak", states, tmp_path / "all")
+    assert len(together) == 8 and len({round(p, 3) for _, p in alone}) > 1
+    assert [p for _, p in together] == pytest.approx([p for _, p in alone], rel=1e-5)
+
+
+def test_bench_leakage_run_with_a_state_missing_fails(work, tmp_path, monkeypatch):
+    """A run of several states that printed fewer currents than its states need (here the last
+    state's print cut off) is an error naming the run, not a shorter list."""
+    rs = cc.resim_module()
+    net = cc.extracted("eras_fa28_1", work)
+    corner = cc.bench_corners()["tt_1p20V_25C"]
+    real = rs._ngspice
+
+    def cut(*a, **k):
+        out = real(*a, **k)
+        return out[:out.rindex("i(vdd)")]
+    monkeypatch.setattr(rs, "_ngspice", cut)
+    with pytest.raises(RuntimeError, match="printed currents"):
+        rs._leaks(cc.kit_root(), corner, net, "eras_fa28_1:leak", rs.input_states(("A", "B", "CI")), tmp_path)
