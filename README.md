@@ -52,8 +52,8 @@ The Makefile sets `PDK=ihp-sg13g2` itself: on these machines the inherited `$PDK
 Each verb has `--help`. `drc`, `lvs` and `pex` build NAME from source into `DIR/NAME/` and run the
 tool in `DIR/NAME/run/`, which they empty first: a verdict reads only what its own run wrote.
 `drc` and `lvs` check `--jobs N` names at once (default: the cores this process may use).
-`char` ends with its cost: per cell and corner the table points, ngspice runs and CPU-seconds (in
-all and a point), the leakage states and their CPU-seconds (also in `DIR/cost.txt`).
+`char` ends with its cost: per cell and corner the table points, ngspice processes and CPU-seconds
+(in all and a point), the leakage states and their CPU-seconds (also in `DIR/cost.txt`).
 
 How `char` simulates a table point: the related input rises, then falls; the edge window is one
 input ramp plus a first settle guess doubled the fewest times for every output to sit within 0.5 %
@@ -62,7 +62,10 @@ measures every quantity over each shorter candidate window from its own edge, so
 all of them; K is one more than the arc's reference point (index (1,1)) needed, so most points
 take one run, and a run whose K is more than one above the window it finds is repeated at that
 window plus one (the time step is a fraction of the simulated window: it stays within a factor
-two of the chosen window's).
+two of the chosen window's). The points of an arc after its reference point, and the screening
+states of a macro's input -> output pair, run in one ngspice process a round: the models are read
+once, and each point's transient starts from its own operating point, so its figures are those of
+a run of its own (`docs/ci-profile.md`).
 With one NAME, `--gds FILE` (and `--cdl FILE` for `lvs` and `pex`) checks those files instead
 of the ones built from source. An extraction is accepted only when its netlist carries every port
 of the CDL and its number of transistors (gate fingers: `m` x `ng`), so a layout with a missing

@@ -211,10 +211,73 @@ sweep's bench 244 / 194 and its characteriser 93 / 99; the kit peers' bench 122 
 The characterisation is the run's longest computation (2,379 s of its 2,722 s in stage 1), and
 both cores were busy throughout (5,458 CPU-s in 2,794 s): the wall time follows the CPU.
 
+## Several table points in one ngspice process (main at 9515c19 to fd99089)
+
+A macro run spent about a third of its CPU before its transient (`rusage all` on one deck: netlist
+loading 0.10 s, subcircuit and parameter expansion 0.15 s, the DC sweep 0.10 s, the transient
+1.2 s) and an inverter run two thirds. Now the table points of an arc (the 15 points after its
+reference point) and the screening states of an input -> output pair run in one process a round
+(`bench.simulate_edges`, `engine.run_grouped`): the first point's netlist and DC sweep, then each
+point's transient with its input ramp, side inputs and load set by `alter` (a DC sweep again for
+each other side state). Each transient starts from its own operating point, so a point's
+transient measures are those of its own deck, digit for digit (`tests/test_35_char_cli.py`: three
+points of eras_inv_1 alone and together; eras_fa28_1's four A -> S states, whose static currents
+agree to 1e-6 where a DC sweep follows another state's; a failed process run again one deck a
+point). The window search is unchanged: a round runs the next run every unfinished point asks for.
+
+What it saved (`eras char ... --jobs 4`, the old tree and the new run at once on cores 4-7 and 0-3):
+eras_inv_1, eras_buf_2 and eras_fa28_1 at the three corners 756 -> 546 CPU-s; the macro eras_blk
+2,548 CPU-s on the old tree against 2,124 for the tables grouped alone, then 1,925 CPU-s with the
+screening grouped too (a later run). Every Liberty file came out byte-equal to the committed one
+(the characteriser's raw numbers differ from the old run's by at most 1.4e-9, relative).
+
+The bench (`bench/resim.py`, its own code): every input state of a leakage view at a corner in one
+run (`_leaks`; 16 macro states 6.4 -> 1.8 s, eras_fa28_1's 8 states 1.5 -> 0.3 s), and in CI the
+adder's 18 arc views at (1,1) with one view, CI -> CO when A&!B, at the four points, as the macro's
+pairs already were (`tests/char_checks.py` `resim_points`): the cells' bench 568-621 -> 290 CPU-s on
+2 cores.
+
+The check that moved to `make resim`: the bench at (0,0), (0,3) and (3,0) of the adder's 17 other
+arc views. No planted-fault test used those points (the bench's planted faults are on eras_inv_1 and
+at (1,1) of the adder). A point of those tables doubled, in a committed or a regenerated Liberty, is
+caught by the regeneration gate (`tests/test_31_liberty_regen.py`) and the writer check
+(`tests/test_31b_writer.py`); an error of the characteriser that shows at a table's corners is
+caught at the four points of every one-arc cell and of the adder's sample view (the same code
+characterises every arc); a sample point or a view's (1,1) left out is a gap
+(`tests/test_32b_resim_fa.py::test_fa_sample_view_point_missing_reported`).
+
+2-core runs (`taskset -c 0,1 bash .ci/run`, clean clone, empty HOME, nothing else running):
+
+| tree | CI total | stage 1 | stage 2 | stage 3 | the characterisation (CPU-s / wall s) | notes |
+|---|---|---|---|---|---|---|
+| 9515c19 (grouped points) | 2715 s | 2623 s | 10 s | 64 s | 2,485 / 1,455 | the benches ran slower than at 875ce80: the cells' 568 CPU-s where it took 464 |
+| 9515c19, under `../shared/tools/cpu-by-command` | 2893 s | 2874 s | not run | not run | 2,757 / 1,729 | one test of stage 1 failed (a cost table shared between tests in one process; mended in 7afddb3), so stages 2 and 3 did not run |
+| 7afddb3 (+ the adder's bench sample) | 2643 s | 2552 s | 10 s | 63 s | 2,659 / 1,631 | |
+| fd99089 (+ the bench's leakage in one run) | 2947 s | 2809 s | 21 s | 99 s | 2,737 / 1,808 | a slow spell: stage 3's tests, the same as in the run above, took 99 s where they took 63 s; the blocks 190 and 214 CPU-s where they took 129 and 168 |
+
+Process accounting of the 9515c19 run on 2 cores: ngspice 1,807 calls, 4,609 CPU-s (2.55 a call);
+klayout.bin 254 calls, 572 CPU-s; python 203; openroad.bin 127; magic 58; 5,600 CPU-s in all.
+ngspice runs fell from 4,618 (099a01e on 2 cores) to 1,807.
+
+`eras char` in the 7afddb3 run, table points, ngspice processes, CPU-s, CPU-s a point:
+
+| cell | tt 1.2 V | ss 1.08 V | tt 0.4 V |
+|---|---|---|---|
+| eras_blk | 369, 49, 694, 1.88 | 369, 47, 610, 1.65 | 324, 48, 616, 1.90 |
+| eras_fa28_1 | 288, 30, 167, 0.58 | 288, 37, 183, 0.64 | 288, 36, 165, 0.57 |
+| every cell, the macro and the kit peers | 2,337 points, 404 processes, 2,574 CPU-s, 1.10 a point; leakage 546 states, 62 CPU-s | | |
+
 ## What is left
 
-CI on 2 cores took 2794 s in the run above: 94 s over the 45 minutes, and this machine's speed
-moves by a fifth (unmet.yaml, `ci-two-cores`). The macro's characterisation is 2,186 of its
-5,458 CPU-s (98 screening runs and about 270 table points a corner, 2 CPU-s a run on 2 cores);
-the benches of the macro and the cells another 1,075. The next cut has to come from one of
-these; none was changed in this rework.
+CI on 2 cores met the 45 minutes once on this rework's trees (2643 s at 7afddb3) and missed them
+twice (2715 s at 9515c19, 2947 s at fd99089, which does less work than both): the same tests took
+up to half as long again from one run to the next on this machine (stage 3: 63 s and 99 s). The
+run's CPU is about 5,100-5,600 CPU-s, so 45 minutes on 2 cores holds only while the machine runs
+at its faster speed (unmet.yaml, `ci-two-cores`). The characterisation from source is about half of
+it (the macro eras_blk about 1,900 CPU-s: 98 screening runs and about 270 table points a corner,
+1.6-2.1 CPU-s a point, nearly all of it the transient); the benches of the macro and the cells
+about 1,000 (the macro's bench spent about 4.6 CPU-s a point in the 9515c19 run under accounting,
+724 CPU-s less about 60 for leakage over 142 points, where the characteriser spends 1.6-2.1: its
+window search proves the fewest settled window with a run one window shorter wherever the first
+edge alone does not show it; runs a point were not counted). `make` on 2 cores was not timed in
+this rework.
