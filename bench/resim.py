@@ -507,15 +507,7 @@ def _leak(kit, corner, netlist, view, state, run):
     """DC currents of leakage ``view`` (a cell, or the leakage view of a several-arc cell or of a macro)
     with its inputs at ``state``: ({'vdd', 'vss', input pin: current}, power in pW delivered by VDD and
     by every input held at VDD)."""
-    vdd = corner["vdd"]
-    c = _desc(view)
-    ins = c["inputs"] if "inputs" in c else (c["input"],) if "input" in c else ()
-    src = {p: f"vin{k}" if "inputs" in c else "vin" for k, p in enumerate(ins)}   # the deck's input sources
-    params = {"vdd": vdd, **{src[p]: vdd * state[p] for p in ins}}
-    r = run_ngspice(c["leak"], point_inc(kit, corner, netlist, view, params), run, kit)
-    cur = {"vdd": r["i(vdd)"], "vss": r["i(vss)"], **{p: r[f"i({src[p]})"] for p in ins}}
-    p = -cur["vdd"] * vdd + sum(-cur[p] * vdd * state[p] for p in ins)
-    return cur, p * 1e12
+    return _leaks(kit, corner, netlist, view, [state], run)[0]
 
 
 def _leaks(kit, corner, netlist, view, states, run) -> list:
@@ -525,9 +517,7 @@ def _leaks(kit, corner, netlist, view, states, run) -> list:
     vdd = corner["vdd"]
     c = _desc(view)
     ins = c["inputs"] if "inputs" in c else (c["input"],) if "input" in c else ()
-    if len(states) < 2 or not ins:
-        return [_leak(kit, corner, netlist, view, st, run / f"s{k}") for k, st in enumerate(states)]
-    src = {p: f"vin{k}" if "inputs" in c else "vin" for k, p in enumerate(ins)}
+    src = {p: f"vin{k}" if "inputs" in c else "vin" for k, p in enumerate(ins)}   # the deck's input sources
     text = (HERE / c["leak"]).read_text()
     prints = re.findall(r"^print .*$", text, re.M)
     if len(prints) != 1:

@@ -194,7 +194,7 @@ def test_points_of_an_arc_in_one_process_equal_each_point_alone(inv_dut, tmp_pat
     assert [_figures(r) for r in together] == [_figures(r) for r in alone]
     assert [r.tries for r in together] == [r.tries for r in alone]
     rounds = sorted(d.name for d in (tmp_path / "together").iterdir())
-    assert together.runs == len(rounds) == max(r.tries for r in alone) < sum(r.tries for r in alone), rounds
+    assert together.tries == len(rounds) == max(r.tries for r in alone) < sum(r.tries for r in alone), rounds
 
 
 def test_side_states_of_a_pair_in_one_process_equal_each_alone(tmp_path):
@@ -219,7 +219,7 @@ def test_side_states_of_a_pair_in_one_process_equal_each_alone(tmp_path):
         for q in ("energy", "in_cap"):
             for e in ("rise", "fall"):
                 assert getattr(t, q)[e] == pytest.approx(getattr(a, q)[e], rel=1e-6)
-    assert together.runs < sum(r.tries for r in alone)
+    assert together.tries < sum(r.tries for r in alone)
 
 
 def test_a_failed_process_runs_each_point_alone(inv_dut, tmp_path, monkeypatch):

@@ -243,13 +243,13 @@ def edge_deck(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output:
             for o in others:
                 body.append(f"meas tran {m}vend{k}_{j}_{o.lower()} find v({dut.node(o)}) at={_t(tb)}")
     info = dict(t1=t1, t2=t2, tstop=tstop, ws=ws, o1=o1, o2=o2, others=others, tstep=tstep,
-                dc=dc, tran=body, alters=alters, prefix=prefix)
+                dc=dc, tran=body, alters=alters, prefix=prefix, side=dict(side))
     return "".join(lines) + control("\n".join(dc + body)), info
 
 
-def edges_deck(decks: list[tuple[str, dict]], sides: list[dict[str, int]]) -> tuple[str, list[str]]:
+def edges_deck(decks: list[tuple[str, dict]]) -> tuple[str, list[str]]:
     """One deck for several points of one input -> output pair (``edge_deck`` each, with a prefix of
-    its own, and its side state ``sides[k]``): the first point's netlist and DC sweep, then each
+    its own): the first point's netlist and DC sweep, then each
     point's transient, with its input ramp, side inputs and load altered before it; a DC sweep again
     before the first point of each other side state (the static currents depend on the state, not on
     the ramp or the load).  Returns the deck and, per point, the prefix of the DC measures it takes.
@@ -258,10 +258,10 @@ def edges_deck(decks: list[tuple[str, dict]], sides: list[dict[str, int]]) -> tu
     first, info0 = decks[0]
     netlist = first[:first.index(".control\n")]
     body, dc_of, seen = [], [], {}
-    for k, ((_deck, info), side) in enumerate(zip(decks, sides)):
+    for k, (_deck, info) in enumerate(decks):
         if k:
             body += info["alters"]
-        key = tuple(sorted(side.items()))
+        key = tuple(sorted(info["side"].items()))
         if key not in seen:
             seen[key] = info["prefix"]
             body += info["dc"]
@@ -342,8 +342,9 @@ class _Search:
 
 
 class EdgeResults(list):
-    """``simulate_edges``' results, one EdgeResult a point, and the ngspice runs they took together."""
-    runs: int = 0
+    """``simulate_edges``' results, one EdgeResult a point, and the ngspice runs they took together
+    (``tries``, as an EdgeResult's)."""
+    tries: int = 0
 
 
 def simulate_edge(dut: Dut, corner: Corner, conv: LibertyConv, related: str, output: str, side: dict[str, int],
@@ -413,14 +414,14 @@ def simulate_edges(dut: Dut, corner: Corner, conv: LibertyConv, related: str, ou
             folder = run / (f"w{s.K}" if s.max_step is None else f"w{s.K}_fine")
             decks = {0: deck(0, "")}
             results = {0: run_deck(decks[0][0], folder)}
-            out.runs += 1
+            out.tries += 1
         else:
             folder = run / f"round{rnd}"
             decks = {n: deck(n, f"p{n}_") for n in todo}
-            text, dc_of = edges_deck([decks[n] for n in todo], [points[n].side for n in todo])
+            text, dc_of = edges_deck([decks[n] for n in todo])
             try:
                 r = run_deck(text, folder)
-                out.runs += 1
+                out.tries += 1
                 results = {}
                 for n, dcp in zip(todo, dc_of):
                     mine = {k[len(f"p{n}_"):]: x for k, x in r.items() if k.startswith(f"p{n}_")}
@@ -431,7 +432,7 @@ def simulate_edges(dut: Dut, corner: Corner, conv: LibertyConv, related: str, ou
                 for n in todo:
                     decks[n] = deck(n, "")
                     results[n] = run_deck(decks[n][0], folder / f"p{n}")
-                    out.runs += 1
+                    out.tries += 1
         for n in todo:
             searches[n].take(results[n], decks[n][1], folder)
         rnd += 1

@@ -175,8 +175,7 @@ def _job(job: tuple) -> tuple:
     result = _run(job)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    runs = result.runs if isinstance(result, bench.EdgeResults) else getattr(result, "tries", 1)
-    return result, runs, cpu
+    return result, getattr(result, "tries", 1), cpu
 
 
 @dataclass
